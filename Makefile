@@ -1,0 +1,68 @@
+# Indigo-Strobe build
+
+VERILATOR ?= verilator
+NGSPICE   ?= ngspice
+PYTHON    ?= python3
+# A whole-macro ngspice run takes about 3 GB, so sign-off runs six at a time
+SIGNOFF_JOBS ?= 6
+
+RTL_TOP   := cal_fsm_cosim
+RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
+
+.PHONY: all cosim test check-tools setup stimuli typical signoff ci
+
+all: cosim
+
+cosim: $(COSIM_SO)
+
+# Check the tools
+check-tools:
+	@command -v $(VERILATOR) >/dev/null 2>&1 || { echo "error: $(VERILATOR) not found, install Verilator" >&2; exit 1; }
+	@command -v $(NGSPICE) >/dev/null 2>&1 || { echo "error: $(NGSPICE) not found, install ngspice" >&2; exit 1; }
+
+# Build the d_cosim library
+# vlnggen names its output after the first argument ending in .v and
+# ignores .sv, so the wrapper is linked in under a .v name.
+$(COSIM_SO): $(RTL) | check-tools
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	$(VERILATOR) --lint-only -Wall --top-module $(RTL_TOP) $(RTL)
+	printf 'set num_threads=1\n' > $(COSIM_DIR)/.spiceinit
+	ln -s $(CURDIR)/rtl/$(RTL_TOP).sv $(COSIM_DIR)/$(RTL_TOP).v
+	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module $(RTL_TOP) --build-jobs 2 \
+		$(RTL_TOP).v $(CURDIR)/rtl/cal_fsm.sv
+	@test -s $@ || { echo "error: vlnggen did not build $@" >&2; exit 1; }
+
+# Install the Python packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+# Regenerate the array netlist and bench stimuli
+stimuli:
+	$(PYTHON) cells/gen_array.py cells/array.spice
+	$(PYTHON) cells/gen_array.py --replica-only cells/array_replica.spice
+	for bench in function read write leakage trip; do \
+		$(PYTHON) benches/gen_stimulus.py $$bench benches/$${bench}_stimulus.inc || exit 1; \
+	done
+
+# Run the tests
+test: setup cosim
+	$(PYTHON) -B -m pytest -p no:cacheprovider -v -s tests
+
+# Run the macro at the typical corner: calibration and checkerboard
+typical: setup cosim
+	signoff sim signoff/indigo_strobe.toml function --corner tt --samples 0
+
+# Run every sign-off configuration, then list what is still open
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim
+	status=0; for config in $(CONFIGS); do \
+		echo "signoff: $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	done; \
+	echo "signoff: open items (signoff/pending)"; cat signoff/pending; exit $$status
+
+# Build, test and sign off, as CI does
+ci: test signoff

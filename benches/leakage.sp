@@ -1,0 +1,14 @@
+leakage: checkerboard written, then idle with the clock stopped
+.include $ROOT/cells/array.spice
+.include $ROOT/cells/sram16x16.spice
+.include $ROOT/benches/leakage_stimulus.inc
+.include $ROOT/benches/macro_fixture.inc
+
+.control
+save clk vcells#branch xmacro.xarray.xc0_0.q xmacro.xarray.xc0_15.q xmacro.xarray.xc15_0.q xmacro.xarray.xc15_15.q
++ xmacro.xarray.xc7_8.q xmacro.xarray.xc8_7.q
+tran 0.5n $&stop_time
+wrdata leakage_waves.txt clk vcells#branch xmacro.xarray.xc0_0.q xmacro.xarray.xc0_15.q xmacro.xarray.xc15_0.q
++ xmacro.xarray.xc15_15.q xmacro.xarray.xc7_8.q xmacro.xarray.xc8_7.q
+.endc
+.end

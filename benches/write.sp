@@ -1,0 +1,12 @@
+write: calibration, the opposite value, then the write that flips the farthest cell
+.include $ROOT/cells/array.spice
+.include $ROOT/cells/sram16x16.spice
+.include $ROOT/benches/write_stimulus.inc
+.include $ROOT/benches/macro_fixture.inc
+
+.control
+save clk rst_n dout15 xmacro.wl15 xmacro.xarray.xc15_15.q xmacro.xarray.xc15_15.qb
+tran 0.5n $&stop_time
+wrdata write_waves.txt clk rst_n dout15 xmacro.wl15 xmacro.xarray.xc15_15.q xmacro.xarray.xc15_15.qb
+.endc
+.end

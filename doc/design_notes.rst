@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each design failure met while building the macro is kept here with its cause
+and its fix. Figures name the run that showed them.
+
+Stale write enable in a read after a write
+------------------------------------------
+
+In the first whole-macro run (schematic, tt, 25-cycle debug sequence), every
+read that followed a write returned all zeros. The write enable was gated by
+the early start two inverters after the clock, while ``we_q`` of the previous
+cycle was still valid, so the write drivers pulsed for about 0.2 ns at the
+start of the read and pulled the selected bitline of every column to ground.
+The write enable now waits for the wordline start, after the request flops
+have settled.
+
+Replica resolving at every code
+-------------------------------
+
+In the same debug run calibration ended at code 1, and after the next change
+it resolved at every code, so the search ended at 0 and ``cal_fail`` rose.
+Three causes were found in turn.
+
+* The bitcell read current was 163 uA at tt (access device 0.50/0.18), so a
+  bitline moved about 5 mV/ps and gained 150 mV in some 50 ps, less than one
+  delay-line step and well inside the amplifier's 0.17 ns decision. The
+  access device is now 0.42/0.80, which gives 61 uA, and the pull-up is
+  0.42/0.80 to keep the write ratio.
+* Ending the read wordline on ``sae`` let it stay up 0.3 to 0.5 ns after
+  sense-enable while the amplifiers were still deciding, and once ``sae``
+  fell the wordline came back for the rest of the clock phase. The read
+  wordline is ended by ``fire_r`` again, through as many stages as ``sae``,
+  so it falls at sense-enable.
+* At codes 0 and 1 the delay line fired before the wordline start. The start
+  chain has two more 0.50 um long inverters, so the wordline starts after
+  ``fire_r`` at code 0.
+
+With these changes the trip bench calibrates to code 7 at tt (schematic,
+``signoff sim ... trip --corner tt``).
+
+Wordline and write enable after the clock fall
+----------------------------------------------
+
+The delay lines reset soon after the clock falls, while the slow start chain
+is still high, so ``wlen`` and ``wr_en`` pulsed a second time in the low
+phase (seen in the trip bench at tt as a wordline pulse 6.0 to 6.4 ns into a
+cycle). ``clk_buf`` is now in both enable stacks.
+
+Write code forcing
+------------------
+
+Forcing the delay code to 15 from the write flop would change the code about
+0.3 ns after the delay line has started, on the same edge. Writes therefore
+use a second ``delay_line`` instance with its code tied to 15, and the read
+line always runs at ``code_eff``, which changes a full cycle before it is used.
+
+Replica column precharge
+------------------------
+
+The column cell equalizes ``bl`` and ``blb``, which cannot serve the replica
+column, whose ``rblb`` holds ``vref`` while ``rbl`` holds the array supply.
+The replica column has its own two precharge devices in ``timing``, with no
+equalizer, and no column cell.
+
+Delay line range against step size
+----------------------------------
+
+With the delay set by current steering alone, delay goes as 1/I, so keeping
+every step under 10% limits delay(13)/delay(0) to about 2 within a corner,
+while the corners need about 2.3 to 2.5. Each starved stage now also switches
+binary-weighted PMOS varactors on its starved node with the code, so delay
+goes as load over current and the steps are nearly even (``delay`` bench,
+schematic, all five corners: largest step 9.6% at ss_cold).
+
+Sense amplifier latch offset
+----------------------------
+
+The first StrongARM had its input pair fall into triode at once, so the
+latch NMOS set the current and their threshold mismatch reached the input one
+to one (about 24 mV of offset sigma). Integration loads on the input-pair
+drains let the pair build its difference first, which halved that share. The
+offset sigma over 30 mismatch samples at tt is still 9.8 mV against the 8 mV
+target (``sense`` bench, schematic).
+
+Differential at sense-enable below the limit
+--------------------------------------------
+
+The first read runs at all five corners (schematic, ``signoff sim ... read``,
+before the change below) calibrated to codes 7 to 10 but gave 26 mV (tt) to
+147 mV (fs_cold) of bitline differential at ``sae`` 50%. The wordline fell at
+about the same moment as ``sae`` rose, and the amplifiers kept integrating
+through their 0.17 ns decision while the bitlines still moved, so the replica
+was in effect compared after sense-enable. The sense pulse now starts from
+``fire_r`` delayed by two more 0.50 um long inverters, so the read wordline is
+down before ``sae`` rises and the amplifiers decide on the differential that
+``sae`` sees. The trip bench prints ``wl_off_to_sae_ns`` to show the order.

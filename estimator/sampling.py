@@ -1,0 +1,224 @@
+# Failure search and importance sampling
+
+import dataclasses
+import itertools
+import math
+
+import numpy as np
+from scipy import optimize, special
+
+
+class EstimatorError(RuntimeError):
+    pass
+
+
+class NoFailure(EstimatorError):
+    pass
+
+
+@dataclasses.dataclass
+class Settings:
+    max_radius: float = 20.0
+    shell_step: float = 2.0
+    radius_tolerance: float = 0.01
+    refinements: int = 8
+    gradient_step: float = 0.2
+    relative_error: float = 0.25
+    batch: int = 50
+    min_samples: int = 200
+    min_failures: int = 20
+    max_samples: int = 3000
+    seed: int = 1
+
+
+@dataclasses.dataclass
+class Estimate:
+    pfail: float
+    standard_error: float
+    samples: int
+    failures: int
+    design_point: np.ndarray
+    evaluations: int
+
+    @property
+    def relative_error(self):
+        return self.standard_error / self.pfail if self.pfail > 0 else math.inf
+
+    @property
+    def interval(self):
+        half = 1.959963984540054 * self.standard_error
+        return self.pfail - half, self.pfail + half
+
+    @property
+    def interval_ratio(self):
+        lower, upper = self.interval
+        if lower <= 0:
+            return math.inf
+        return max(upper / self.pfail, self.pfail / lower)
+
+
+class Counted:
+    """Wraps a limit function g(points) -> margins; a point fails where its margin is negative."""
+
+    def __init__(self, limit, dimension):
+        self.limit = limit
+        self.dimension = dimension
+        self.evaluations = 0
+
+    def __call__(self, points):
+        points = np.atleast_2d(np.asarray(points, dtype=float))
+        margins = np.asarray(self.limit(points), dtype=float).reshape(-1)
+        if margins.shape != (len(points),):
+            raise EstimatorError(f"the limit function returned {margins.size} margins for {len(points)} points")
+        if not np.all(np.isfinite(margins)):
+            raise EstimatorError("the limit function returned a margin that is not finite")
+        self.evaluations += len(points)
+        return margins
+
+    def one(self, point):
+        return float(self(point)[0])
+
+
+def shell_directions(dimension):
+    """Unit vectors spread evenly over the sphere: the axes and the sign diagonals (the 24-cell in 4 dimensions)."""
+    axes = np.vstack([np.eye(dimension), -np.eye(dimension)])
+    if dimension > 6:
+        return axes
+    diagonals = np.array(list(itertools.product((-1.0, 1.0), repeat=dimension))) / math.sqrt(dimension)
+    return np.vstack([axes, diagonals])
+
+
+def boundary_along(limit, direction, low, high, tolerance):
+    """Radius of the boundary along a unit direction, bracketed by a passing radius low and a failing radius high."""
+    def margin(radius):
+        return limit.one(radius * direction)
+
+    return optimize.brentq(margin, low, high, xtol=tolerance, maxiter=60)
+
+
+def first_failing_shell(limit, settings, report):
+    directions = shell_directions(limit.dimension)
+    radius, previous = settings.shell_step, 0.0
+    while radius <= settings.max_radius + 1e-9:
+        margins = limit(radius * directions)
+        failing = np.flatnonzero(margins < 0)
+        report(f"shell at {radius:.1f} sigma: {len(failing)} of {len(directions)} directions fail")
+        if len(failing):
+            order = failing[np.argsort(margins[failing])]
+            return previous, radius, directions[order]
+        previous, radius = radius, radius + settings.shell_step
+    raise NoFailure(f"no failure within {settings.max_radius:g} sigma")
+
+
+def refine(limit, point, settings, report):
+    """Move a boundary point towards the minimum-norm point by gradient steps, each put back on the boundary."""
+    best = current = point
+    for step in range(settings.refinements):
+        base = limit.one(current)
+        probes = current + settings.gradient_step * np.eye(limit.dimension)
+        gradient = (limit(probes) - base) / settings.gradient_step
+        if not np.any(gradient):
+            break
+
+        # Project onto the linearised boundary (the standard design-point iteration)
+        guess = (gradient @ current - base) / (gradient @ gradient) * gradient
+        norm = np.linalg.norm(guess)
+        if norm < 1e-9:
+            break
+        direction = guess / norm
+
+        # Bracket the boundary along the new direction
+        high = min(norm * 1.25, settings.max_radius)
+        while limit.one(high * direction) >= 0:
+            if high >= settings.max_radius:
+                high = None
+                break
+            high = min(high * 1.25, settings.max_radius)
+        if high is None:
+            report(f"refinement {step + 1}: no failure along the new direction, kept {np.linalg.norm(best):.3f} sigma")
+            break
+        candidate = boundary_along(limit, direction, 0.0, high, settings.radius_tolerance) * direction
+
+        moved = np.linalg.norm(candidate - current)
+        current = candidate
+        if np.linalg.norm(candidate) < np.linalg.norm(best):
+            best = candidate
+        report(f"refinement {step + 1}: {np.linalg.norm(candidate):.3f} sigma, moved {moved:.3f}")
+        if moved < 2 * settings.radius_tolerance:
+            break
+    return best
+
+
+def design_point(limit, settings, report=print):
+    """Minimum-norm failure point within settings.max_radius, or NoFailure."""
+    origin = np.zeros(limit.dimension)
+    if limit.one(origin) < 0:
+        report("the nominal point fails")
+        return origin
+
+    # Search shells of growing radius
+    low, high, failing = first_failing_shell(limit, settings, report)
+
+    # Find the boundary along the failing directions
+    candidates = []
+    for direction in failing[:4]:
+        radius = boundary_along(limit, direction, low, high, settings.radius_tolerance)
+        candidates.append(radius * direction)
+    nearest = min(candidates, key=np.linalg.norm)
+    report(f"nearest boundary point on the shell grid: {np.linalg.norm(nearest):.3f} sigma")
+
+    # Refine towards the minimum-norm point
+    return refine(limit, nearest, settings, report)
+
+
+def log_weights(points, mean):
+    """Log of the standard normal density over the shifted one at each point."""
+    return -points @ mean + 0.5 * (mean @ mean)
+
+
+def summarise(log_terms, count):
+    """Mean and standard error of exp(log_terms) padded with zeros to count samples, computed in logs."""
+    if len(log_terms) == 0:
+        return 0.0, 0.0
+    scale = np.max(log_terms)
+    terms = np.exp(log_terms - scale)
+    mean = terms.sum() / count
+    second = (terms ** 2).sum() / count
+    variance = max(second - mean ** 2, 0.0) * count / (count - 1)
+    return math.exp(scale) * mean, math.exp(scale) * math.sqrt(variance / count)
+
+
+def importance_sample(limit, mean, settings, report=print):
+    generator = np.random.default_rng(settings.seed)
+    failed_logs, samples = [], 0
+    while True:
+        if samples >= settings.max_samples:
+            raise EstimatorError(f"relative error still above {settings.relative_error} after {samples} samples")
+
+        # Draw one batch about the shifted mean
+        points = mean + generator.standard_normal((settings.batch, limit.dimension))
+        margins = limit(points)
+        failed_logs.extend(log_weights(points[margins < 0], mean))
+        samples += len(points)
+
+        # Stop once the relative error is met
+        pfail, error = summarise(np.array(failed_logs), samples)
+        relative = error / pfail if pfail > 0 else math.inf
+        report(f"{samples} samples, {len(failed_logs)} failures, pfail {pfail:.3e}, relative error {relative:.3f}")
+        enough = samples >= settings.min_samples and len(failed_logs) >= settings.min_failures
+        if enough and relative <= settings.relative_error:
+            return pfail, error, samples, len(failed_logs)
+
+
+def estimate(limit, dimension, settings=None, report=print):
+    settings = settings or Settings()
+    counted = Counted(limit, dimension)
+    point = design_point(counted, settings, report)
+    report(f"design point {np.array2string(point, precision=3)} at {np.linalg.norm(point):.3f} sigma")
+    pfail, error, samples, failures = importance_sample(counted, point, settings, report)
+    return Estimate(pfail, error, samples, failures, point, counted.evaluations)
+
+
+def tail(beta):
+    """Standard normal upper tail, accurate far out."""
+    return 0.5 * special.erfc(beta / math.sqrt(2.0))

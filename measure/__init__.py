@@ -1,0 +1,1 @@
+"""Measurements that the benches make from ngspice output."""

@@ -1,0 +1,78 @@
+"""Replica trip bench figures"""
+import os
+import sys
+
+import numpy as np
+
+from measure.read import calibration
+from measure.report import clock_edges, run
+from measure.waves import crossings, sample
+from measure.wrdata import MeasureError
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import sequences as seq  # noqa: E402
+
+NAMES = (["clk", "rst_n", "cal_done", "cal_fail"] + [f"cal_code{bit}" for bit in range(4)]
+         + ["sae", "wl", "rbl", "rblb"])
+
+
+def analyse(waves, operations, first_cycle, period):
+    """Return the replica drop at sae, the wordline-to-sae delay and width, and the code.
+
+    The read wordline ends at sense-enable, so at the calibrated code it can
+    be a pulse that never reaches the supply; its peak is reported.
+    """
+    supply, half, edges = clock_edges(waves, first_cycle + len(operations))
+    result = calibration(waves, edges, edges[first_cycle], half)
+    if result is None:
+        raise MeasureError("calibration did not finish, or failed")
+    figures = {"cal_cycles": result[0], "cal_code": result[1]}
+
+    measured = [index for index, operation in enumerate(operations) if operation[3]]
+    if len(measured) != 1 or operations[measured[0]][0] != "read":
+        raise MeasureError("the sequence needs exactly one measured read")
+    start = edges[first_cycle + measured[0]]
+    fired = crossings(*waves["sae"], half, +1, start=start, stop=start + period)
+    raised = crossings(*waves["wl"], half, +1, start=start, stop=start + period)
+    if not fired or not raised:
+        raise MeasureError("no wordline or sense enable in the measured read")
+    dropped = crossings(*waves["wl"], half, -1, start=raised[0], stop=start + period)
+    if not dropped:
+        raise MeasureError("the wordline does not fall in the measured read")
+    time_wl, level_wl = waves["wl"]
+    inside = (np.asarray(time_wl) >= start) & (np.asarray(time_wl) <= start + period)
+
+    figures["trip_mv"] = (sample(*waves["rbl"], start) - sample(*waves["rbl"], fired[0])) * 1e3
+    figures["reference_mv"] = (sample(*waves["rbl"], fired[0]) - sample(*waves["rblb"], fired[0])) * 1e3
+    figures["wl_to_sae_ns"] = (fired[0] - raised[0]) * 1e9
+    figures["wl_width_ns"] = (dropped[0] - raised[0]) * 1e9
+    figures["wl_off_to_sae_ns"] = (fired[0] - dropped[0]) * 1e9
+    figures["wl_peak_v"] = float(np.max(np.asarray(level_wl)[inside]))
+    return figures
+
+
+def wordline(waves, operations, first_cycle, period, points=160):
+    """Return the measured read's wordline as (ns from its 50% rise, volts).
+
+    The span runs from 0.4 ns before the rise to 0.4 ns after the fall, so a
+    bench can replay the pulse that the decoder gives at the calibrated code.
+    """
+    _, half, edges = clock_edges(waves, first_cycle + len(operations))
+    index = [number for number, operation in enumerate(operations) if operation[3]][0]
+    start = edges[first_cycle + index]
+    raised = crossings(*waves["wl"], half, +1, start=start, stop=start + period)
+    dropped = crossings(*waves["wl"], half, -1, start=start, stop=start + period)
+    if not raised or not dropped:
+        raise MeasureError("no wordline pulse in the measured read")
+    moments = np.linspace(raised[0] - 0.4e-9, dropped[0] + 0.4e-9, points)
+    levels = np.interp(moments, *waves["wl"])
+    return [(moment - raised[0]) * 1e9 for moment in moments], [float(level) for level in levels]
+
+
+def main():
+    return run("trip", NAMES, lambda waves: (analyse(waves, seq.trip_operations(),
+                                                  seq.first_access_cycle(), seq.PERIOD_NS * 1e-9), []))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

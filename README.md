@@ -1,0 +1,89 @@
+# Indigo-Strobe
+
+Indigo-Strobe is a 16-word by 16-bit single-port SRAM hard macro on SKY130
+that calibrates its own sense-enable timing at power-up. A replica bitline, a
+replica StrongARM amplifier and a SystemVerilog state machine pick the
+smallest code of a current-starved delay line at which the replica resolves,
+and every read then fires its sense amplifiers at that code. It is meant as a
+tightly coupled scratchpad beside a small processor or accelerator core. Its
+main figure is a read access of 4.0 ns or less at the worst corner after
+extraction, from 1.62 to 1.98 V and -40 to 105 C.
+
+Every circuit is hand-written SPICE on the PDK's `nfet_01v8` and `pfet_01v8`
+devices, one block a file under `cells/`. The calibration state machine is
+`rtl/cal_fsm.sv`, simulated inside ngspice through `d_cosim` with Verilator.
+
+## Block diagram
+
+```
+ clk --> [timing: clock buffer, ce/we flops, start chain] --wlen--> [decoder: address flops, 2:4 predecoders, 16 NAND3 + drivers]
+   |            |  pre_b, wr_en                                        | wl[15:0]
+   |            v                                                      v
+   |   [array: 16 x 16 bitcells] ............................ [replica column: 16 replica cells + 8 load cells]
+   |      bl/blb x16                                            rbl            rblb (dummy, precharged to vref)
+   |   [column x16: precharge-equalize, write driver, din flop]  [timing: replica precharge]
+   |   [sense_amp x16: StrongARM, SR latch, dout driver] <-sae-- [sense_amp: replica] --> resolved
+   |                                                      ^
+   +--clk_buf--> [delay_line: read, code_eff] --fire_r--> [timing: sae pulse and buffers; ends the read wordline]
+   +--clk_buf--> [delay_line: write, code 15] --fire_w--> [timing: ends the write wordline, releases precharge]
+                        ^ code_eff[3:0]
+                 [cal_fsm (SystemVerilog): binary search, code select, busy] <-- resolved, code[3:0], code_sel, rst_n
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | A rising edge samples `ce`, `we`, `addr` and `din` and starts one access |
+| `ce` | in | Access enable, active high |
+| `we` | in | 1 writes `din`, 0 reads |
+| `a0`..`a3` | in | Word address |
+| `din0`..`din15` | in | Write data |
+| `dout0`..`dout15` | out | Read data, held until the next read; each drives 10 fF |
+| `rst_n` | in | Active low; calibration starts on its release |
+| `code0`..`code3` | in | Sense delay code used after calibration while `code_sel` is 1 |
+| `code_sel` | in | 1 takes the delay code from `code` once calibration is done, 0 the calibrated code |
+| `cal_done`, `cal_fail`, `cal_code0`..`cal_code3` | out | Calibration finished, calibration unusable, the code in use from calibration |
+| `vref` | in, analog | Replica reference, 150 mV below the array supply |
+| `vdd`, `vdd_array`, `vss` | supply | Periphery supply, array and bitline supply (equal), ground |
+
+Release `rst_n` away from a rising `clk` edge, and give the macro at least one
+rising `clk` edge while `rst_n` is low. Calibration takes 11 cycles; user
+accesses are ignored until `cal_done` rises. A failed calibration leaves
+code 15 in use, and `code_sel` acts only after `cal_done`.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+You need ngspice 45 with `d_cosim` and `vlnggen`, Verilator, Icarus Verilog,
+GNU make, Python 3 with numpy, scipy and pytest, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff
+run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that every failing item is listed in `signoff/pending`.
+
+These two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make typical` | Installs the Python packages, builds the FSM library, and runs the whole macro at tt (reset, calibration, checkerboard and inverse) and prints its figures |
+| `make ci` | Installs the Python packages, builds the FSM library, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`; `.ci/run` installs the system packages and calls it |
+
+`signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
+at one corner. `make stimuli` regenerates the array netlists and the bench
+stimuli from their scripts.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/*.spice` | Leaf blocks, hand-written; `array.spice` and `array_replica.spice` are written by `cells/gen_array.py`; `sram16x16.spice` is the hand-written top level |
+| `rtl/` | Calibration FSM and its `d_cosim` wrapper |
+| `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py` |
+| `measure/` | The measurements the macro benches make from their waveforms |
+| `estimator/` | Read-failure estimator (the `yield` bench) |
+| `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |
+| `doc/` | Design review table and design notes |
+| `tests/` | Tests run by CI; inputs written by the project are in `tests/cases/` |

@@ -36,12 +36,21 @@ rdin13 din13_src din13 1k
 rdin14 din14_src din14 1k
 rdin15 din15_src din15 1k
 
-* delay code pins unused (code_sel low), held low through 10 kOhm
-rcode0 code0 0 10k
-rcode1 code1 0 10k
-rcode2 code2 0 10k
-rcode3 code3 0 10k
-rcode_sel code_sel 0 10k
+* delay code pins, held through 10 kOhm at the levels that parameters pin_code
+* (0 to 15) and pin_sel (0 or 1) ask for. Both are 0 in every bench of the
+* specification (code_sel low, pins low); the tracking check sets them with
+* signoff sim --at to carry a code found at another supply and temperature.
+.param pin_code=0 pin_sel=0
+vcode0 code0_src 0 {vdd*(pin_code-2*floor(pin_code/2))}
+vcode1 code1_src 0 {vdd*(floor(pin_code/2)-2*floor(pin_code/4))}
+vcode2 code2_src 0 {vdd*(floor(pin_code/4)-2*floor(pin_code/8))}
+vcode3 code3_src 0 {vdd*(floor(pin_code/8)-2*floor(pin_code/16))}
+vcode_sel code_sel_src 0 {vdd*pin_sel}
+rcode0 code0_src code0 10k
+rcode1 code1_src code1 10k
+rcode2 code2_src code2 10k
+rcode3 code3_src code3 10k
+rcode_sel code_sel_src code_sel 10k
 
 xmacro clk ce we a0 a1 a2 a3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15

@@ -24,6 +24,8 @@ def function_operations():
     words, so every read changes all 16 outputs. The inverse pass runs
     downward. At each pass end the last read gets a repeated write of a word
     that has already been read, with the same data, to keep the alternation.
+    The first read follows calibration, whose trials leave the outputs at
+    whatever the trial reads found, so its data is checked but not timed.
     """
     sequence = []
     for inverse, order in ((False, list(range(WORDS))), (True, list(range(WORDS - 1, -1, -1)))):
@@ -32,7 +34,8 @@ def function_operations():
             word = order[position]
             sequence.append(("write", word, pattern(word, inverse), False, inverse))
             previous = order[position - 1]
-            sequence.append(("read", previous, pattern(previous, inverse), True, inverse))
+            timed = inverse or position > 1
+            sequence.append(("read", previous, pattern(previous, inverse), timed, inverse))
         filler = order[WORDS - 2]
         sequence.append(("write", filler, pattern(filler, inverse), False, inverse))
         sequence.append(("read", order[-1], pattern(order[-1], inverse), True, inverse))
@@ -79,8 +82,10 @@ BENCHES = {
     "trip": trip_operations,
 }
 
-# idle time after the last access, with the clock stopped, for the leakage bench
-IDLE_NS = {"leakage": 60.0}
+# time run past the last clock edge: the leakage bench's idle wait, and for the
+# function bench a margin so that the supply average, which ends one period
+# after the last access's edge as measured at the clk pin, lies inside the run
+IDLE_NS = {"leakage": 60.0, "function": 2.0}
 
 
 def first_access_cycle():

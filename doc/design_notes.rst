@@ -95,3 +95,60 @@ was in effect compared after sense-enable. The sense pulse now starts from
 ``fire_r`` delayed by two more 0.50 um long inverters, so the read wordline is
 down before ``sae`` rises and the amplifiers decide on the differential that
 ``sae`` sees. The trip bench prints ``wl_off_to_sae_ns`` to show the order.
+
+Replica drop at the resolving code above its target
+---------------------------------------------------
+
+The replica should resolve when ``rbl`` has dropped 140 to 160 mV. The trip
+bench (schematic, ``signoff sim signoff/indigo_strobe.toml trip --corner
+CORNER --samples 0``, 2026-12-25) shows 276 mV at tt (code 7) and 332 mV at
+ss_cold (code 5), with ``rbl`` 69 mV and 203 mV below ``rblb`` at ``sae``.
+The read wordline starts at the end of a fixed start chain and ends at
+``fire_r``, so near the resolving code the wordline is a short pulse whose
+width, and so the replica drop, changes by much more than one code step's
+share of the delay. The drop at the code below the resolving one was not
+measured. Not fixed: the calibration still gives 210 mV or more of data
+bitline differential at every corner (``read`` bench), above the 120 mV
+limit, at the cost of access time. The fix planned with the one below is to
+start the read delay line from the wordline start, so that the code sets the
+wordline-to-sense interval itself.
+
+Sense timing that does not track supply and temperature
+-------------------------------------------------------
+
+The code found at power-up is held when the supply and temperature move. At
+the ss process, calibration at 1.62 V and -40 C gives code 5 (trip bench,
+``--corner ss_cold``) and at 1.98 V and 105 C gives code 9 (trip bench,
+``--corner ss_cold --at vdd=1.98 --at temp=105``, whose measured read has a
+wordline that peaks at 0.97 V, below half the supply, so its post-processing
+stops). A read at 1.98 V and 105 C with code 5 from the pins (``read`` bench,
+``--corner ss_cold --at vdd=1.98 --at temp=105 --at pin_code=5 --at
+pin_sel=1``, schematic, 2026-12-25) gives a bitline differential of -0.4 mV,
+a failed read, against the 120 mV limit. Cause: the starved delay line slows
+with temperature far more than the start chain and decoder, and the
+wordline pulse is the small difference of the two, so it vanishes at the hot
+end with a code found cold. Not fixed; the ``tracking`` row of
+``signoff/pending`` holds it. Fix planned: start the read delay line from the
+wordline start rather than the clock, so the code measures only the
+wordline-to-sense interval that the bitline needs, and then carry the code
+found at each supply and temperature extreme to the others at every process
+corner, adding code margin where the limit needs it.
+
+Bitline differential under mismatch
+-----------------------------------
+
+Over the ten fixed-seed mismatch samples of the ``read`` bench at tt
+(schematic, ``signoff sim signoff/indigo_strobe.toml read write --corner tt
+--samples 10``, 2026-12-25) every sample calibrated to code 7, yet the
+bitline differential at ``sae`` ranged from 48 mV to 227 mV against the
+120 mV limit, and the replica drop at ``sae`` from 103 mV to 293 mV. Cause:
+the read delay line runs from the clock, so one code step is about a tenth
+of the whole clock-to-sense delay, some 0.2 ns at tt, which is as long as
+the read wordline pulse itself (0.18 ns in the trip bench at tt). The pulse
+is the difference of the delay line and the wordline start chain, so the
+mismatch of either moves it by a large share, and the code search cannot
+trim it finer than one step; the replica amplifier's own offset, about
+11 mV sigma from the estimator's sensitivities, adds a smaller share. Not fixed; ``indigo_strobe:spec:bitline_mismatch`` in
+``signoff/pending`` holds it. The fix is the one planned above: start the
+read delay line from the wordline start, so that the code sets the
+wordline-to-sense interval in steps of a tenth of that interval.

@@ -12,7 +12,10 @@ def test_reads_change_every_bit():
     print("sequence: every measured read changes all 16 outputs")
     reads = [operation for operation in seq.function_operations() if operation[0] == "read"]
     assert len(reads) == 2 * seq.WORDS
+    # the first read follows calibration, which leaves the outputs unknown
+    assert not reads[0][3]
     for previous, current in zip(reads, reads[1:]):
+        assert current[3]
         assert previous[2] ^ current[2] == seq.MASK
 
 

@@ -152,3 +152,14 @@ trim it finer than one step; the replica amplifier's own offset, about
 ``signoff/pending`` holds it. The fix is the one planned above: start the
 read delay line from the wordline start, so that the code sets the
 wordline-to-sense interval in steps of a tenth of that interval.
+
+Estimator offset step at ss_cold
+--------------------------------
+
+In the CI run of commit ``f20ddfb`` (``signoff run``, schematic,
+2026-12-25) the ``yield`` bench at ss_cold stopped after 8 ngspice analyses,
+while it was finding the offset sensitivities of the 23 amplifier devices:
+the amplifier decided low at every input differential it tried. The cause
+has not been looked into yet; at the other four corners the same step
+passed. It bears only on the stretch row ``read_failure_worst``, which gave
+no value at any corner.

@@ -54,7 +54,44 @@ code 15 in use, and `code_sel` acts only after `cal_done`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of commit
+`f20ddfb`, which ran `signoff run signoff/indigo_strobe.toml` on the
+schematic (no block is laid out yet, so nothing is extracted), on
+2026-12-25; the run's `spec/values.csv` holds each value. The verdict was
+SIGNOFF OPEN, every open item being in `signoff/pending`, and CI took
+74 min 30 s. Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V,
+105 C); fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
+|---|---|---|---|---|---|---|---|
+| `function_typical` (function), wrong bits | 0 | 0 | | | | | met |
+| `function` (function), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| `access` (function), ns | <= 4.0 | 2.183 | 3.21 | 1.792 | 2.55 | 2.053 | met |
+| `calibration` (read), cycles | <= 64 | 11 | 11 | 11 | 11 | 11 | met |
+| `bitline` (read), mV | >= 120 | 205.6 | 517.9 | 328.4 | 253.5 | 347.5 | met |
+| `bitline_mismatch` (read, 10 samples), mV | >= 120 | worst 48.07 (48.07 to 472) | | | | | **missed**, pending |
+| `read_snm` (snm at 1.62 V), mV | >= 150 | 469.18 | 479.56 | 443.50 | 500.75 | 413.01 | met |
+| `read_snm_mismatch` (snm at 1.62 V, 30 samples), mV | >= 150 | worst 419.39 | | | | | met |
+| `write` (write), ns | <= 1.0 | 0.2921 | 0.3516 | 0.2918 | 0.3134 | 0.3047 | met |
+| `write_mismatch` (write, 10 samples), ns | <= 1.0 | worst 0.3032 | | | | | met |
+| `supply_current` (function), uA | <= 350 | 347.9 | | | | | met |
+| `standby_leakage` (leakage, stretch), uA | <= 2 | | | 0.04543 | | | met |
+| `read_failure` (yield) | <= 1e-5 | no value | | | | | **not measured**, pending |
+| `read_failure_interval` (yield) | <= 2 | no value | | | | | **not measured**, pending |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | no value | no value | no value | no value | no value | not measured |
+
+The `yield` bench gave no value at any corner: at tt, ff_hot, fs_cold and
+sf_hot the estimator found no failing point on its shells out to 20 sigma
+(542 ngspice analyses each) and stopped, since an undecided estimate is not
+a pass; at ss_cold it stopped while finding the amplifier's offset
+sensitivities, the amplifier deciding low at every differential it tried.
+The model, logic, reset and flow rows have no bench yet and are pending.
+
+Design benches, not rows of the specification (schematic, `signoff sim
+signoff/indigo_strobe.toml trip --corner CORNER --samples 0`, 2026-12-25):
+the replica resolves at code 7 at tt with a 276 mV `rbl` drop at
+sense-enable, and at code 5 at ss_cold with 332 mV, against the 140 to
+160 mV aimed for (`doc/design_notes.rst`).
 
 ## Running it
 

@@ -38,8 +38,8 @@ rdin15 din15_src din15 1k
 
 * delay code pins, held through 10 kOhm at the levels that parameters pin_code
 * (0 to 15) and pin_sel (0 or 1) ask for. Both are 0 in every bench of the
-* specification (code_sel low, pins low); the tracking check sets them with
-* signoff sim --at to carry a code found at another supply and temperature.
+* specification (code_sel low, pins low); a read run with signoff sim --at
+* pin_code=N --at pin_sel=1 takes a code found at another supply and temperature.
 .param pin_code=0 pin_sel=0
 vcode0 code0_src 0 {vdd*(pin_code-2*floor(pin_code/2))}
 vcode1 code1_src 0 {vdd*(floor(pin_code/2)-2*floor(pin_code/4))}

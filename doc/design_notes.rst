@@ -107,9 +107,10 @@ The read wordline starts at the end of a fixed start chain and ends at
 ``fire_r``, so near the resolving code the wordline is a short pulse whose
 width, and so the replica drop, changes by much more than one code step's
 share of the delay. The drop at the code below the resolving one was not
-measured. Not fixed: the calibration still gives 210 mV or more of data
-bitline differential at every corner (``read`` bench), above the 120 mV
-limit, at the cost of access time. The fix planned with the one below is to
+measured. Not fixed: the calibration still gives 205.6 mV or more of data
+bitline differential at every corner without mismatch (``read`` bench, CI run
+of commit ``f20ddfb``, schematic, 2026-12-25), above the 120 mV limit, at the
+cost of access time; under mismatch it does not (below). The fix planned with the one below is to
 start the read delay line from the wordline start, so that the code sets the
 wordline-to-sense interval itself.
 
@@ -140,15 +141,18 @@ Bitline differential under mismatch
 Over the ten fixed-seed mismatch samples of the ``read`` bench at tt
 (schematic, ``signoff sim signoff/indigo_strobe.toml read write --corner tt
 --samples 10``, 2026-12-25) every sample calibrated to code 7, yet the
-bitline differential at ``sae`` ranged from 48 mV to 227 mV against the
-120 mV limit, and the replica drop at ``sae`` from 103 mV to 293 mV. Cause:
-the read delay line runs from the clock, so one code step is about a tenth
-of the whole clock-to-sense delay, some 0.2 ns at tt, which is as long as
-the read wordline pulse itself (0.18 ns in the trip bench at tt). The pulse
-is the difference of the delay line and the wordline start chain, so the
+bitline differential at ``sae`` ranged from 48.1 mV to 472 mV against the
+120 mV limit, and the replica drop at ``sae`` from 103 mV to 495 mV; the CI
+run of commit ``f20ddfb`` gave the same ten values. Cause: the read delay
+line runs from the clock, so one code step is up to a tenth of the whole
+clock-to-sense delay (largest step 9.6% in the ``delay`` bench), by that
+estimate near 0.2 ns at tt, not measured directly, which is as long as the
+read wordline pulse itself (0.18 ns in the trip bench at tt). The pulse is
+the difference of the delay line and the wordline start chain, so the
 mismatch of either moves it by a large share, and the code search cannot
-trim it finer than one step; the replica amplifier's own offset, about
-11 mV sigma from the estimator's sensitivities, adds a smaller share. Not fixed; ``indigo_strobe:spec:bitline_mismatch`` in
+trim it finer than one step; the replica amplifier's own offset, 11.2 mV
+sigma from the estimator's sensitivities at tt (same CI run), adds a smaller
+share. Not fixed; ``indigo_strobe:spec:bitline_mismatch`` in
 ``signoff/pending`` holds it. The fix is the one planned above: start the
 read delay line from the wordline start, so that the code sets the
 wordline-to-sense interval in steps of a tenth of that interval.
@@ -163,3 +167,19 @@ the amplifier decided low at every input differential it tried. The cause
 has not been looked into yet; at the other four corners the same step
 passed. It bears only on the stretch row ``read_failure_worst``, which gave
 no value at any corner.
+
+Function bench measurement faults
+---------------------------------
+
+The first ``function`` runs of the day at all five corners (schematic,
+``signoff sim signoff/indigo_strobe.toml function --corner CORNER --samples
+0``, 2026-12-25) read every bit right but gave no figures, for two faults of
+the bench, not of the macro. The supply average ended one period after the
+last access's clock edge as measured at the ``clk`` pin, about 1 ps past the
+end of the run; the bench now runs 2 ns past its last edge. And the first
+read was timed, though the outputs it should change hold whatever the
+calibration trials left, so up to 11 bits had no crossing and the access
+figure read as a whole period; that read's data is still checked but it is
+no longer timed, and a test holds that every timed read changes all 16
+outputs. The same waveforms, measured again with both fixes, gave 0 errors
+and 1.79 to 3.21 ns of access, as the CI run of ``f20ddfb`` then did.

@@ -54,7 +54,7 @@ code 15 in use, and `code_sel` acts only after `cal_done`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit
+Every figure in the table below comes from one run: `.ci/run` on a clean clone of commit
 `f20ddfb`, which ran `signoff run signoff/indigo_strobe.toml` on the
 schematic (no block is laid out yet, so nothing is extracted), on
 2026-12-25; the run's `spec/values.csv` holds each value. The verdict was

@@ -19,23 +19,41 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + rbl rblb vdd_array vss array
 
+* data flops
+xdin0 clk_buf din0 d0 db0 vdd vss dff
+xdin1 clk_buf din1 d1 db1 vdd vss dff
+xdin2 clk_buf din2 d2 db2 vdd vss dff
+xdin3 clk_buf din3 d3 db3 vdd vss dff
+xdin4 clk_buf din4 d4 db4 vdd vss dff
+xdin5 clk_buf din5 d5 db5 vdd vss dff
+xdin6 clk_buf din6 d6 db6 vdd vss dff
+xdin7 clk_buf din7 d7 db7 vdd vss dff
+xdin8 clk_buf din8 d8 db8 vdd vss dff
+xdin9 clk_buf din9 d9 db9 vdd vss dff
+xdin10 clk_buf din10 d10 db10 vdd vss dff
+xdin11 clk_buf din11 d11 db11 vdd vss dff
+xdin12 clk_buf din12 d12 db12 vdd vss dff
+xdin13 clk_buf din13 d13 db13 vdd vss dff
+xdin14 clk_buf din14 d14 db14 vdd vss dff
+xdin15 clk_buf din15 d15 db15 vdd vss dff
+
 * column periphery
-xcol0 clk_buf din0 bl0 blb0 pre_b wr_en vdd_array vdd vss column
-xcol1 clk_buf din1 bl1 blb1 pre_b wr_en vdd_array vdd vss column
-xcol2 clk_buf din2 bl2 blb2 pre_b wr_en vdd_array vdd vss column
-xcol3 clk_buf din3 bl3 blb3 pre_b wr_en vdd_array vdd vss column
-xcol4 clk_buf din4 bl4 blb4 pre_b wr_en vdd_array vdd vss column
-xcol5 clk_buf din5 bl5 blb5 pre_b wr_en vdd_array vdd vss column
-xcol6 clk_buf din6 bl6 blb6 pre_b wr_en vdd_array vdd vss column
-xcol7 clk_buf din7 bl7 blb7 pre_b wr_en vdd_array vdd vss column
-xcol8 clk_buf din8 bl8 blb8 pre_b wr_en vdd_array vdd vss column
-xcol9 clk_buf din9 bl9 blb9 pre_b wr_en vdd_array vdd vss column
-xcol10 clk_buf din10 bl10 blb10 pre_b wr_en vdd_array vdd vss column
-xcol11 clk_buf din11 bl11 blb11 pre_b wr_en vdd_array vdd vss column
-xcol12 clk_buf din12 bl12 blb12 pre_b wr_en vdd_array vdd vss column
-xcol13 clk_buf din13 bl13 blb13 pre_b wr_en vdd_array vdd vss column
-xcol14 clk_buf din14 bl14 blb14 pre_b wr_en vdd_array vdd vss column
-xcol15 clk_buf din15 bl15 blb15 pre_b wr_en vdd_array vdd vss column
+xcol0 d0 db0 bl0 blb0 pre_b wr_en vdd_array vss column
+xcol1 d1 db1 bl1 blb1 pre_b wr_en vdd_array vss column
+xcol2 d2 db2 bl2 blb2 pre_b wr_en vdd_array vss column
+xcol3 d3 db3 bl3 blb3 pre_b wr_en vdd_array vss column
+xcol4 d4 db4 bl4 blb4 pre_b wr_en vdd_array vss column
+xcol5 d5 db5 bl5 blb5 pre_b wr_en vdd_array vss column
+xcol6 d6 db6 bl6 blb6 pre_b wr_en vdd_array vss column
+xcol7 d7 db7 bl7 blb7 pre_b wr_en vdd_array vss column
+xcol8 d8 db8 bl8 blb8 pre_b wr_en vdd_array vss column
+xcol9 d9 db9 bl9 blb9 pre_b wr_en vdd_array vss column
+xcol10 d10 db10 bl10 blb10 pre_b wr_en vdd_array vss column
+xcol11 d11 db11 bl11 blb11 pre_b wr_en vdd_array vss column
+xcol12 d12 db12 bl12 blb12 pre_b wr_en vdd_array vss column
+xcol13 d13 db13 bl13 blb13 pre_b wr_en vdd_array vss column
+xcol14 d14 db14 bl14 blb14 pre_b wr_en vdd_array vss column
+xcol15 d15 db15 bl15 blb15 pre_b wr_en vdd_array vss column
 
 * sense amplifiers, data
 xsa0 bl0 blb0 sae dout0 vdd vss sense_amp

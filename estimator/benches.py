@@ -254,7 +254,8 @@ xcell bl blb wl vdd_array vss bitcell
 .ic v(xcell.{cell.storage})=0 v(xcell.{cell.storage_bar})={vdd} {opposite}
 cbl bl 0 {WIRE['cbl_wire']}
 cblb blb 0 {WIRE['cbl_wire']}
-xcolumn clk din bl blb pre_b wr_en vdd_array vdd vss column
+xdin clk din d db vdd vss dff
+xcolumn d db bl blb pre_b wr_en vdd_array vss column
 xsa bl blb sae dout vdd vss sense_amp
 cdout dout 0 10f
 vclk clk_in 0 pulse(0 {vdd} 0.2n 50p 50p 5n 10n)

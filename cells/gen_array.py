@@ -5,7 +5,7 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
-LOAD_CELLS = 8
+LOAD_CELLS = 32
 
 # Estimated wire capacitance per cell pitch (metal 1 wordline across a 2.6 um
 # cell, metal 2 bitline along a 1.8 um cell, at about 0.12 fF/um with coupling)
@@ -43,7 +43,7 @@ def netlist(replica_only=False):
         lines.append(f"cwl{row}_r wl{row} vss {WORDLINE_FF}f")
 
     # write load cells that extend the replica bitline
-    lines.append("* replica load cells, wordlines grounded, 1.5 times a data bitline's cells")
+    lines.append("* replica load cells, wordlines grounded, three times a data bitline's cells")
     for load in range(LOAD_CELLS):
         lines.append(f"xl{load} rbl rblb vss vdd_array vss replica_cell")
 

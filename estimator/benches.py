@@ -17,6 +17,9 @@ WIRE = {"cbl_wire": "6f", "cwl_load": "30f", "cin_wire": "20f"}
 PRECHARGE_OFF_NS = 0.6
 WORDLINE_START_NS = 1.0
 
+# Amplifier nodes that must be back at the supply before a decision
+RESET_NODES = ("la", "lb", "da", "db")
+
 # Offsets beyond this would bring the preset decision within 100 mV of the test one
 LARGEST_OFFSET = 0.2
 
@@ -89,7 +92,7 @@ def calibration(session, deck_path, header, netlist, folder, root):
 # Threshold sigma check
 
 def sigma_check(session, header, geometries, vdd, folder, seeds=(1, 2, 3), copies=48):
-    """Threshold sigma of each (model, w, l) from constant-current thresholds of the kit's statistical models."""
+    """Threshold sigma and mean of each (model, w, l) from constant-current thresholds of the kit's statistical models."""
     header_text = Path(header).read_text()
     thresholds = {geometry: [] for geometry in geometries}
     for seed in seeds:
@@ -122,7 +125,9 @@ def sigma_check(session, header, geometries, vdd, folder, seeds=(1, 2, 3), copie
                 index = int(re.match(r"vt_g(\d+)c", name)[1])
                 thresholds[geometries[index]].append(value)
         session.run("remcirc")
-    return {geometry: float(np.std(values, ddof=1)) for geometry, values in thresholds.items()}
+    sigmas = {geometry: float(np.std(values, ddof=1)) for geometry, values in thresholds.items()}
+    means = {geometry: float(np.mean(values)) for geometry, values in thresholds.items()}
+    return sigmas, means
 
 
 # Amplifier offset
@@ -132,7 +137,11 @@ class Amplifier:
 
     def __init__(self, session, header, netlist, devices, vdd, folder):
         self.session, self.vdd, self.devices = session, vdd, devices
-        self.end_ns = 3.2
+        # Give the reset 3 ns between the two decisions, because at ss_cold the
+        # pair drains were still 0.6 V short of the supply after 0.85 ns and the
+        # preset decision then won every test decision
+        self.period_ns = 4.0
+        self.end_ns = self.period_ns + 1.6
         body = f"""
 vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
@@ -143,7 +152,7 @@ rinp test inp 1k
 rinn ref inn 1k
 cinp inp 0 {WIRE['cin_wire']}
 cinn inn 0 {WIRE['cin_wire']}
-vsae sae_in 0 pulse(0 {vdd} 0.3n 50p 50p 0.75n 1.6n)
+vsae sae_in 0 pulse(0 {vdd} 0.3n 50p 50p 0.75n {self.period_ns}n)
 rsae sae_in sae 100
 xsa inp inn sae out vdd vss sense_amp
 cout out 0 10f
@@ -156,10 +165,19 @@ cout out 0 10f
         # Step at 2 ps or less, because the latch's decision moved by 3 mV between 5 ps and 20 ps steps
         commands = [f"alter @{device.path('xsa')}[delvto] = {base + shift:.9g}"
                     for device, base, shift in zip(self.devices, self.base, shifts)]
-        commands += [f"alter vtest dc = {differential:.9g}", "save v(out)", f"tran 2p {self.end_ns}n",
+        reset_at = self.period_ns + 0.25
+        commands += [f"alter vtest dc = {differential:.9g}", "save v(out) " + " ".join(f"v(xsa.{node})" for node in RESET_NODES),
+                     f"tran 2p {self.end_ns}n",
                      "meas tran preset_out find v(out) at=1.2n", f"meas tran decided_out find v(out) at={self.end_ns - 0.05}n",
+                     *(f"meas tran reset_{node} min v(xsa.{node}) from={reset_at - 0.05}n to={reset_at}n"
+                       for node in RESET_NODES),
                      "destroy all"]
-        figures = parse_figures(self.session.run(*commands), ["preset_out", "decided_out"])
+        names = ["preset_out", "decided_out"] + [f"reset_{node}" for node in RESET_NODES]
+        figures = parse_figures(self.session.run(*commands), names)
+        reset_low = min(figures[f"reset_{node}"] for node in RESET_NODES)
+        if reset_low < 0.9 * self.vdd:
+            raise OutputError(f"the amplifier's latch and pair drains were reset only to {reset_low:.3f} V "
+                              "before the test decision")
         if figures["preset_out"] > 0.1 * self.vdd:
             raise OutputError(f"the amplifier's output was {figures['preset_out']:.3f} V after the preset decision, not low")
         return figures["decided_out"] > 0.5 * self.vdd
@@ -288,7 +306,10 @@ cwl wl 0 {WIRE['cwl_load']}
                      f"meas tran storage_start find v(xcell.{self.cell.storage}) at={WORDLINE_START_NS - 0.1}n",
                      f"meas tran storage_bar_start find v(xcell.{self.cell.storage_bar}) at={WORDLINE_START_NS - 0.1}n"]
         figures = parse_figures(self.session.run(*commands), ["wordline_time", "storage_start", "storage_bar_start"])
-        if figures["storage_start"] > 0.1 * self.vdd or figures["storage_bar_start"] < 0.9 * self.vdd:
+        # A cell shifted far enough may not hold its 0, which reads as a failure;
+        # the nominal cell must hold it, or the deck itself is wrong
+        lost = figures["storage_start"] > 0.1 * self.vdd or figures["storage_bar_start"] < 0.9 * self.vdd
+        if lost and not np.any(shifts):
             raise OutputError(f"the read cell holds {figures['storage_start']:.3f} V and {figures['storage_bar_start']:.3f} V "
                               "before its wordline rises, not a stored 0")
         return figures

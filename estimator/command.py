@@ -40,7 +40,7 @@ def check_sigmas(session, header, devices, vdd, folder):
     if any(device.mult != 1 for device in devices):
         raise OutputError("a device sets mult, which the single-device check does not model")
     report(f"checking threshold sigma of {len(geometries)} geometries against the kit's statistical models")
-    measured = benches.sigma_check(session, header, geometries, vdd, folder)
+    measured, thresholds = benches.sigma_check(session, header, geometries, vdd, folder)
     failures = []
     for geometry in geometries:
         formula = mismatch.threshold_sigma(*geometry)
@@ -52,6 +52,7 @@ def check_sigmas(session, header, devices, vdd, folder):
     if failures:
         raise OutputError(f"threshold sigma of {', '.join(failures)} differs from the kit's statistical run "
                           f"by more than {SIGMA_TOLERANCE:.0%}")
+    return thresholds
 
 
 def run(arguments):
@@ -90,7 +91,11 @@ def run(arguments):
         figure("wl_to_sae_ns", wl_to_sae_ns)
 
         # Check device sigmas against the kit
-        check_sigmas(session, header, cell.ordered() + amplifier, vdd, folder)
+        thresholds = check_sigmas(session, header, cell.ordered() + amplifier, vdd, folder)
+        access = cell.ordered()[0]
+        cutoff = (vdd - thresholds[(access.model, access.width, access.length)]) / access.sigma
+        figure("search_radius_sigma", cutoff)
+        report(f"searching out to {cutoff:.1f} sigma, where the access device's threshold reaches the supply")
 
         # Derive the amplifier offset from its sensitivities
         report(f"finding the offset sensitivity of {len(amplifier)} amplifier devices")
@@ -107,9 +112,10 @@ def run(arguments):
         nominal = read.differential(np.zeros(4))
         figure("bitline_nominal_mv", nominal * 1e3)
         report(f"failure below {need * 1e3:.1f} mV of differential, nominal {nominal * 1e3:.1f} mV")
-        settings = sampling.Settings(max_samples=arguments.max_samples)
+        settings = sampling.Settings(max_samples=arguments.max_samples, max_radius=cutoff)
         result = sampling.estimate(read.margins, 4, settings, report)
         figure("design_point_sigma", float(np.linalg.norm(result.design_point)))
+        figure("design_points", len(result.design_points))
         figure("pfail", result.pfail)
         figure("interval_ratio", result.interval_ratio)
         figure("simulations", session.analyses)

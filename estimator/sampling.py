@@ -20,6 +20,9 @@ class NoFailure(EstimatorError):
 class Settings:
     max_radius: float = 20.0
     shell_step: float = 2.0
+    shell_growth: float = 1.2
+    mixture_span: float = 0.5
+    mixture_points: int = 4
     radius_tolerance: float = 0.01
     refinements: int = 8
     gradient_step: float = 0.2
@@ -39,6 +42,7 @@ class Estimate:
     failures: int
     design_point: np.ndarray
     evaluations: int
+    design_points: tuple = ()
 
     @property
     def relative_error(self):
@@ -96,17 +100,29 @@ def boundary_along(limit, direction, low, high, tolerance):
     return optimize.brentq(margin, low, high, xtol=tolerance, maxiter=60)
 
 
+def shell_radii(settings):
+    """Shell radii: even steps to five steps out, then growing by a fixed ratio, ending at max_radius."""
+    radius = settings.shell_step
+    while radius < settings.max_radius - 1e-9:
+        yield radius
+        if radius < 5 * settings.shell_step - 1e-9:
+            radius += settings.shell_step
+        else:
+            radius *= settings.shell_growth
+    yield settings.max_radius
+
+
 def first_failing_shell(limit, settings, report):
     directions = shell_directions(limit.dimension)
-    radius, previous = settings.shell_step, 0.0
-    while radius <= settings.max_radius + 1e-9:
+    previous = 0.0
+    for radius in shell_radii(settings):
         margins = limit(radius * directions)
         failing = np.flatnonzero(margins < 0)
         report(f"shell at {radius:.1f} sigma: {len(failing)} of {len(directions)} directions fail")
         if len(failing):
             order = failing[np.argsort(margins[failing])]
             return previous, radius, directions[order]
-        previous, radius = radius, radius + settings.shell_step
+        previous = radius
     raise NoFailure(f"no failure within {settings.max_radius:g} sigma")
 
 
@@ -149,31 +165,55 @@ def refine(limit, point, settings, report):
     return best
 
 
-def design_point(limit, settings, report=print):
-    """Minimum-norm failure point within settings.max_radius, or NoFailure."""
+def design_points(limit, settings, report=print):
+    """Minimum-norm failure points of the separate failure regions that lie near the nearest one.
+
+    Every failing direction of the first failing shell (up to
+    settings.mixture_points of them) is taken to the boundary and refined.
+    Points that end in the same place are merged, and those within
+    settings.mixture_span sigma of the nearest are kept, so that two regions at
+    about the same distance are both sampled.
+    """
     origin = np.zeros(limit.dimension)
     if limit.one(origin) < 0:
         report("the nominal point fails")
-        return origin
+        return [origin]
 
     # Search shells of growing radius
     low, high, failing = first_failing_shell(limit, settings, report)
 
-    # Find the boundary along the failing directions
-    candidates = []
-    for direction in failing[:4]:
+    # Find the boundary along each failing direction and refine it
+    found = []
+    for direction in failing[:settings.mixture_points]:
         radius = boundary_along(limit, direction, low, high, settings.radius_tolerance)
-        candidates.append(radius * direction)
-    nearest = min(candidates, key=np.linalg.norm)
-    report(f"nearest boundary point on the shell grid: {np.linalg.norm(nearest):.3f} sigma")
+        report(f"boundary at {radius:.3f} sigma along a shell direction")
+        found.append(refine(limit, radius * direction, settings, report))
 
-    # Refine towards the minimum-norm point
-    return refine(limit, nearest, settings, report)
+    # Merge points of one region and keep those near the nearest
+    found.sort(key=np.linalg.norm)
+    nearest = np.linalg.norm(found[0])
+    kept = []
+    for point in found:
+        if np.linalg.norm(point) > nearest + settings.mixture_span:
+            continue
+        if any(np.linalg.norm(point - other) < max(0.1 * nearest, 10 * settings.radius_tolerance) for other in kept):
+            continue
+        kept.append(point)
+    report(f"{len(kept)} design point(s) kept, nearest at {nearest:.3f} sigma")
+    return kept
 
 
-def log_weights(points, mean):
-    """Log of the standard normal density over the shifted one at each point."""
-    return -points @ mean + 0.5 * (mean @ mean)
+def design_point(limit, settings, report=print):
+    """Minimum-norm failure point within settings.max_radius, or NoFailure."""
+    return design_points(limit, settings, report)[0]
+
+
+def log_weights(points, means):
+    """Log of the standard normal density over the equal mixture of unit normals about means, at each point."""
+    means = np.atleast_2d(means)
+    exponents = -0.5 * np.sum((points[:, None, :] - means[None, :, :]) ** 2, axis=2)
+    mixture = special.logsumexp(exponents, axis=1) - math.log(len(means))
+    return -0.5 * np.sum(points ** 2, axis=1) - mixture
 
 
 def summarise(log_terms, count):
@@ -188,17 +228,19 @@ def summarise(log_terms, count):
     return math.exp(scale) * mean, math.exp(scale) * math.sqrt(variance / count)
 
 
-def importance_sample(limit, mean, settings, report=print):
+def importance_sample(limit, means, settings, report=print):
+    means = np.atleast_2d(means)
     generator = np.random.default_rng(settings.seed)
     failed_logs, samples = [], 0
     while True:
         if samples >= settings.max_samples:
             raise EstimatorError(f"relative error still above {settings.relative_error} after {samples} samples")
 
-        # Draw one batch about the shifted mean
-        points = mean + generator.standard_normal((settings.batch, limit.dimension))
+        # Draw one batch from the mixture about the design points
+        components = generator.integers(len(means), size=settings.batch)
+        points = means[components] + generator.standard_normal((settings.batch, limit.dimension))
         margins = limit(points)
-        failed_logs.extend(log_weights(points[margins < 0], mean))
+        failed_logs.extend(log_weights(points[margins < 0], means))
         samples += len(points)
 
         # Stop once the relative error is met
@@ -213,10 +255,11 @@ def importance_sample(limit, mean, settings, report=print):
 def estimate(limit, dimension, settings=None, report=print):
     settings = settings or Settings()
     counted = Counted(limit, dimension)
-    point = design_point(counted, settings, report)
-    report(f"design point {np.array2string(point, precision=3)} at {np.linalg.norm(point):.3f} sigma")
-    pfail, error, samples, failures = importance_sample(counted, point, settings, report)
-    return Estimate(pfail, error, samples, failures, point, counted.evaluations)
+    points = design_points(counted, settings, report)
+    for point in points:
+        report(f"design point {np.array2string(point, precision=3)} at {np.linalg.norm(point):.3f} sigma")
+    pfail, error, samples, failures = importance_sample(counted, np.array(points), settings, report)
+    return Estimate(pfail, error, samples, failures, points[0], counted.evaluations, tuple(points))
 
 
 def tail(beta):

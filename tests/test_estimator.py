@@ -52,6 +52,34 @@ def test_linear_near_12_sigma():
     assert abs(result.pfail / exact - 1) < 0.2
 
 
+def test_linear_at_30_sigma():
+    print("linear boundary at 30 sigma, searched out to 40 sigma")
+    exact = sampling.tail(30.0)
+    result = run(linear(30.0), relative_error=0.15, max_radius=40.0)
+    print(f"estimate {result.pfail:.4e}, exact {exact:.4e}, design point at {np.linalg.norm(result.design_point):.3f}")
+    assert 1e-198 < exact < 1e-196
+    assert abs(np.linalg.norm(result.design_point) - 30.0) < 0.05
+    assert abs(result.pfail / exact - 1) < 0.2
+
+
+def test_two_regions_at_equal_distance():
+    print("two failure regions, both at 3.5 sigma")
+    first = np.array([0.8, 0.6, 0.0, 0.0])
+    second = np.array([0.0, 0.0, 0.6, -0.8])
+
+    def limit(points):
+        return np.minimum(3.5 - points @ first, 3.5 - points @ second)
+
+    result = run(limit, relative_error=0.1)
+    exact = 1 - (1 - sampling.tail(3.5)) ** 2
+    lower, upper = result.interval
+    print(f"{len(result.design_points)} design points, estimate {result.pfail:.4e} in [{lower:.4e}, {upper:.4e}], "
+          f"exact {exact:.4e}")
+    assert len(result.design_points) == 2
+    assert lower < exact < upper
+    assert abs(result.pfail / exact - 1) < 0.2
+
+
 def test_two_sigma_boundary_agrees_with_plain_monte_carlo():
     print("curved boundary at 2 sigma against plain Monte Carlo")
 
@@ -92,10 +120,10 @@ def test_nearest_of_two_regions(near, far):
     assert abs(result.pfail / exact - 1) < 0.2
 
 
-def test_no_failure_within_20_sigma_fails():
-    print("boundary at 25 sigma")
+def test_no_failure_within_reach_fails():
+    print("boundary at 25 sigma, searched out to 20 sigma")
     with pytest.raises(sampling.NoFailure):
-        run(linear(25.0))
+        run(linear(25.0), max_radius=20.0)
 
 
 def test_sample_limit_fails():

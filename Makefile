@@ -43,7 +43,8 @@ setup:
 stimuli:
 	$(PYTHON) cells/gen_array.py cells/array.spice
 	$(PYTHON) cells/gen_array.py --replica-only cells/array_replica.spice
-	for bench in function read write leakage trip; do \
+	$(PYTHON) benches/gen_probed_macro.py cells/sram16x16.spice benches/supply_macro.inc
+	for bench in function read write leakage trip supply; do \
 		$(PYTHON) benches/gen_stimulus.py $$bench benches/$${bench}_stimulus.inc || exit 1; \
 	done
 

@@ -5,6 +5,9 @@ function: calibration, then checkerboard and inverse at 100 MHz
 .include $ROOT/benches/macro_fixture.inc
 
 
+* KLU, because the sparse default took half as long again on the whole macro
+.options klu
+
 .control
 save clk rst_n cal_done cal_fail cal_code0 cal_code1 cal_code2 cal_code3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

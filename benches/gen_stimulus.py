@@ -72,6 +72,7 @@ def stimulus(bench):
         lines.append(pwl(name, points))
     stop = seq.cycle_start_ns(cycles - 1) + seq.IDLE_NS.get(bench, 0.0)
     lines.append(f".csparam stop_time = {stop:.1f}e-9")
+    lines.append(f".csparam first_access_time = {seq.cycle_start_ns(first):.1f}e-9")
     return "\n".join(lines) + "\n"
 
 

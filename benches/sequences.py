@@ -3,7 +3,7 @@
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 5.0
 RESET_CYCLES = 2
-CALIBRATION_CYCLES = 16
+CALIBRATION_CYCLES = 12
 WORDS = 16
 BITS = 16
 CHECKER = 0xAAAA
@@ -74,18 +74,28 @@ def trip_operations():
             ("read", 0, pattern(0), True, False)]
 
 
+def supply_operations():
+    """Return the supply breakdown bench accesses: the first 18 accesses of the function bench.
+
+    Writes and reads alternate from the third access on, as in the function
+    bench, whose supply figure averages the same alternation.
+    """
+    return function_operations()[:18]
+
+
 BENCHES = {
     "function": function_operations,
     "read": read_operations,
     "write": write_operations,
     "leakage": leakage_operations,
     "trip": trip_operations,
+    "supply": supply_operations,
 }
 
 # time run past the last clock edge: the leakage bench's idle wait, and for the
 # function bench a margin so that the supply average, which ends one period
 # after the last access's edge as measured at the clk pin, lies inside the run
-IDLE_NS = {"leakage": 60.0, "function": 2.0}
+IDLE_NS = {"leakage": 60.0, "function": 2.0, "supply": 2.0}
 
 
 def first_access_cycle():

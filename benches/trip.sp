@@ -4,6 +4,9 @@ trip: replica bitline drop at the calibrated code
 .include $ROOT/benches/trip_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc
 
+* KLU, because the sparse default took half as long again on the whole macro
+.options klu
+
 .control
 save clk rst_n cal_done cal_fail cal_code0 cal_code1 cal_code2 cal_code3
 + xmacro.sae xmacro.wl0 xmacro.rbl xmacro.rblb

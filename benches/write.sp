@@ -4,6 +4,9 @@ write: calibration, the opposite value, then the write that flips the farthest c
 .include $ROOT/benches/write_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc
 
+* KLU, because the sparse default took half as long again on the whole macro
+.options klu
+
 .control
 save clk rst_n dout15 xmacro.wl15 xmacro.xarray.xc15_15.q xmacro.xarray.xc15_15.qb
 tran 0.5n $&stop_time

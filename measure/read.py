@@ -6,13 +6,17 @@ from measure.function import near_rail
 from measure.report import clock_edges, run
 from measure.waves import crossings, sample
 from measure.wrdata import MeasureError
+from measure import waves as waves_module
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import sequences as seq  # noqa: E402
 
 COLUMNS = (0, 15)
 NAMES = (["clk", "rst_n", "cal_done", "cal_fail"] + [f"cal_code{bit}" for bit in range(4)]
-         + ["dout0", "dout15", "sae", "rbl", "rblb", "bl0", "blb0", "bl15", "blb15", "q_0", "q_15"])
+         + ["dout0", "dout15", "sae", "rbl", "rblb", "bl0", "blb0", "bl15", "blb15", "q_0", "q_15", "wl15", "resolved"])
+
+# the word the read bench reads, whose wordline is timed
+WORD = 15
 
 
 def calibration(waves, edges, first_access, half):
@@ -41,7 +45,7 @@ def analyse(waves, operations, first_cycle, period):
     if result is not None:
         figures["cal_cycles"], figures["cal_code"] = result
 
-    differentials, replica = [], []
+    differentials, replica, kicks, holdoffs, resolved = [], [], [], [], 0
     for index, (kind, _, data, measured, _) in enumerate(operations):
         if kind != "read" or not measured:
             continue
@@ -57,11 +61,22 @@ def analyse(waves, operations, first_cycle, period):
             sign = 1 if (data >> column) & 1 else -1
             difference = sample(*waves[f"bl{column}"], moment) - sample(*waves[f"blb{column}"], moment)
             differentials.append(sign * difference)
-        replica.append(sample(*waves["rbl"], start) - sample(*waves["rbl"], moment))
+        differential, kick = waves_module.replica_at_sense(waves, moment)
+        replica.append(differential)
+        kicks.append(kick)
+        raised = crossings(*waves[f"wl{WORD}"], half, +1, start=start, stop=moment)
+        if not raised:
+            raise MeasureError(f"no wordline before sense enable in the read at {start * 1e9:.2f} ns")
+        holdoffs.append(moment - waves_module.wordline_off(waves[f"wl{WORD}"], raised[0], start + period, supply))
+        if sample(*waves["resolved"], start + 0.9 * period) > half:
+            resolved += 1
     if not differentials:
         raise MeasureError("no measured read")
     figures["bitline_mv"] = min(differentials) * 1e3
     figures["replica_mv"] = min(replica) * 1e3
+    figures["kick_mv"] = max(kicks) * 1e3
+    figures["wl_off_to_sae_ns"] = min(holdoffs) * 1e9
+    figures["resolved_reads"] = resolved
     return figures, faults
 
 

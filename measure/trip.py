@@ -6,6 +6,7 @@ import numpy as np
 
 from measure.read import calibration
 from measure.report import clock_edges, run
+from measure import waves as waves_module
 from measure.waves import crossings, sample
 from measure.wrdata import MeasureError
 
@@ -15,9 +16,8 @@ import sequences as seq  # noqa: E402
 NAMES = (["clk", "rst_n", "cal_done", "cal_fail"] + [f"cal_code{bit}" for bit in range(4)]
          + ["sae", "wl", "rbl", "rblb"])
 
-
 def analyse(waves, operations, first_cycle, period):
-    """Return the replica drop at sae, the wordline-to-sae delay and width, and the code.
+    """Return the replica drop and differential at sae, the kick, the wordline timing and the code.
 
     The read wordline ends at sense-enable, so at the calibrated code it can
     be a pulse that never reaches the supply; its peak is reported.
@@ -42,11 +42,13 @@ def analyse(waves, operations, first_cycle, period):
     time_wl, level_wl = waves["wl"]
     inside = (np.asarray(time_wl) >= start) & (np.asarray(time_wl) <= start + period)
 
+    differential, kick = waves_module.replica_at_sense(waves, fired[0])
     figures["trip_mv"] = (sample(*waves["rbl"], start) - sample(*waves["rbl"], fired[0])) * 1e3
-    figures["reference_mv"] = (sample(*waves["rbl"], fired[0]) - sample(*waves["rblb"], fired[0])) * 1e3
+    figures["replica_mv"] = differential * 1e3
+    figures["kick_mv"] = kick * 1e3
     figures["wl_to_sae_ns"] = (fired[0] - raised[0]) * 1e9
     figures["wl_width_ns"] = (dropped[0] - raised[0]) * 1e9
-    figures["wl_off_to_sae_ns"] = (fired[0] - dropped[0]) * 1e9
+    figures["wl_off_to_sae_ns"] = (fired[0] - waves_module.wordline_off(waves["wl"], raised[0], start + period, supply)) * 1e9
     figures["wl_peak_v"] = float(np.max(np.asarray(level_wl)[inside]))
     return figures
 

@@ -48,3 +48,28 @@ def average(time, value, start, stop):
     values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
     area = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2
     return float(area / (stop - start))
+
+
+# time after sense-enable over which the amplifiers' kickback is taken
+KICK_WINDOW = 0.5e-9
+
+
+def replica_at_sense(waves, moment):
+    """Return the replica differential (rblb less rbl) at moment and the common-mode kick after it, in volts."""
+    time, rbl = (np.asarray(values) for values in waves["rbl"])
+    rblb = np.interp(time, *waves["rblb"])
+    common = 0.5 * (rbl + rblb)
+    inside = (time >= moment) & (time <= moment + KICK_WINDOW)
+    if not np.any(inside):
+        raise MeasureError(f"no replica samples in the {KICK_WINDOW * 1e9:.1f} ns after sense-enable")
+    differential = sample(*waves["rblb"], moment) - sample(*waves["rbl"], moment)
+    kick = float(np.interp(moment, time, common) - np.min(common[inside]))
+    return differential, kick
+
+
+def wordline_off(wave, raised, stop, supply):
+    """Return when a wordline that rose at raised first falls below a tenth of the supply, before stop."""
+    fallen = crossings(*wave, 0.1 * supply, -1, start=raised, stop=stop)
+    if not fallen:
+        raise MeasureError(f"the wordline that rose at {raised * 1e9:.2f} ns does not fall below a tenth of the supply")
+    return fallen[0]

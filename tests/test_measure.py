@@ -198,7 +198,7 @@ def calibrated(time):
 
 
 def test_read_known_answer_and_sign():
-    print("read: 150 mV right way at column 0, 90 mV at column 15, replica 140 mV")
+    print("read: 150 mV right way at column 0, 90 mV at column 15, replica 140 mV, kick 200 mV")
     from measure import read
     operations = [("write", 1, 0xAAAA, False, False), ("read", 1, 0xAAAA, True, False)]
     first = 3
@@ -209,25 +209,39 @@ def test_read_known_answer_and_sign():
     sae = start + 1.5e-9
     waves["sae"] = (time, ramp(time, sae - 50e-12, 100e-12, 0, SUPPLY))
     fall = ramp(time, start + 1e-9, 0.5e-9, 0, 1)
+    kick = ramp(time, sae, 0.2e-9, 0, 0.2) - ramp(time, sae + 0.2e-9, 1e-9, 0, 0.2)
     # bit 0 of 0xAAAA is 0, so blb0 stays high; bit 15 is 1, so blb15 falls
     waves["bl0"] = (time, SUPPLY - 0.15 * fall)
     waves["blb0"] = (time, np.full_like(time, SUPPLY))
     waves["bl15"] = (time, np.full_like(time, SUPPLY))
     waves["blb15"] = (time, SUPPLY - 0.09 * fall)
-    waves["rbl"] = (time, SUPPLY - 0.14 * fall)
-    waves["rblb"] = (time, np.full_like(time, SUPPLY - 0.15))
+    waves["rbl"] = (time, SUPPLY - 0.29 * fall - kick)
+    waves["rblb"] = (time, np.full_like(time, SUPPLY - 0.15) - kick)
+    # wordline below a tenth of the supply 0.21 ns before sae; resolved after sae
+    waves["wl15"] = (time, ramp(time, start + 0.9e-9, 100e-12, 0, SUPPLY) - ramp(time, sae - 0.3e-9, 100e-12, 0, SUPPLY))
+    waves["resolved"] = (time, ramp(time, sae + 0.3e-9, 100e-12, 0, SUPPLY))
     for name in ("q_0", "q_15", "dout0", "dout15"):
         waves[name] = (time, np.full_like(time, SUPPLY))
     figures, faults = read.analyse(waves, operations, first, PERIOD)
     assert faults == []
     assert figures["bitline_mv"] == pytest.approx(90, abs=1)
     assert figures["replica_mv"] == pytest.approx(140, abs=1)
+    assert figures["kick_mv"] == pytest.approx(200, abs=1)
+    assert figures["wl_off_to_sae_ns"] == pytest.approx(0.21, abs=0.01)
+    assert figures["resolved_reads"] == 1
     assert figures["cal_cycles"] == 2 and figures["cal_code"] == 5
 
-    print("read: a differential the wrong way is negative")
+    print("read: a differential the wrong way is negative, an unresolved replica counts none")
     waves["bl0"], waves["blb0"] = waves["blb0"], waves["bl0"]
+    waves["resolved"] = (time, np.zeros_like(time))
     figures, _ = read.analyse(waves, operations, first, PERIOD)
     assert figures["bitline_mv"] == pytest.approx(-150, abs=1)
+    assert figures["resolved_reads"] == 0
+
+    print("read: a wordline still high at sae gives a negative hold-off")
+    waves["wl15"] = (time, ramp(time, start + 0.9e-9, 100e-12, 0, SUPPLY) - ramp(time, sae + 0.1e-9, 100e-12, 0, SUPPLY))
+    figures, _ = read.analyse(waves, operations, first, PERIOD)
+    assert figures["wl_off_to_sae_ns"] < 0
 
 
 def test_write_known_answer():
@@ -287,9 +301,11 @@ def test_trip_known_answer():
     figures = trip.analyse(waves, operations, first, PERIOD)
     assert figures["wl_to_sae_ns"] == pytest.approx(0.3, abs=0.01)
     assert figures["trip_mv"] == pytest.approx(150, abs=1)
-    assert figures["reference_mv"] == pytest.approx(0, abs=1)
+    assert figures["replica_mv"] == pytest.approx(0, abs=1)
+    assert figures["kick_mv"] == pytest.approx(75, abs=1)
     assert figures["wl_width_ns"] == pytest.approx(0.5, abs=0.01)
-    assert figures["wl_off_to_sae_ns"] == pytest.approx(-0.2, abs=0.01)
+    # the wordline falls below a tenth of the supply at 1.78 ns, after sae at 1.5 ns
+    assert figures["wl_off_to_sae_ns"] == pytest.approx(-0.28, abs=0.01)
     assert figures["wl_peak_v"] == pytest.approx(SUPPLY, abs=0.01)
     assert figures["cal_code"] == 5
 

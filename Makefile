@@ -3,6 +3,8 @@
 VERILATOR ?= verilator
 NGSPICE   ?= ngspice
 PYTHON    ?= python3
+MAGIC     ?= magic
+PDK       ?= sky130A
 # A whole-macro ngspice run takes about 3 GB, so sign-off runs six at a time
 SIGNOFF_JOBS ?= 6
 
@@ -11,7 +13,7 @@ RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
-.PHONY: all cosim test check-tools setup stimuli typical signoff ci
+.PHONY: all cosim test check-tools setup stimuli layout typical signoff ci
 
 all: cosim
 
@@ -35,6 +37,14 @@ $(COSIM_SO): $(RTL) | check-tools
 		$(RTL_TOP).v $(CURDIR)/rtl/cal_fsm.sv
 	@test -s $@ || { echo "error: vlnggen did not build $@" >&2; exit 1; }
 
+# Draw the cells and the array, in that order, into build/layout
+LAYOUTS := bitcell replica_cell array
+
+layout:
+	for block in $(LAYOUTS); do \
+		$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$$block.tcl || exit 1; \
+	done
+
 # Install the Python packages the project imports
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
@@ -53,13 +63,13 @@ test: setup cosim
 	$(PYTHON) -B -m pytest -p no:cacheprovider -v -s tests
 
 # Run the macro at the typical corner: calibration and checkerboard
-typical: setup cosim
+typical: setup cosim layout
 	signoff sim signoff/indigo_strobe.toml function --corner tt --samples 0
 
 # Run every sign-off configuration, then list what is still open
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim
+signoff: cosim layout
 	status=0; for config in $(CONFIGS); do \
 		echo "signoff: $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \

@@ -5,21 +5,27 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
-LOAD_CELLS = 32
+LOAD_COLUMNS = ("a", "b")
 
-# Estimated wire capacitance per cell pitch (metal 1 wordline across a 2.6 um
-# cell, metal 2 bitline along a 1.8 um cell, at about 0.12 fF/um with coupling)
-WORDLINE_FF = 0.31
-BITLINE_FF = 0.22
+# Estimated wire capacitance per cell pitch, for the cells that the reduced
+# deck leaves out (metal 1 wordline across a 5.40 um cell, metal 2 bitline
+# along a 2.82 um cell, at about 0.12 fF/um with coupling). Every cell that is
+# instantiated brings its own extracted wire.
+WORDLINE_FF = 0.65
+BITLINE_FF = 0.34
 
 
 def netlist(replica_only=False):
     """Return the array subcircuit as text.
 
+    The cells are listed as layout/array.tcl places them: 16 rows of 16 data
+    cells, the replica cell at the far end of each wordline, then two load
+    columns of replica cells with their wordlines at vss, whose bitlines are
+    strapped to rbl and rblb above the top row.
+
     With replica_only, only the replica column, its load cells and the
     selected row 0 of data cells are kept, for the short calibration decks.
-    The other data cells are left out, so their wordlines carry wire only
-    and the data bitlines carry wire and row 0.
+    The data cells left out are replaced by their estimated wire alone.
     """
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     bitlines = " ".join(f"bl{column} blb{column}" for column in range(COLUMNS))
@@ -30,32 +36,25 @@ def netlist(replica_only=False):
         f".subckt array {wordlines} {bitlines} rbl rblb vdd_array vss",
     ]
 
-    # write data cells row by row
+    # write each row: data cells, replica cell, load cells
     for row in range(ROWS):
         lines.append(f"* row {row}")
         for column in range(COLUMNS):
             if row == 0 or not replica_only:
                 lines.append(f"xc{row}_{column} bl{column} blb{column} wl{row} vdd_array vss bitcell")
-            lines.append(f"cwl{row}_{column} wl{row} vss {WORDLINE_FF}f")
-
-        # replica cell at the far end of the wordline
+        if replica_only and row > 0:
+            lines.append(f"cwl{row} wl{row} vss {COLUMNS * WORDLINE_FF:.2f}f")
         lines.append(f"xr{row} rbl rblb wl{row} vdd_array vss replica_cell")
-        lines.append(f"cwl{row}_r wl{row} vss {WORDLINE_FF}f")
+        for name in LOAD_COLUMNS:
+            lines.append(f"xl{name}{row} rbl rblb vss vdd_array vss replica_cell")
 
-    # write load cells that extend the replica bitline
-    lines.append("* replica load cells, wordlines grounded, three times a data bitline's cells")
-    for load in range(LOAD_CELLS):
-        lines.append(f"xl{load} rbl rblb vss vdd_array vss replica_cell")
-
-    # write bitline wire per cell pitch
-    lines.append("* bitline wire")
-    for column in range(COLUMNS):
-        total = ROWS * BITLINE_FF
-        lines.append(f"cbl{column} bl{column} vss {total:.2f}f")
-        lines.append(f"cblb{column} blb{column} vss {total:.2f}f")
-    replica_total = (ROWS + LOAD_CELLS) * BITLINE_FF
-    lines.append(f"crbl rbl vss {replica_total:.2f}f")
-    lines.append(f"crblb rblb vss {replica_total:.2f}f")
+    # write the wire of the data cells left out
+    if replica_only:
+        lines.append("* bitline wire of rows 1 to 15")
+        for column in range(COLUMNS):
+            total = (ROWS - 1) * BITLINE_FF
+            lines.append(f"cbl{column} bl{column} vss {total:.2f}f")
+            lines.append(f"cblb{column} blb{column} vss {total:.2f}f")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 

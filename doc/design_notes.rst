@@ -183,3 +183,26 @@ figure read as a whole period; that read's data is still checked but it is
 no longer timed, and a test holds that every timed read changes all 16
 outputs. The same waveforms, measured again with both fixes, gave 0 errors
 and 1.79 to 3.21 ns of access, as the CI run of ``f20ddfb`` then did.
+
+Bitline via lost in the bitcell's GDS
+-------------------------------------
+
+The first drawn bitcell was clean in Magic's DRC but failed LVS: both access
+devices were cut off from ``bl`` and ``blb``. Its ``via1`` was painted at the
+0.15 um size of the cut, while Magic's ``via1`` is drawn at the size of the
+metal it joins (0.26 um for one cut), so the GDS that Magic wrote held no cut
+at all. The via is now drawn at 0.26 um, and ``signoff run
+signoff/bitcell.toml`` matches six devices and five ports.
+
+Replica bitlines loaded unequally in the drawn array
+----------------------------------------------------
+
+The first drawn array put 3.5% more capacitance on ``rbl`` than on ``rblb``
+at tt (``signoff run signoff/array.toml``, 2026-12-25: 47.9 fF against
+46.2 fF), over the 2% that keeps the replica amplifier's kick common mode.
+Every ``rbl`` line had two grounded neighbours on metal 2 (``blb15`` and the
+vdd strap), while the outer ``rblb`` line sat at the array's edge with none.
+A third supply strap at the far edge, tied to the ground rails, gives it one.
+The difference is now 1.41 to 1.53% over the five corners. What remains
+comes from the replica cell itself, whose ``q`` node lies beside ``bl``
+while ``qb`` is tied to the supply.

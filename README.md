@@ -110,7 +110,9 @@ These two commands do all the set-up on a fresh machine:
 
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
 at one corner. `make stimuli` regenerates the array netlists and the bench
-stimuli from their scripts.
+stimuli from their scripts. `make layout` draws the bitcell, the replica cell
+and the array in Magic into `build/layout/`; `make typical` and `make signoff`
+do it first, since the benches simulate the extracted cells.
 
 ## Files
 
@@ -121,6 +123,7 @@ stimuli from their scripts.
 | `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py` |
 | `measure/` | The measurements the macro benches make from their waveforms |
 | `estimator/` | Read-failure estimator (the `yield` bench) |
+| `layout/` | Magic scripts of the drawn blocks, their shared cell drawing in `layout/include/`, and a picture of each |
 | `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |
 | `doc/` | Design review table and design notes |
 | `tests/` | Tests run by CI; inputs written by the project are in `tests/cases/` |

@@ -7,12 +7,13 @@ ROWS = 16
 COLUMNS = 16
 LOAD_COLUMNS = ("a", "b")
 
-# Estimated wire capacitance per cell pitch, for the cells that the reduced
-# deck leaves out (metal 1 wordline across a 5.40 um cell, metal 2 bitline
-# along a 2.82 um cell, at about 0.12 fF/um with coupling). Every cell that is
-# instantiated brings its own extracted wire.
+# Wire capacitance per cell pitch, for the cells that the reduced deck leaves
+# out; every cell that is instantiated brings its own extracted wire. The
+# wordline is estimated (metal 1 across a 5.40 um cell at about 0.12 fF/um).
+# The bitline figure is the extracted array's bl0 at tt, 13.6 fF, less the
+# schematic's 4.3 fF of junctions, over 16 cells (benches/bitline_cap.sp).
 WORDLINE_FF = 0.65
-BITLINE_FF = 0.34
+BITLINE_FF = 0.58
 
 
 def netlist(replica_only=False):

@@ -5,8 +5,8 @@ NGSPICE   ?= ngspice
 PYTHON    ?= python3
 MAGIC     ?= magic
 PDK       ?= sky130A
-# A whole-macro ngspice run takes about 3 GB, so sign-off runs six at a time
-SIGNOFF_JOBS ?= 6
+# A whole-macro ngspice run takes about 2.4 GB, so eight fit in 23 GB
+SIGNOFF_JOBS ?= 8
 
 RTL_TOP   := cal_fsm_cosim
 RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv

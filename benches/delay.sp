@@ -1,328 +1,219 @@
-delay line code sweep
+delay: read line over every code in place, far-cell wordline pulse, write window
+.include $ROOT/cells/array_replica.spice
+
+* One write, then a read of word 0 at each code from 0 to 15, one a cycle.
+* The read path is the macro's own (timing, decoder, row 0 and the replica
+* column, both delay lines, the amplifiers on sae), with the code pins
+* driven through 2 kOhm as from the calibration logic.
 
 vdd vdd 0 {vdd}
+vref_src vref_src 0 {vdd-0.15}
+rref vref_src vref 2k
+cref vref 0 2p
 
-* input buffer
-vsource source 0 pwl(0 0 1n 0 1.06n {vdd} 6n {vdd} 6.06n 0)
-rsource source drive 1k
-xbp1 mid drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn1 mid drive 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbp2 in mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbn2 in mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* clock, access and code inputs through a real source impedance
+vclk clk_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 4.9n 10n)
+rclk clk_src clk 300
+vce ce 0 {vdd}
+vwe we_src 0 pwl(0 {vdd} 7n {vdd} 7.1n 0)
+rwe we_src we 1k
+vcode0 code_drive0 0 pulse(0 {vdd} 17n 0.1n 0.1n 9.9n 20n)
+rcode0 code_drive0 code0 2k
+vcode1 code_drive1 0 pulse(0 {vdd} 27n 0.1n 0.1n 19.9n 40n)
+rcode1 code_drive1 code1 2k
+vcode2 code_drive2 0 pulse(0 {vdd} 47n 0.1n 0.1n 39.9n 80n)
+rcode2 code_drive2 code2 2k
+vcode3 code_drive3 0 pulse(0 {vdd} 87n 0.1n 0.1n 79.9n 160n)
+rcode3 code_drive3 code3 2k
 
-* one line per code, bits tied through 1k as from a logic output
-xline0 in out0 lo0 lo0 lo0 lo0 vdd 0 delay_line
-cout0 out0 0 20f
-rhi0 hi0 vdd 1k
-rlo0 lo0 0 1k
-xline1 in out1 hi1 lo1 lo1 lo1 vdd 0 delay_line
-cout1 out1 0 20f
-rhi1 hi1 vdd 1k
-rlo1 lo1 0 1k
-xline2 in out2 lo2 hi2 lo2 lo2 vdd 0 delay_line
-cout2 out2 0 20f
-rhi2 hi2 vdd 1k
-rlo2 lo2 0 1k
-xline3 in out3 hi3 hi3 lo3 lo3 vdd 0 delay_line
-cout3 out3 0 20f
-rhi3 hi3 vdd 1k
-rlo3 lo3 0 1k
-xline4 in out4 lo4 lo4 hi4 lo4 vdd 0 delay_line
-cout4 out4 0 20f
-rhi4 hi4 vdd 1k
-rlo4 lo4 0 1k
-xline5 in out5 hi5 lo5 hi5 lo5 vdd 0 delay_line
-cout5 out5 0 20f
-rhi5 hi5 vdd 1k
-rlo5 lo5 0 1k
-xline6 in out6 lo6 hi6 hi6 lo6 vdd 0 delay_line
-cout6 out6 0 20f
-rhi6 hi6 vdd 1k
-rlo6 lo6 0 1k
-xline7 in out7 hi7 hi7 hi7 lo7 vdd 0 delay_line
-cout7 out7 0 20f
-rhi7 hi7 vdd 1k
-rlo7 lo7 0 1k
-xline8 in out8 lo8 lo8 lo8 hi8 vdd 0 delay_line
-cout8 out8 0 20f
-rhi8 hi8 vdd 1k
-rlo8 lo8 0 1k
-xline9 in out9 hi9 lo9 lo9 hi9 vdd 0 delay_line
-cout9 out9 0 20f
-rhi9 hi9 vdd 1k
-rlo9 lo9 0 1k
-xline10 in out10 lo10 hi10 lo10 hi10 vdd 0 delay_line
-cout10 out10 0 20f
-rhi10 hi10 vdd 1k
-rlo10 lo10 0 1k
-xline11 in out11 hi11 hi11 lo11 hi11 vdd 0 delay_line
-cout11 out11 0 20f
-rhi11 hi11 vdd 1k
-rlo11 lo11 0 1k
-xline12 in out12 lo12 lo12 hi12 hi12 vdd 0 delay_line
-cout12 out12 0 20f
-rhi12 hi12 vdd 1k
-rlo12 lo12 0 1k
-xline13 in out13 hi13 lo13 hi13 hi13 vdd 0 delay_line
-cout13 out13 0 20f
-rhi13 hi13 vdd 1k
-rlo13 lo13 0 1k
-xline14 in out14 lo14 hi14 hi14 hi14 vdd 0 delay_line
-cout14 out14 0 20f
-rhi14 hi14 vdd 1k
-rlo14 lo14 0 1k
-xline15 in out15 hi15 hi15 hi15 hi15 vdd 0 delay_line
-cout15 out15 0 20f
-rhi15 hi15 vdd 1k
-rlo15 lo15 0 1k
+* read path
+xtiming clk ce we 0 0 fire_r fire_w start_rd start_wr clk_buf pre_b wlen wr_en sae rbl rblb vref vdd vdd 0 timing
+xdecoder clk_buf 0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
+xdelay_read start_rd fire_r code0 code1 code2 code3 vdd 0 delay_line
+xdelay_write start_wr fire_w vdd 0 write_delay
+xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 rbl rblb vdd 0 array
+xsa_replica rblb rbl sae resolved vdd 0 replica_amp
+xdin0 clk_buf din0 d0 db0 vdd 0 dff
+xcol0 d0 db0 bl0 blb0 pre_b wr_en vdd 0 column
+xsa0 bl0 blb0 sae dout0 vdd 0 sense_amp
+cdout0 dout0 0 10f
+vdin0 din0 0 {vdd*0}
+xdin1 clk_buf din1 d1 db1 vdd 0 dff
+xcol1 d1 db1 bl1 blb1 pre_b wr_en vdd 0 column
+xsa1 bl1 blb1 sae dout1 vdd 0 sense_amp
+cdout1 dout1 0 10f
+vdin1 din1 0 {vdd*1}
+xdin2 clk_buf din2 d2 db2 vdd 0 dff
+xcol2 d2 db2 bl2 blb2 pre_b wr_en vdd 0 column
+xsa2 bl2 blb2 sae dout2 vdd 0 sense_amp
+cdout2 dout2 0 10f
+vdin2 din2 0 {vdd*0}
+xdin3 clk_buf din3 d3 db3 vdd 0 dff
+xcol3 d3 db3 bl3 blb3 pre_b wr_en vdd 0 column
+xsa3 bl3 blb3 sae dout3 vdd 0 sense_amp
+cdout3 dout3 0 10f
+vdin3 din3 0 {vdd*1}
+xdin4 clk_buf din4 d4 db4 vdd 0 dff
+xcol4 d4 db4 bl4 blb4 pre_b wr_en vdd 0 column
+xsa4 bl4 blb4 sae dout4 vdd 0 sense_amp
+cdout4 dout4 0 10f
+vdin4 din4 0 {vdd*0}
+xdin5 clk_buf din5 d5 db5 vdd 0 dff
+xcol5 d5 db5 bl5 blb5 pre_b wr_en vdd 0 column
+xsa5 bl5 blb5 sae dout5 vdd 0 sense_amp
+cdout5 dout5 0 10f
+vdin5 din5 0 {vdd*1}
+xdin6 clk_buf din6 d6 db6 vdd 0 dff
+xcol6 d6 db6 bl6 blb6 pre_b wr_en vdd 0 column
+xsa6 bl6 blb6 sae dout6 vdd 0 sense_amp
+cdout6 dout6 0 10f
+vdin6 din6 0 {vdd*0}
+xdin7 clk_buf din7 d7 db7 vdd 0 dff
+xcol7 d7 db7 bl7 blb7 pre_b wr_en vdd 0 column
+xsa7 bl7 blb7 sae dout7 vdd 0 sense_amp
+cdout7 dout7 0 10f
+vdin7 din7 0 {vdd*1}
+xdin8 clk_buf din8 d8 db8 vdd 0 dff
+xcol8 d8 db8 bl8 blb8 pre_b wr_en vdd 0 column
+xsa8 bl8 blb8 sae dout8 vdd 0 sense_amp
+cdout8 dout8 0 10f
+vdin8 din8 0 {vdd*0}
+xdin9 clk_buf din9 d9 db9 vdd 0 dff
+xcol9 d9 db9 bl9 blb9 pre_b wr_en vdd 0 column
+xsa9 bl9 blb9 sae dout9 vdd 0 sense_amp
+cdout9 dout9 0 10f
+vdin9 din9 0 {vdd*1}
+xdin10 clk_buf din10 d10 db10 vdd 0 dff
+xcol10 d10 db10 bl10 blb10 pre_b wr_en vdd 0 column
+xsa10 bl10 blb10 sae dout10 vdd 0 sense_amp
+cdout10 dout10 0 10f
+vdin10 din10 0 {vdd*0}
+xdin11 clk_buf din11 d11 db11 vdd 0 dff
+xcol11 d11 db11 bl11 blb11 pre_b wr_en vdd 0 column
+xsa11 bl11 blb11 sae dout11 vdd 0 sense_amp
+cdout11 dout11 0 10f
+vdin11 din11 0 {vdd*1}
+xdin12 clk_buf din12 d12 db12 vdd 0 dff
+xcol12 d12 db12 bl12 blb12 pre_b wr_en vdd 0 column
+xsa12 bl12 blb12 sae dout12 vdd 0 sense_amp
+cdout12 dout12 0 10f
+vdin12 din12 0 {vdd*0}
+xdin13 clk_buf din13 d13 db13 vdd 0 dff
+xcol13 d13 db13 bl13 blb13 pre_b wr_en vdd 0 column
+xsa13 bl13 blb13 sae dout13 vdd 0 sense_amp
+cdout13 dout13 0 10f
+vdin13 din13 0 {vdd*1}
+xdin14 clk_buf din14 d14 db14 vdd 0 dff
+xcol14 d14 db14 bl14 blb14 pre_b wr_en vdd 0 column
+xsa14 bl14 blb14 sae dout14 vdd 0 sense_amp
+cdout14 dout14 0 10f
+vdin14 din14 0 {vdd*0}
+xdin15 clk_buf din15 d15 db15 vdd 0 dff
+xcol15 d15 db15 bl15 blb15 pre_b wr_en vdd 0 column
+xsa15 bl15 blb15 sae dout15 vdd 0 sense_amp
+cdout15 dout15 0 10f
+vdin15 din15 0 {vdd*1}
+
+* wire across the columns and along the decoder, as in the macro
+cw_clk_buf clk_buf 0 6f
+cw_pre_b pre_b 0 6f
+cw_wr_en wr_en 0 6f
+cw_sae sae 0 6f
+cw_wlen wlen 0 4f
+
+* KLU, because the sparse default took half as long again on the macro
+.options klu
 
 .control
-save in out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
-tran 10p 10n
+save clk start_rd fire_r wl0 sae rbl rblb resolved
+tran 10p 172n
 let supply = @vdd[dc]
 let half = supply / 2
-
-* measure every code
-let delay0 = -1
-meas tran delay0 trig v(in) val=$&half rise=1 targ v(out0) val=$&half rise=1
-let delay1 = -1
-meas tran delay1 trig v(in) val=$&half rise=1 targ v(out1) val=$&half rise=1
-let delay2 = -1
-meas tran delay2 trig v(in) val=$&half rise=1 targ v(out2) val=$&half rise=1
-let delay3 = -1
-meas tran delay3 trig v(in) val=$&half rise=1 targ v(out3) val=$&half rise=1
-let delay4 = -1
-meas tran delay4 trig v(in) val=$&half rise=1 targ v(out4) val=$&half rise=1
-let delay5 = -1
-meas tran delay5 trig v(in) val=$&half rise=1 targ v(out5) val=$&half rise=1
-let delay6 = -1
-meas tran delay6 trig v(in) val=$&half rise=1 targ v(out6) val=$&half rise=1
-let delay7 = -1
-meas tran delay7 trig v(in) val=$&half rise=1 targ v(out7) val=$&half rise=1
-let delay8 = -1
-meas tran delay8 trig v(in) val=$&half rise=1 targ v(out8) val=$&half rise=1
-let delay9 = -1
-meas tran delay9 trig v(in) val=$&half rise=1 targ v(out9) val=$&half rise=1
-let delay10 = -1
-meas tran delay10 trig v(in) val=$&half rise=1 targ v(out10) val=$&half rise=1
-let delay11 = -1
-meas tran delay11 trig v(in) val=$&half rise=1 targ v(out11) val=$&half rise=1
-let delay12 = -1
-meas tran delay12 trig v(in) val=$&half rise=1 targ v(out12) val=$&half rise=1
-let delay13 = -1
-meas tran delay13 trig v(in) val=$&half rise=1 targ v(out13) val=$&half rise=1
-let delay14 = -1
-meas tran delay14 trig v(in) val=$&half rise=1 targ v(out14) val=$&half rise=1
-let delay15 = -1
-meas tran delay15 trig v(in) val=$&half rise=1 targ v(out15) val=$&half rise=1
-let reset = -1
-meas tran reset trig v(in) val=$&half fall=1 targ v(out15) val=$&half fall=1
-
-* stop on any failed measure
+let tenth = supply / 10
 let failed = 0
-if reset <= 0
-  let failed = 1
-end
-if delay0 <= 0
-  let failed = 1
-end
-if delay1 <= 0
-  let failed = 1
-end
-if delay2 <= 0
-  let failed = 1
-end
-if delay3 <= 0
-  let failed = 1
-end
-if delay4 <= 0
-  let failed = 1
-end
-if delay5 <= 0
-  let failed = 1
-end
-if delay6 <= 0
-  let failed = 1
-end
-if delay7 <= 0
-  let failed = 1
-end
-if delay8 <= 0
-  let failed = 1
-end
-if delay9 <= 0
-  let failed = 1
-end
-if delay10 <= 0
-  let failed = 1
-end
-if delay11 <= 0
-  let failed = 1
-end
-if delay12 <= 0
-  let failed = 1
-end
-if delay13 <= 0
-  let failed = 1
-end
-if delay14 <= 0
-  let failed = 1
-end
-if delay15 <= 0
-  let failed = 1
+
+* write window, the first wordline pulse
+meas tran write_rise when v(wl0)=$&half rise=1
+meas tran write_fall when v(wl0)=$&half fall=1
+let write_window_ns = (write_fall - write_rise) * 1e9
+
+* every read: line delay, far-cell pulse, hold-off, replica differential
+let line = vector(16)
+let pulse = vector(16)
+let holdoff = vector(16)
+let replica = vector(16)
+let i = 0
+while i < 16
+  let n = i + 1
+  let m = i + 2
+  meas tran start_at when v(start_rd)=$&half rise=$&n
+  meas tran fire_at when v(fire_r)=$&half rise=$&n
+  meas tran rise_at when v(wl0)=$&half rise=$&m
+  meas tran fall_at when v(wl0)=$&half fall=$&m
+  meas tran off_at when v(wl0)=$&tenth fall=$&m
+  meas tran sae_at when v(sae)=$&half rise=$&n
+  meas tran rbl_at find v(rbl) at=$&sae_at
+  meas tran rblb_at find v(rblb) at=$&sae_at
+  let line[i] = fire_at - start_at
+  let pulse[i] = fall_at - rise_at
+  let holdoff[i] = sae_at - off_at
+  let replica[i] = rblb_at - rbl_at
+  if pulse[i] <= 0
+    let failed = 1
+  end
+  let i = i + 1
 end
 if failed > 0
-  echo "error: a delay measure failed"
+  echo "error: a read had no wordline pulse"
   quit 1
 end
 
-* steps and order
+* steps against the code-5 pulse, and order
+let nominal = pulse[5]
 let monotonic = 1
 let step_max = 0
-let step = delay1 / delay0 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay2 / delay1 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay3 / delay2 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay4 / delay3 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay5 / delay4 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay6 / delay5 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay7 / delay6 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay8 / delay7 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay9 / delay8 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay10 / delay9 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay11 / delay10 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay12 / delay11 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay13 / delay12 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay14 / delay13 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
-end
-let step = delay15 / delay14 - 1
-if step <= 0
-  let monotonic = 0
-end
-if step > step_max
-  let step_max = step
+let i = 1
+while i < 16
+  let step = (pulse[i] - pulse[i - 1]) / nominal
+  if step <= 0
+    let monotonic = 0
+  end
+  if step > step_max
+    let step_max = step
+  end
+  let i = i + 1
 end
 
 * report
-let delay0_ns = delay0 * 1e9
-echo "delay_code0_ns = $&delay0_ns"
-let delay1_ns = delay1 * 1e9
-echo "delay_code1_ns = $&delay1_ns"
-let delay2_ns = delay2 * 1e9
-echo "delay_code2_ns = $&delay2_ns"
-let delay3_ns = delay3 * 1e9
-echo "delay_code3_ns = $&delay3_ns"
-let delay4_ns = delay4 * 1e9
-echo "delay_code4_ns = $&delay4_ns"
-let delay5_ns = delay5 * 1e9
-echo "delay_code5_ns = $&delay5_ns"
-let delay6_ns = delay6 * 1e9
-echo "delay_code6_ns = $&delay6_ns"
-let delay7_ns = delay7 * 1e9
-echo "delay_code7_ns = $&delay7_ns"
-let delay8_ns = delay8 * 1e9
-echo "delay_code8_ns = $&delay8_ns"
-let delay9_ns = delay9 * 1e9
-echo "delay_code9_ns = $&delay9_ns"
-let delay10_ns = delay10 * 1e9
-echo "delay_code10_ns = $&delay10_ns"
-let delay11_ns = delay11 * 1e9
-echo "delay_code11_ns = $&delay11_ns"
-let delay12_ns = delay12 * 1e9
-echo "delay_code12_ns = $&delay12_ns"
-let delay13_ns = delay13 * 1e9
-echo "delay_code13_ns = $&delay13_ns"
-let delay14_ns = delay14 * 1e9
-echo "delay_code14_ns = $&delay14_ns"
-let delay15_ns = delay15 * 1e9
-echo "delay_code15_ns = $&delay15_ns"
+let i = 0
+while i < 16
+  set k = "$&i"
+  let value = line[i] * 1e9
+  echo "line_code{$k}_ns = $&value"
+  let value = pulse[i] * 1e9
+  echo "pulse_code{$k}_ns = $&value"
+  let value = replica[i] * 1e3
+  echo "replica_code{$k}_mv = $&value"
+  let i = i + 1
+end
+let pulse0_ns = pulse[0] * 1e9
+let pulse15_ns = pulse[15] * 1e9
+let range_low = pulse[0] / nominal
+let range_high = pulse[15] / nominal
 let step_max_pct = step_max * 100
-let reset_ns = reset * 1e9
+let holdoff_min_ns = vecmin(holdoff) * 1e9
+let residue_max_ns = vecmax(pulse - line) * 1e9
+let residue_min_ns = vecmin(pulse - line) * 1e9
+echo "pulse0_ns = $&pulse0_ns"
+echo "pulse15_ns = $&pulse15_ns"
+echo "range_low = $&range_low"
+echo "range_high = $&range_high"
 echo "step_max_pct = $&step_max_pct"
 echo "monotonic = $&monotonic"
-echo "reset_ns = $&reset_ns"
+echo "holdoff_min_ns = $&holdoff_min_ns"
+echo "residue_min_ns = $&residue_min_ns"
+echo "residue_max_ns = $&residue_max_ns"
+echo "write_window_ns = $&write_window_ns"
 .endc
 
 .end

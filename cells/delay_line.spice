@@ -1,58 +1,79 @@
-* delay_line
+* read delay line
+.subckt delay_line start fire c0 c1 c2 c3 vdd vss
 
-.subckt delay_line in out c0 c1 c2 c3 vdd vss
+* precharge
+xpre x start vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores code 15's load within 0.6 ns at ss_cold
 
-* input inverter
-xi1p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset edge only
-xi1n n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the first starved stage hard
+* read stack copies
+* The pull-downs, not the access devices, are switched by start, because that
+* halves the gate load on start and so shortens code 0. The access devices,
+* gates at the supply, still set the current as in a reading cell.
+xm m start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack node at vdd between accesses, so the delay has no memory of the last access
+xa0 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ bitcell access device, gate at the supply
+xd0 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ bitcell pull-down
+xa1 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0; eight copies average the access mismatch
+xd1 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
+xa2 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0
+xd2 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
+xa3 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0
+xd3 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
+xa4 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0
+xd4 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
+xa5 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0
+xd5 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
+xa6 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0
+xd6 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
+xa7 x vdd m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38 ps=1.38 $ same as xa0
+xd7 m start vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ same as xd0
 
-* first starved stage, pull-up current
-* Each starved stage moves both factors of its delay with the code. The
-* pull-up current falls and the varactor load rises, so the delay goes as
-* their ratio. Current steering alone gives steps from 2% at code 0 to over
-* 10% at code 15 for the range needed, and the product keeps every step
-* under 10% at every corner.
-xaf pa1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=9.66 l=8 ad=2.8 as=2.8 pd=20.9 ps=20.9 $ 23 units, sets the code-15 current and so the size of the last step
-xa0 pa1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit, narrowest the rules allow
-xa1 pa1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two units
-xa2 pa1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ four units
-xa3 pa1 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=8 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ eight units
-xap n2 n1 pa1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ several times the bank's conductance, so the bank sets the current
-xan n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ discharges the full varactor load well inside the reset time
+* code loads
+* A unit is a varactor whose channel its own switch grounds while the bit is
+* set. A clear bit leaves the channel at vdd, where the gate still carries
+* its depletion charge, about a fifth of a set unit. Units and their switches
+* are repeated, never widened, so the bits match.
+xk0 y0 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties a cleared unit's channel within 1 ns at ss_cold
+xs0 y0 c0 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit switch, about 20 mV of bounce at ss_cold, alike on every bit
+xv0 y0 x y0 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ unit varactor, about 7.6 fF, one step of about 6% of the calibrated pulse in place
+xk1 y1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2 times xk0
+xs1a y1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs1b y1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xv1a y1 x y1 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv1b y1 x y1 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xk2 y2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4 times xk0
+xs2a y2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs2b y2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs2c y2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs2d y2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xv2a y2 x y2 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv2b y2 x y2 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv2c y2 x y2 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv2d y2 x y2 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xk3 y3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8 times xk0
+xs3a y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3b y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3c y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3d y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3e y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3f y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3g y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xs3h y3 c3 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xs0
+xv3a y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3b y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3c y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3d y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3e y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3f y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3g y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
+xv3h y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
 
-* first starved stage, load
-* The varactors draw their channel charge from the code lines, so every code
-* bit must come from a driven logic output.
-xaff vdd n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 3.5 units, with the gate and wiring load it sets the size of the first steps at ff_hot
-xav0 c0 n2 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit varactor, inverted while c0 is high
-xav1 c1 n2 c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ two units
-xav2 c2 n2 c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ four units
-xav3 c3 n2 c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 7.8 units, because the unit's fringe makes a full eight overweight at the 7 to 8 carry
+* fixed load
+* It lengthens code 0 by about two steps, because below that the wordline
+* pulse no longer reaches the supply and the first steps in place grew past
+* 8% of the calibrated pulse.
+xfix vss x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.0 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ grounded varactor, the unit's shape
 
-* middle inverter
-xi2p n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset edge only
-xi2n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ timed falling edge
-
-* second starved stage, pull-up current
-xbf pb1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=9.66 l=8 ad=2.8 as=2.8 pd=20.9 ps=20.9 $ same bank as the first stage
-xb0 pb1 c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one unit
-xb1 pb1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ two units
-xb2 pb1 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=8 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ four units
-xb3 pb1 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=8 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ eight units
-xbp n4 n3 pb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in the first stage
-xbn n4 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as in the first stage
-
-* second starved stage, load
-xbff vdd n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in the first stage
-xbv0 c0 n4 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in the first stage
-xbv1 c1 n4 c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in the first stage
-xbv2 c2 n4 c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in the first stage
-xbv3 c3 n4 c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11.7 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as in the first stage
-
-* output buffer
-xo1p n5 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ reset edge only
-xo1n n5 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares up the slow starved ramp
-xo2p out n5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp timed edge into the 20 fF one-shot
-xo2n out n5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets out into 20 fF
+* sense inverter
+xsp fire x vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 times the nfet, so it trips near half the supply
+xsn fire x vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the timing block's fire_r inverter directly
 
 .ends delay_line

@@ -6,12 +6,12 @@
 + vref vdd vdd_array vss
 
 * timing and row decode
-xtiming clk ce we busy cal_req fire_r fire_w clk_buf pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss timing
+xtiming clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss timing
 xdecoder clk_buf a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss decoder
 
-* sense delay for reads at the calibrated code, and the write timer at code 15
-xdelay_read clk_buf fire_r code_eff0 code_eff1 code_eff2 code_eff3 vdd vss delay_line
-xdelay_write clk_buf fire_w vdd vdd vdd vdd vdd vss delay_line
+* read wordline timer at the calibrated code, and the write wordline timer
+xdelay_read start_rd fire_r code_eff0 code_eff1 code_eff2 code_eff3 vdd vss delay_line
+xdelay_write start_wr fire_w vdd vss write_delay
 
 * bitcell array and replica column
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -74,7 +74,7 @@ xsa14 bl14 blb14 sae dout14 vdd vss sense_amp
 xsa15 bl15 blb15 sae dout15 vdd vss sense_amp
 
 * replica amplifier: resolved rises when rbl has fallen below the rblb reference
-xsa_replica rblb rbl sae resolved vdd vss sense_amp
+xsa_replica rblb rbl sae resolved vdd vss replica_amp
 
 * wire across the 17 columns (about 45 um of metal at 0.12 fF/um)
 cw_clk_buf clk_buf vss 6f

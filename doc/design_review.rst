@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, working concrete cases by hand. Each finding
 below is kept with its severity, the fix, and the test or run that covers it.
-A second set of cases, found later by reading the plan, follows the first.
+A second set of cases, found later by reading the plan, follows the first,
+and a third set, on the sense timing after the first cut, closes the page.
 "Open" means the run that would cover the case is not built yet; it is then
 listed in ``signoff/pending``.
 
@@ -25,16 +26,16 @@ Plan review
        cell, so data bitlines hold about 125 mV when ``rbl`` trips.
      - serious
      - ``replica_cell`` is a full 6T cell with ``qb`` tied to the array
-       supply, and ``rbl`` carries 24 cells against 16 (1.5 times the cells,
-       about 1.4 times the capacitance).
+       supply, and ``rbl`` and ``rblb`` carry 48 cells against 16 (the first
+       cut's 24 gave the data bitlines only about 160 mV, see case 22).
      - ``read`` (``bitline_mv`` beside ``replica_mv``), ``trip``
    * - 2
      - The fixed sense-enable path is longer than the span it times, so
        code 0 always resolves and a broken replica is not caught.
      - serious
-     - The delay line starts from the buffered clock, in parallel with the
-       flops, start chain and decoder. Its code-0 delay (0.45 ns at ff_hot)
-       lies before the wordline at every corner.
+     - The first cut started the delay line from the buffered clock, in
+       parallel with the flops, start chain and decoder. That made the pulse
+       a difference of two long delays, and case 12 replaced it.
      - ``delay`` (delay against code), ``read`` and ``trip`` print
        ``cal_code``
    * - 3
@@ -64,7 +65,9 @@ Plan review
    * - 6
      - Read SNM sized at typical only collapses at ``sf`` and 105 C.
      - serious
-     - Cell ratio 2.4 with a 0.50/0.18 access device and a long pull-up.
+     - Pull-down 1.0/0.15, access and pull-up both 0.42/0.80, so the cell
+       holds its read SNM at sf_hot and 1.62 V while the write still wins at
+       fs_cold.
      - ``snm`` rows ``read_snm`` and ``read_snm_mismatch``
    * - 7
      - A 6-sigma uniform search finds no failure point near 1e-41.
@@ -95,7 +98,8 @@ Plan review
      - Precharge on ``vdd`` hides access-device leakage, and a minimum
        pull-up leaks too much at ff_hot.
      - moderate
-     - Precharge on ``vdd_array``; pull-up 0.30 um long.
+     - Precharge on ``vdd_array``; pull-up 0.42/0.80, as long as the access
+       device.
      - ``leakage`` (stretch)
 
 Second set of cases
@@ -134,3 +138,121 @@ Second set of cases
        leaves code 15 in use.
      - ``tests/cases/cal_fsm_tb.sv`` (reset with ``code_sel`` = 1 and
        code 12; failed calibration then ``code_sel`` = 0)
+
+Sense timing after the first cut
+--------------------------------
+
+The first cut started the read delay line from the buffered clock. Its runs
+showed the wordline pulse to be the small difference of two long delays, so
+the sense timing was planned again and reviewed in two rounds, each by a
+reviewer with only the requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With the line started from a dummy wordline, the pulse at the cells
+       is the line plus the wordline's fall path, so code 0 resolves.
+     - serious
+     - The line starts from the access start that raises ``wlen``, and its
+       active-low output ends ``wlen`` through one pfet of the same NAND, so
+       the pulse is the line's delay plus a rise-fall residue of about
+       10 ps.
+     - row ``code0_unresolved``; ``delay`` prints the far-cell pulse at
+       codes 0 and 15
+   * - 13
+     - The estimator's 20-sigma reach ends before the failure point.
+     - serious
+     - The shell search runs out to the shift that brings the access
+       device's threshold to the supply; weights are carried as logarithms
+       and ``design_point_sigma`` is printed beside the probability.
+     - ``tests/test_estimator.py`` (linear case at 30 sigma); ``yield``
+   * - 14
+     - Slow and hot may be slower than slow and cold for the bitline.
+     - serious
+     - The ss 1.62 V 105 C crossing is run for ``access`` and ``bitline``.
+     - crossing runs in ``doc/design_notes.rst``
+   * - 15
+     - The hold-off budget leaves out the wordline's fall.
+     - moderate
+     - ``sae`` rises only after the far wordline is below a tenth of the
+       supply.
+     - rows ``sense_holdoff`` and ``sense_holdoff_mismatch``; ``read`` and
+       ``trip`` print ``wl_off_to_sae_ns``
+   * - 16
+     - Switched stacks give code steps that grow as 1/n.
+     - moderate
+     - The code switches loads on the starved node; steps are stated
+       against the nominal pulse.
+     - ``delay`` (``step_max_pct``, ``monotonic``)
+   * - 17
+     - The supply budget leaves out the wordline's charge.
+     - moderate
+     - Budget re-split; the measured current is broken down by block.
+     - ``supply`` bench, README
+   * - 18
+     - The replica "drop" at ``sae`` was mostly the amplifiers' common-mode
+       kick.
+     - moderate
+     - The replica figure is ``rblb`` less ``rbl`` at ``sae``; the kick is
+       printed beside it.
+     - ``read`` and ``trip`` (``replica_mv``, ``kick_mv``)
+   * - 19
+     - One shifted mean misses a second failure region at the same
+       distance.
+     - moderate
+     - The sampler draws from an equal mixture about every design point
+       within half a sigma of the nearest.
+     - ``tests/test_estimator.py`` (two regions at equal distance)
+   * - 20
+     - A static gate's trip depth drifts with temperature, so the line does
+       not track the cell.
+     - serious
+     - The starved node is sensed by a balanced inverter near half the
+       supply; the supply term is covered from the tracking sweep.
+     - tracking sweep (``make tracking``) and row ``tracking``
+   * - 21
+     - A load behind a series switch hardly moves the delay.
+     - serious
+     - Loads are MOS varactors whose channel the code turns on.
+     - ``delay``
+   * - 22
+     - The range and step rules leave almost no slack.
+     - moderate
+     - Code 0 at 0.7 of the need or less, decoder rise and fall matched,
+       the need lengthened with 32 load cells on both ``rbl`` and ``rblb``.
+     - ``delay`` at the corners and crossings; row ``code0_unresolved``
+   * - 23
+     - Calibration copies the replica's mismatch and offset into every read.
+     - moderate
+     - The replica amplifier (``replica_amp``) has three times the data
+       amplifier's pair and latch areas; ``rbl`` and ``rblb`` are loaded
+       alike.
+     - row ``bitline_mismatch``
+   * - 24
+     - Calibration can hide planted faults.
+     - moderate, partly wrong
+     - The calibrated code must lie within 1 to 13.
+     - rows ``cal_code_window`` and ``cal_code_window_mismatch``
+   * - 25
+     - ``code_sel`` at reset.
+     - moderate, already fixed
+     - The search owns the code until ``cal_done``.
+     - ``tests/cases/cal_fsm_tb.sv``
+   * - 26
+     - The write pulse is still a difference of two long delays.
+     - moderate
+     - The write line starts from the same access start and ends ``wlen``
+       through the same NAND.
+     - ``write`` prints ``window_ns``; the ff 1.98 V -40 C crossing
+   * - 27
+     - Supply budget terms under-counted.
+     - moderate
+     - Budget re-split; measured block by block.
+     - ``supply`` bench, README

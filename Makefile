@@ -13,7 +13,7 @@ RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
-.PHONY: all cosim test check-tools setup stimuli layout typical signoff ci
+.PHONY: all cosim test check-tools setup stimuli layout typical tracking signoff ci
 
 all: cosim
 
@@ -65,6 +65,11 @@ test: setup cosim
 # Run the macro at the typical corner: calibration and checkerboard
 typical: setup cosim layout
 	signoff sim signoff/indigo_strobe.toml function --corner tt --samples 0
+
+# Carry the calibrated code between the supply and temperature extremes at each process
+tracking: cosim layout
+	signoff sim signoff/indigo_strobe.toml tracking_sweep --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 \
+		-j $(SIGNOFF_JOBS) --out build/tracking
 
 # Run every sign-off configuration, then list what is still open
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))

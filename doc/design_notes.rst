@@ -163,10 +163,16 @@ Estimator offset step at ss_cold
 In the CI run of commit ``f20ddfb`` (``signoff run``, schematic,
 2026-12-25) the ``yield`` bench at ss_cold stopped after 8 ngspice analyses,
 while it was finding the offset sensitivities of the 23 amplifier devices:
-the amplifier decided low at every input differential it tried. The cause
-has not been looked into yet; at the other four corners the same step
-passed. It bears only on the stretch row ``read_failure_worst``, which gave
-no value at any corner.
+the amplifier decided low at every input differential it tried. Cause: the
+estimator's own amplifier deck gave the reset only 0.85 ns between the preset
+decision and the test decision. At ss_cold the pair drains were still at
+0.91 and 0.98 V and ``lb`` at 1.50 V when the test decision began (the deck
+run alone at ss_cold, 2026-12-25), so the preset decision won every test
+up to +0.1 V. Fix: 3 ns between the decisions, and the deck now fails when
+any of ``la``, ``lb``, ``da`` or ``db`` is below 90% of the supply just
+before the test decision. The same deck then decided high from +20 mV at
+ss_cold. The macro itself gives the amplifiers several nanoseconds of reset,
+so only the estimator was affected.
 
 Function bench measurement faults
 ---------------------------------
@@ -206,3 +212,73 @@ A third supply strap at the far edge, tied to the ground rails, gives it one.
 The difference is now 1.41 to 1.53% over the five corners. What remains
 comes from the replica cell itself, whose ``q`` node lies beside ``bl``
 while ``qb`` is tied to the supply.
+
+Wordline pulse longer than the read delay line
+----------------------------------------------
+
+With the read line started from the access start, the first arrangement kept
+the first cut's gates: ``fire_r`` into an and-or-invert gate, then a
+four-input NAND with ``clk_buf`` in its stack, the ``wlen`` driver, and the
+decoder's NAND3 and wordline driver, sized for the rise only. The far-cell
+pulse was the line's delay plus 135 ps at tt (an exploration deck of the
+macro without its state machine, old line, 2026-12-25): ``start`` to the
+wordline's 50% rise took 337 ps and ``fire_r`` to its 50% fall 472 ps. Cause:
+one more gate on the fall path and single 0.84 um pull-ups against stacks of
+1.0 and 1.26 um. Fix: ``wlenn`` is a NAND3 of the access start and the two
+line ends, each line end pulling it up through one 3.0 um pfet, ``clk_buf``
+leaves the stack because each line resets with its start, and the decoder's
+NAND3 (3.0 um stack, 2.0 um pull-up on ``wlen``), its wordline driver
+(6.0/4.0) and the ``wlen`` driver (8.0/6.0) are sized for both edges. The
+residue fell to -8 to +10 ps over tt, ss_cold and ff_hot.
+
+The new read line then added two delays to the fall path: its ``start`` input
+carries the eight stack gates, so it rose 26 to 42 ps after the access start,
+and the inverter that makes ``fire_rb`` took another 33 to 50 ps, a residue
+of 53 to 79 ps. Two inverters after the access-start NOR now stand for both.
+In place, with the bitcell and replica cell extracted, the residue is -20 to
++9 ps over all 16 codes at tt (``signoff sim signoff/indigo_strobe.toml
+delay --corner tt --samples 0``, 2026-12-25).
+
+Replica amplifier that kept its last decision
+---------------------------------------------
+
+The first replica amplifier had three times the data amplifier's area in
+every matching pair, with its latch pair drawn 0.60 um long. At ff_hot the
+calibration ended at code 0 and raised ``cal_fail`` (``read`` bench, same
+day): ``resolved`` stayed high through trials at -25 and -41 mV of
+``rblb`` less ``rbl``, and at tt through a trial at -9 mV. Cause: the long
+latch devices did not regenerate within the sae pulse, so the SR latch kept
+the last trial's decision. Fix: the data amplifier's lengths, four times its
+input pair area (6/1.0) and twice its latch width. Alone, with 45 fF on each
+input, the new amplifier decided +100, -15 and +15 mV right at tt, ss_cold
+and ff_hot, where the old one was stuck high at tt and ss_cold and low at
+ff_hot. The five corners then calibrated to codes 4 to 7.
+
+Read delay line against the replica's need
+------------------------------------------
+
+The replica's need in place, the far-cell pulse at which ``rblb`` less
+``rbl`` at ``sae`` crosses zero, is about 231 ps at tt with the bitcell and
+replica cell extracted and 32 load cells (exploration deck, codes 0 and 15,
+2026-12-25). It is shorter than the need taken with the wordline held high
+(about 216 ps with the schematic cells), because the cell keeps discharging
+while the wordline falls.
+
+The first line in place (eight stack copies with their access gates on
+``start``, 15 unit varactors) had code 0 at 0.74 of the need at tt and 0.80
+at sf_hot, and a second (pull-downs on ``start``, access gates at the
+supply) made code 0 short enough, 0.45 of the need, but its first steps in
+place grew to 9.5% of the calibrated pulse, because a pulse that short no
+longer lifts the wordline to the supply. Cause: the line's fixed part, the
+``start`` edge, stack turn-on and the sense inverter's lag, is about 120 ps
+at tt, half the need. The line as built keeps the second arrangement with
+7.6 fF units and a fixed varactor of two units. In place at tt, code 0 gives
+166 ps and code 15 389 ps, 0.66 and 1.55 of the code-5 pulse, and the
+largest step is 7.6% (codes 0 to 1, shrinking to 3.7% at the top). Code 0
+does not resolve at any corner (row ``code0_unresolved``) and code 15
+resolves with 123 to 162 mV to spare. Unmet: the 0.7 and 1.6 range and the
+7% step against the calibrated pulse at every corner, see
+``delay_range`` in ``signoff/pending``. Fix not built: lengthen the need to
+about 1.4 times with more matched load on ``rbl`` and ``rblb``, so that the
+line's fixed part is a smaller share.
+

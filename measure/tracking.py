@@ -6,14 +6,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import read
+from measure import read, trip
 from measure.wrdata import MeasureError, read_columns
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import sequences as seq  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "read.sp"
+READ_DECK = ROOT / "benches" / "read.sp"
+TRIP_DECK = ROOT / "benches" / "trip.sp"
 RUN_MINUTES = 25
 
 
@@ -27,10 +28,10 @@ def condition(text):
 
 
 def carry(text):
-    """Parse 'VDD/TEMP>VDD/TEMP' into the calibration and the read condition."""
-    if text.count(">") != 1:
-        raise argparse.ArgumentTypeError(f"{text!r} is not VDD/TEMP>VDD/TEMP")
-    found, used = text.split(">")
+    """Parse 'VDD/TEMP:VDD/TEMP' into the calibration and the read condition."""
+    if text.count(":") != 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not VDD/TEMP:VDD/TEMP")
+    found, used = text.split(":")
     return condition(found), condition(used)
 
 
@@ -55,24 +56,39 @@ def header_at(header, vdd, temp):
     return text
 
 
-def read_run(folder, header, netlist, vdd, temp, code=None):
-    """Run the read bench at a supply and temperature, with the code pins forced if code is given."""
+def run_deck(deck, folder, header, netlist, vdd, temp, code=None):
+    """Run a macro bench deck at a supply and temperature, with the code pins forced if code is given."""
     folder.mkdir(parents=True, exist_ok=True)
-    body = [line for line in DECK.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    body = [line for line in deck.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
     text = expand("\n".join(body))
     if code is not None:
         text, count = re.subn(r"(?im)^\.param\s+pin_code=0\s+pin_sel=0\s*$", f".param pin_code={code} pin_sel=1", text)
         if count != 1:
-            raise MeasureError("the read bench's code pin parameters were not found")
-    deck = folder / "run.sp"
-    deck.write_text(f"* read at {vdd:g} V, {temp:g} C\n{header_at(header, vdd, temp)}\n.include {netlist}\n{text}\n.end\n")
+            raise MeasureError("the bench's code pin parameters were not found")
+    path = folder / "run.sp"
+    path.write_text(f"* {deck.stem} at {vdd:g} V, {temp:g} C\n{header_at(header, vdd, temp)}\n.include {netlist}\n{text}\n.end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"tracking: read at {vdd:g} V {temp:g} C" + (f", code {code} forced" if code is not None else ""), flush=True)
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 timeout=RUN_MINUTES * 60).returncode
     if status != 0:
         raise MeasureError(f"ngspice exited with {status} in {folder}")
+
+
+def calibrate(folder, header, netlist, vdd, temp):
+    """Code that calibration finds at a supply and temperature, from the trip bench."""
+    print(f"tracking: calibrating at {vdd:g} V {temp:g} C", flush=True)
+    run_deck(TRIP_DECK, folder, header, netlist, vdd, temp)
+    columns = read_columns(str(folder / "trip_waves.txt"), len(trip.NAMES))
+    figures = trip.analyse(dict(zip(trip.NAMES, columns)), seq.trip_operations(),
+                           seq.first_access_cycle(), seq.PERIOD_NS * 1e-9)
+    return figures["cal_code"]
+
+
+def read_at(folder, header, netlist, vdd, temp, code):
+    """Read bench figures at a supply and temperature with the code pins forced."""
+    print(f"tracking: reading at {vdd:g} V {temp:g} C with code {code}", flush=True)
+    run_deck(READ_DECK, folder, header, netlist, vdd, temp, code)
     columns = read_columns(str(folder / "read_waves.txt"), len(read.NAMES))
     figures, faults = read.analyse(dict(zip(read.NAMES, columns)), seq.read_operations(),
                                    seq.first_access_cycle(), seq.PERIOD_NS * 1e-9)
@@ -83,7 +99,7 @@ def read_run(folder, header, netlist, vdd, temp, code=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.tracking", description=__doc__)
-    parser.add_argument("carries", nargs="+", type=carry, help="VDD/TEMP>VDD/TEMP: calibrate at the first, read at the second")
+    parser.add_argument("carries", nargs="+", type=carry, help="VDD/TEMP:VDD/TEMP, calibrate at the first and read at the second")
     arguments = parser.parse_args(argv)
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -98,14 +114,11 @@ def main(argv=None):
         for number, (found, used) in enumerate(arguments.carries):
             # calibrate once at each condition
             if found not in codes:
-                figures = read_run(folder / f"calibrate_{len(codes)}", header, netlist, *found)
-                if "cal_code" not in figures:
-                    raise MeasureError(f"calibration at {found[0]:g} V {found[1]:g} C did not finish, or failed")
-                codes[found] = figures["cal_code"]
-                print(f"calibrated_code_{len(codes) - 1} = {figures['cal_code']}")
+                codes[found] = calibrate(folder / f"calibrate_{len(codes)}", header, netlist, *found)
+                print(f"calibrated_code_{len(codes) - 1} = {codes[found]}")
 
             # read at the other condition with the code found
-            figures = read_run(folder / f"carry_{number}", header, netlist, *used, code=codes[found])
+            figures = read_at(folder / f"carry_{number}", header, netlist, *used, codes[found])
             print(f"carry_{number}_mv = {figures['bitline_mv']:.4g}")
             print(f"tracking: {found[0]:g} V {found[1]:g} C code {codes[found]} read at {used[0]:g} V {used[1]:g} C: "
                   f"{figures['bitline_mv']:.1f} mV", flush=True)

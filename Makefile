@@ -15,7 +15,7 @@ COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
 .PHONY: all cosim test check-tools setup stimuli layout typical tracking signoff ci
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_SO)
 
@@ -37,12 +37,13 @@ $(COSIM_SO): $(RTL) | check-tools
 		$(RTL_TOP).v $(CURDIR)/rtl/cal_fsm.sv
 	@test -s $@ || { echo "error: vlnggen did not build $@" >&2; exit 1; }
 
-# Draw the cells and the array, in that order, into build/layout
-LAYOUTS := bitcell replica_cell array
+# Draw the blocks into build/layout, the cells before the array that places them
+LAYOUTS := bitcell replica_cell array column sense_amp
 
 layout:
 	for block in $(LAYOUTS); do \
 		$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/$$block.tcl || exit 1; \
+		test -s build/layout/$$block.gds || { echo "error: layout/$$block.tcl did not write build/layout/$$block.gds" >&2; exit 1; }; \
 	done
 
 # Install the Python packages the project imports

@@ -282,3 +282,63 @@ resolves with 123 to 162 mV to spare. Unmet: the 0.7 and 1.6 range and the
 about 1.4 times with more matched load on ``rbl`` and ``rblb``, so that the
 line's fixed part is a smaller share.
 
+Sense amplifier offset from track coupling
+------------------------------------------
+
+The first drawn amplifier ran every net on its own metal 1 track, at the
+0.40 um pitch, in the order the nets came to mind. After extraction it
+decided ``la`` low at 50 mV of either sign, and its nominal offset was
+-27.9 mV against -0.04 mV on the schematic (``signoff sim
+signoff/indigo_strobe.toml sense --corner tt --samples 0``, 2026-12-25).
+Neighbouring tracks gave one side of each pair couplings that the other
+lacked: 5.2 fF from ``lb`` to ``q`` and 3.5 fF from ``db`` to ``la``, with
+nothing to match them. Every track of ``da``, ``db``, ``la``, ``lb``,
+``inp`` and ``inn`` now runs between two grounded shields. A pair's order
+below the row is the reverse of its order above, so both nets get the same
+length of contact strips and metal 2, and the metal 2 joints of ``da`` and
+``db`` stand at mirrored gates. The p-channel devices are 0.8 um apart, so
+the contact strips of one pair's nets do not run beside the other pair's.
+The nominal offset after extraction is now -2.1 mV.
+
+Over ten fixed-seed mismatch samples at tt (same command, ``--samples
+10``) the extracted amplifier gives -14.6 to +5.0 mV, a mean of -6.0 mV and
+a sigma of 5.8 mV; the schematic gives -13.2 to +18.4 mV, a mean of -0.8
+mV and a sigma of 9.6 mV. Ten samples fix a sigma only to about 25%, and
+the two sets draw different devices, because the extracted input pair has
+two fingers a side. The 8 mV target needs a 30-sample run on the extracted
+netlist before it can be called met.
+
+Sense amplifier decision time after extraction
+----------------------------------------------
+
+The ``decision`` row of ``signoff/sense_amp.toml`` holds the amplifier to
+0.6 ns from ``sae`` to ``out`` at 50 mV, the share that the access budget
+gives the amplifier, its latch and the output inverter at about 200 mV. The
+drawn amplifier takes 0.78 ns at tt and 1.08 ns at ss_cold (``signoff run
+signoff/sense_amp.toml``, 2026-12-25), and the schematic 0.45 and 0.63 ns
+(``signoff sim signoff/sense_amp.toml sense_decision --schematic``), so the
+row is missed on the schematic at ss_cold as well.
+
++----------+-----------+-----------+
+| Corner   | Schematic | Extracted |
++==========+===========+===========+
+| tt       | 0.45 ns   | 0.78 ns   |
++----------+-----------+-----------+
+| ss_cold  | 0.63 ns   | 1.08 ns   |
++----------+-----------+-----------+
+| ff_hot   | 0.37 ns   | 0.64 ns   |
++----------+-----------+-----------+
+| fs_cold  | 0.49 ns   | 0.85 ns   |
++----------+-----------+-----------+
+| sf_hot   | 0.44 ns   | 0.76 ns   |
++----------+-----------+-----------+
+
+The layout stands in one row 36 um long, with every net on a track above or
+below it, so ``la`` and ``lb`` carry about 17 fF of wire and shields, and
+``da`` and ``db`` about 11 fF. The latch pair then regenerates about 0.1 ns
+later than on the schematic, and the output latch's 0.42 um pull-ups take
+another 0.2 ns to charge ``q`` and ``qb``. A trial with the p-channel
+devices in a second row above a shared channel, reaching it on metal 2, cut
+``la`` and ``lb`` to 11.6 fF but gave ``q`` and ``qb`` 7 to 9 fF instead of
+5 fF, and took 0.85 ns at tt, so the single row was kept. A layout that
+keeps all four latch nodes short is still to be found.

@@ -110,15 +110,16 @@ These two commands do all the set-up on a fresh machine:
 
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
 at one corner. `make stimuli` regenerates the array netlists and the bench
-stimuli from their scripts. `make layout` draws the bitcell, the replica cell
-and the array in Magic into `build/layout/`; `make typical` and `make signoff`
-do it first, since the benches simulate the extracted cells.
+stimuli from their scripts. `make layout` draws every block under `layout/`
+in Magic into `build/layout/`; `make typical` and `make signoff` do it
+first, since the drawn blocks are judged and simulated from that GDS.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/*.spice` | Leaf blocks, hand-written; `array.spice` and `array_replica.spice` are written by `cells/gen_array.py`; `sram16x16.spice` is the hand-written top level |
+| `layout/` | Magic scripts of the drawn blocks, their shared drawing procedures in `layout/include/`, and a picture of each layout |
 | `rtl/` | Calibration FSM and its `d_cosim` wrapper |
 | `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py` |
 | `measure/` | The measurements the macro benches make from their waveforms |

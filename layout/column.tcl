@@ -1,7 +1,7 @@
 # Column periphery layout
 source layout/include/paint.tcl
 
-# Column pitch and bitline tracks, um
+# Set the pitch and bitline tracks, um
 # The pitch is the bitcell's width, about 2.6 um as the array netlist assumes.
 # The metal 2 bitlines sit 0.35 to 0.67 um in from each edge of the pitch.
 set pitch 2.60
@@ -23,20 +23,20 @@ proc mirror {x} {
 puts "column: drawing at a pitch of $p um"
 start column
 
-# Ground tap and bus
+# Draw the ground tap and bus
 rect psd 0 0 $p 0.34
 cut psc $c 0.17
 mcon $c 0.17
 rect metal1 0 0.02 $p 0.32
 
-# Write driver diffusion: bl, wr_en, db, vss, d, wr_en, blb
+# Draw the write driver: bl, wr_en, db, vss, d, wr_en, blb
 rect ndiff 0.205 1.08 [mirror 0.205] 2.08
 foreach x {0.49 0.85} {
     rect nfet $x 1.08 [expr {$x + 0.15}] 2.08
     rect nfet [mirror [expr {$x + 0.15}]] 1.08 [mirror $x] 2.08
 }
 
-# Write enable gates, joined below the diffusion
+# Join the write enable gates below
 rect poly 0.49 0.585 [mirror 0.49] 0.735
 foreach x {0.49} {
     rect poly $x 0.585 [expr {$x + 0.15}] 2.21
@@ -46,7 +46,7 @@ poly_cut 0.505 0.66
 mcon 0.505 0.66
 rect metal1 0 0.51 $p 0.81
 
-# Data gates, contacted above the diffusion
+# Contact the data gates above
 rect poly 0.85 0.95 1.00 2.355
 rect poly [mirror 1.00] 0.95 [mirror 0.85] 2.355
 poly_cut 0.985 2.355
@@ -55,13 +55,13 @@ foreach x [list 0.985 [mirror 0.985]] {
     mcon $x 2.355
 }
 
-# Write driver sources to ground
+# Tie the driver sources to ground
 foreach y {1.37 1.79} {
     cut ndc $c $y
 }
 rect locali [expr {$c - 0.085}] 0.005 [expr {$c + 0.085}] 1.955
 
-# Write driver drains to the bitlines
+# Take the driver drains to the bitlines
 foreach x [list 0.35 [mirror 0.35]] {
     foreach y {1.37 1.79} {
         cut ndc $x $y
@@ -74,30 +74,32 @@ rect metal1 [expr {$blb_x - 0.13}] 1.42 [mirror 0.235] 1.74
 via1 $bl_x 1.58
 via1 $blb_x 1.58
 
-# Precharge well
+# Draw the precharge well
 rect nwell 0 2.42 $p 5.55
 
-# Equalizer
-rect pdiff 0.94 2.86 [mirror 0.94] 3.28
-rect pfet 1.225 2.86 1.375 3.28
-rect poly 1.225 2.73 1.375 2.86
-rect poly 1.225 3.28 1.375 3.60
-foreach x [list 1.085 [mirror 1.085]] {
+# Draw the equalizer
+set left [expr {$c - 0.215}]
+set right [expr {$c + 0.215}]
+rect pdiff [expr {$c - 0.36}] 2.86 [expr {$c + 0.36}] 3.28
+rect pfet [expr {$c - 0.075}] 2.86 [expr {$c + 0.075}] 3.28
+rect poly [expr {$c - 0.075}] 2.73 [expr {$c + 0.075}] 2.86
+rect poly [expr {$c - 0.075}] 3.28 [expr {$c + 0.075}] 3.60
+foreach x [list $left $right] {
     cut pdc $x 3.07
     mcon $x 3.07
 }
-rect metal1 [expr {$bl_x - 0.13}] 2.92 1.20 3.22
-rect metal1 [mirror 1.20] 2.92 [expr {$blb_x + 0.13}] 3.22
+rect metal1 [expr {$bl_x - 0.13}] 2.92 [expr {$left + 0.115}] 3.22
+rect metal1 [expr {$right - 0.115}] 2.92 [expr {$blb_x + 0.13}] 3.22
 via1 $bl_x 3.07
 via1 $blb_x 3.07
 
-# Precharge gate bar and contact
+# Draw the precharge gate bar
 rect poly 0.60 3.525 [mirror 0.60] 3.675
 poly_cut $c 3.60
 mcon $c 3.60
 rect metal1 0 3.45 $p 3.75
 
-# Precharge devices: bl, pre_b, vdd_array, pre_b, blb
+# Draw the precharge devices: bl, pre_b, vdd_array, pre_b, blb
 rect pdiff 0.315 3.92 [mirror 0.315] 4.76
 rect pfet 0.60 3.92 0.75 4.76
 rect pfet [mirror 0.75] 3.92 [mirror 0.60] 4.76
@@ -118,7 +120,7 @@ rect metal1 [mirror 0.67] 4.19 [mirror 0.34] 4.49
 via1 $bl_x 4.34
 via1 $blb_x 4.34
 
-# Supply contacts, well tap and bus
+# Draw the supply contacts, well tap and bus
 foreach y {4.13 4.55} {
     cut pdc $c $y
 }
@@ -128,11 +130,11 @@ rect locali [expr {$c - 0.085}] 3.965 [expr {$c + 0.085}] 5.365
 mcon $c 5.20
 rect metal1 0 5.05 $p 5.35
 
-# Bitlines
+# Run the bitlines through
 rect metal2 $bitline_inset 0 [expr {$bitline_inset + $bitline_width}] $height
 rect metal2 [mirror [expr {$bitline_inset + $bitline_width}]] 0 [mirror $bitline_inset] $height
 
-# Ports
+# Label the ports
 port_label d metal1 [expr {[mirror 0.985] - 0.1}] 2.2 [expr {[mirror 0.985] + 0.1}] 2.5 1
 port_label db metal1 0.885 2.2 1.085 2.5 2
 port_label bl metal2 $bitline_inset 5.3 [expr {$bitline_inset + $bitline_width}] $height 3

@@ -209,7 +209,7 @@ set strap_top [expr {$top_first + [lindex [lsearch -all $top_nets shield] end] *
 set strap_bottom [expr {$bottom_first - [lindex [lsearch -all $bottom_nets shield] end] * $track_pitch}]
 rect metal2 [expr {$strap_x - 0.13}] $strap_bottom [expr {$strap_x + 0.13}] $strap_top
 
-# Join the two tracks of each net in metal 2 at its first gate
+# Join the two tracks of each net in metal 2
 foreach net $joined {
     set x [dict get $joints $net]
     set top [track_y $net top]
@@ -219,7 +219,7 @@ foreach net $joined {
     rect metal2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
 }
 
-# Ports and probed nets on their tracks
+# Label the ports and probed nets
 set index 1
 foreach {net side} {inp bottom inn bottom sae bottom out top vdd top vss top} {
     lassign [dict get $spans "$net $side"] left right

@@ -342,3 +342,10 @@ devices in a second row above a shared channel, reaching it on metal 2, cut
 ``la`` and ``lb`` to 11.6 fF but gave ``q`` and ``qb`` 7 to 9 fF instead of
 5 fF, and took 0.85 ns at tt, so the single row was kept. A layout that
 keeps all four latch nodes short is still to be found.
+
+The same wiring raises the macro's supply current. With the drawn column
+periphery and amplifier, the ``function`` bench at tt reads every bit right
+with 2.557 ns of access, but draws 436.1 uA against the 350 uA limit and the
+347.9 uA of the schematic (``signoff sim signoff/indigo_strobe.toml function
+--corner tt --samples 0``, 2026-12-25). Each amplifier now carries 80.6 fF
+of extracted wiring and the column 5.1 fF.

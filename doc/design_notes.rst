@@ -305,8 +305,11 @@ Over ten fixed-seed mismatch samples at tt (same command, ``--samples
 a sigma of 5.8 mV; the schematic gives -13.2 to +18.4 mV, a mean of -0.8
 mV and a sigma of 9.6 mV. Ten samples fix a sigma only to about 25%, and
 the two sets draw different devices, because the extracted input pair has
-two fingers a side. The 8 mV target needs a 30-sample run on the extracted
-netlist before it can be called met.
+two fingers a side. Over 30 samples (``--samples 30``) the extracted
+amplifier gives -17.9 to +14.5 mV, a mean of -0.2 mV and a sigma of
+8.5 mV, so the 8 mV target is still missed. The kit's mismatch model gives a
+1.5 um finger about 12% more threshold sigma per unit area than a 3 um
+device, which costs the two-finger pair about that much of its share.
 
 Sense amplifier decision time after extraction
 ----------------------------------------------

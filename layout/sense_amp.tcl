@@ -1,58 +1,139 @@
 # Sense amplifier layout
 source layout/include/paint.tcl
 
-# Devices stand in one row on their own diffusions, gates vertical. Source and
-# drain contacts rise on local interconnect to metal 1 tracks above the row,
-# gate contacts drop to tracks below it, and metal 2 joins the two tracks of a
-# net that has both. Paired nets get tracks of one length, so both sides of
-# the amplifier carry the same wire.
-
-# Track order, nearest the row first
-# Every track of da, db, la, lb, inp and inn runs between two grounded
-# shields, so both sides of the amplifier see the same wire. A pair's order
-# below the row is the reverse of its order above, so both nets get the
-# same length of contact strips and metal 2. Without them, neighbouring
-# tracks of la, lb, db and q gave over 5 fF of one-sided coupling, and the
-# amplifier decided la low at 50 mV of either sign.
-set top_nets {q out qb tail vss da shield db shield la shield lb shield vdd}
-set bottom_nets {qb sae q shield db shield da shield lb shield la shield inp shield inn shield}
-set pairs {{da db} {la lb} {q qb} {inp inn}}
+# Devices stand in three rows, gates vertical, two bitcell pitches wide.
+# Bottom: the input pair, the n-channel latch and the integration loads.
+# Middle, flipped: the p-channel devices in one well.
+# Top: the tail and the output latch's n-channel devices.
+# Source and drain contacts and gate contacts reach metal 1 tracks in bands
+# between the rows on local interconnect. The middle row shares its
+# diffusion band with the bottom row and its gate band with the top row, so
+# the output latch's q and qb cross only the two upper rows.
+# Each row mirrors about the cell's axis with the a and b sides exchanged,
+# so la, lb, da, db, q and qb see the same wiring. The output inverter, on
+# qb alone, stands at the left edge.
+set cell_width 10.80
+set centre [expr {$cell_width / 2.0}]
 set track_pitch 0.40
-set top_first 2.45
-set bottom_first -0.80
 set gate_cut_y -0.32
+set gap 0.27
+
+# Name each band's tracks from the bottom up
+# a|b puts the two nets of a pair on one track, a left and b right of the
+# axis. A pair that crosses the axis takes two tracks between shields.
+set bands {
+    input {shield la lb shield inn inp shield da|db}
+    diffusion {vss tail shield da db shield la|lb q|qb out vdd}
+    gate {shield la lb shield sae shield q qb shield}
+    output {out q|qb tail vss}
+}
+
+# Stack the bands and rows from the bottom up
+# Each row sits its contact clearance from the bands on either side.
+set rows {
+    core {flipped 0 diffusion diffusion gates input clearance 3.45}
+    load {flipped 1 diffusion diffusion gates gate clearance 2.45}
+    latch {flipped 0 diffusion output gates gate clearance 1.70}
+}
+set pairs {{da db} {la lb} {q qb} {inp inn}}
+
+# Place the metal 2 joints, um from the left edge
+# A pair's joints mirror about the axis. Ground takes a strap at each edge,
+# which also ties the shields.
+set joint_places {
+    la 4.50 da 1.10 q 2.90 tail 5.40 out 0.60 vss {0.13 10.67}
+}
+
+# Find each track's height
+set line_y [dict create]
+set row_base [dict create]
+set y 0
+foreach band {input diffusion gate output} {
+    set index 0
+    foreach name [dict get $bands $band] {
+        foreach net [split $name |] {
+            dict set line_y "$band $net" [expr {$y + $index * $track_pitch}]
+        }
+        lappend shields_$band [expr {$y + $index * $track_pitch}]
+        incr index
+    }
+    set top [expr {$y + ($index - 1) * $track_pitch}]
+    switch $band {
+        input {
+            dict set row_base core [expr {$top + 0.80}]
+            set y [expr {$top + 0.80 + 3.45}]
+        }
+        diffusion {
+            dict set row_base load [expr {$top + 2.45}]
+            set y [expr {$top + 2.45 + 0.80}]
+        }
+        gate {
+            dict set row_base latch [expr {$top + 0.80}]
+            set y [expr {$top + 0.80 + 1.70}]
+        }
+    }
+}
+set cell_bottom -0.20
+set cell_top [expr {$top + 0.20}]
 
 set terminals [dict create]
+set strips {}
+set row ""
+set row_y 0
+set row_sign 1
 
-# Note a terminal at x on the net's track above or below the row
-proc terminal {net side x} {
-    global terminals
-    dict lappend terminals "$net $side" $x
+# Paint in the current row's frame
+# A flipped row mirrors about its own origin, so its gates contact above it.
+rename rect paint_rect
+proc rect {layer x1 y1 x2 y2} {
+    global row_y row_sign
+    set ya [expr {$row_y + $row_sign * $y1}]
+    set yb [expr {$row_y + $row_sign * $y2}]
+    paint_rect $layer $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]
 }
 
-proc track_y {net side} {
-    global top_nets bottom_nets track_pitch top_first bottom_first
-    if {$side eq "top"} {
-        return [expr {$top_first + [lsearch $top_nets $net] * $track_pitch}]
+proc begin_row {name} {
+    global row row_y row_sign row_base rows
+    set row $name
+    set row_y [dict get $row_base $name]
+    set row_sign [expr {[dict get $rows $name flipped] ? -1 : 1}]
+}
+
+# Give the local height of a net's track in the current row's band of a kind
+proc track_local {net kind} {
+    global rows row row_y row_sign line_y
+    set band [dict get $rows $row $kind]
+    if {![dict exists $line_y "$band $net"]} {
+        return ""
     }
-    return [expr {$bottom_first - [lsearch $bottom_nets $net] * $track_pitch}]
+    expr {([dict get $line_y "$band $net"] - $row_y) * $row_sign}
 }
 
-# Draw source and drain contacts in a column of cuts, with a strip up to the track
+# Run a strip of local interconnect from the device to the net's track
+proc strip {net kind x from} {
+    global rows row row_y row_sign strips terminals
+    set to [track_local $net $kind]
+    set end [expr {$to > $from ? $to + 0.085 : $to - 0.085}]
+    rect locali [expr {$x - 0.085}] $from [expr {$x + 0.085}] $end
+    set band [dict get $rows $row $kind]
+    set low [expr {$row_y + $row_sign * $from}]
+    set high [expr {$row_y + $row_sign * $end}]
+    lappend strips [list $band $net $x [expr {min($low, $high)}] [expr {max($low, $high)}]]
+    dict lappend terminals [list $band $net] $x
+}
+
+# Draw source and drain contacts in a column of cuts, with a strip to the track
 # A net without a track, joined inside its diffusion, gets a strip over its cuts alone.
 proc diffusion_contact {type net x width} {
-    global top_nets
     set cut_type [expr {$type eq "n" ? "ndc" : "pdc"}]
     for {set y 0.235} {$y + 0.085 <= $width - 0.04} {set y [expr {$y + 0.34}]} {
         rect $cut_type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
-    if {$net ni $top_nets} {
+    if {[track_local $net diffusion] eq ""} {
         rect locali [expr {$x - 0.085}] 0.07 [expr {$x + 0.085}] [expr {$y - 0.17 + 0.085 + 0.08}]
         return
     }
-    set top [expr {[track_y $net top] + 0.085}]
-    rect locali [expr {$x - 0.085}] 0.07 [expr {$x + 0.085}] $top
-    terminal $net top $x
+    strip $net diffusion $x 0.07
 }
 
 # Draw one diffusion with its gates from x0 and return its right edge
@@ -74,9 +155,7 @@ proc island {type x0 width length nodes gates} {
         rect poly $x [expr {$gate_cut_y - 0.165}] [expr {$x + $length}] 0
         rect poly $x $width [expr {$x + $length}] [expr {$width + 0.13}]
         poly_cut $gate_x $gate_cut_y
-        set bottom [expr {[track_y $gate bottom] - 0.085}]
-        rect locali [expr {$gate_x - 0.085}] $bottom [expr {$gate_x + 0.085}] $gate_cut_y
-        terminal $gate bottom $gate_x
+        strip $gate gates $gate_x $gate_cut_y
         set x [expr {$x + $length}]
         if {$index < [llength $nodes] - 1} {
             diffusion_contact $type [lindex $nodes $index] [expr {$x + $inner / 2.0}] $width
@@ -97,73 +176,131 @@ proc tap {type x0 net} {
     set x [expr {$x0 + 0.205}]
     rect $diffusion $x0 0 [expr {$x0 + 0.41}] 0.50
     rect $cut_type [expr {$x - 0.085}] 0.15 [expr {$x + 0.085}] 0.32
-    rect locali [expr {$x - 0.085}] 0.07 [expr {$x + 0.085}] [expr {[track_y $net top] + 0.085}]
-    terminal $net top $x
+    strip $net diffusion $x 0.07
     return [expr {$x0 + 0.41}]
+}
+
+# Find the width of a run of islands and taps with the gap between them
+proc run_width {parts} {
+    global gap
+    set width [expr {([llength $parts] - 1) * $gap}]
+    foreach part $parts {
+        lassign $part length count
+        if {$length eq "tap"} {
+            set width [expr {$width + 0.41}]
+        } else {
+            set inner [expr {max(0.28, 0.48 - $length)}]
+            set width [expr {$width + 0.57 + $count * $length + ($count - 1) * $inner}]
+        }
+    }
+    return $width
 }
 
 puts "sense_amp: drawing"
 start sense_amp
 
-# Place the amplifier's n-channel devices, the b side mirroring the a side
-set gap 0.27
-set x 0.20
-set x [tap p $x vss]
-set x [island n [expr {$x + $gap}] 1.25 0.15 {vss tail vss tail vss} {sae sae sae sae}]
-set x [island n [expr {$x + $gap}] 1.5 1.0 {vss vss vss} {da da}]
-set x [island n [expr {$x + $gap}] 2.0 0.3 {la da} {lb}]
-set x [island n [expr {$x + $gap}] 1.5 0.5 {da tail db} {inp inn}]
+# Place the input pair interdigitated, the n-channel latch between its halves
+# Both halves are drawn alike, so the row mirrors exactly with a and b
+# exchanged. The integration loads at the ends take the long runs of da and db.
+begin_row core
+set x [expr {$centre - [run_width {{1.0 1} {0.5 2} {0.3 1} {0.3 1} {0.5 2} {1.0 1}}] / 2.0}]
+set x [island n $x 3.0 1.0 {vss vss} {da}]
 set x [island n [expr {$x + $gap}] 1.5 0.5 {db tail da} {inn inp}]
-set x [island n [expr {$x + $gap}] 2.0 0.3 {db lb} {la}]
-set x [island n [expr {$x + $gap}] 1.5 1.0 {vss vss vss} {db db}]
-set x [tap p [expr {$x + $gap}] vss]
+set x [island n [expr {$x + $gap}] 2.0 0.3 {da la} {lb}]
+set x [island n [expr {$x + $gap}] 2.0 0.3 {lb db} {la}]
+set x [island n [expr {$x + $gap}] 1.5 0.5 {db tail da} {inn inp}]
+set x [island n [expr {$x + $gap}] 3.0 1.0 {vss vss} {db}]
 
-# Place the p-channel devices in one well, the output latch's last
-# The wider gap keeps the contact strips of one pair's nets away from the
-# other pair's, which at 0.27 um gave db twice the coupling to la that da
-# had to lb.
-set gap 0.80
-set well_left [expr {$x + 0.34}]
-set x [tap n [expr {$well_left + 0.18}] vdd]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {da vdd db} {sae sae}]
+# Place the p-channel devices in one well, the cross-coupled pair on the axis
+# The well runs to both edges, so neighbouring amplifiers share it.
+begin_row load
+set x [expr {$centre - [run_width {{0.15 1} {0.15 1} {0.15 1} {0.15 2}}] - $gap - [run_width {{0.3 2}}] / 2.0}]
+set x [island p $x 2.0 0.15 {out vdd} {qb}]
+set x [island p [expr {$x + $gap}] 0.84 0.15 {vdd q} {qb}]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {q vdd} {la}]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {da vdd la} {sae sae}]
 set x [island p [expr {$x + $gap}] 1.0 0.3 {la vdd lb} {lb la}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {la vdd lb} {sae sae}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {q vdd qb} {la lb}]
-set x [island p [expr {$x + $gap}] 0.84 0.15 {q vdd qb} {qb q}]
-set x [island p [expr {$x + $gap}] 2.0 0.15 {out vdd} {qb}]
-set well_right [expr {$x + 0.18}]
-rect nwell $well_left -0.18 $well_right 2.18
-
-# Place the output latch's n-channel devices
-set x [expr {$well_right + 0.34}]
-set x [island n $x 1.0 0.15 {vss qs q} {la qb}]
-set x [island n [expr {$x + $gap}] 1.0 0.15 {qb bs vss} {q lb}]
-set x [island n [expr {$x + $gap}] 1.0 0.15 {out vss} {qb}]
-set x [tap p [expr {$x + $gap}] vss]
-set well_right $x
-set width [expr {$well_right + 0.20}]
-
-# Size each track to its terminals and its metal 2 joint, pairs to their common span
-# The joints of da and db stand at mirrored gates, so each pair's joints
-# couple alike to the other pair's.
-set joined {da db la lb q qb}
-set joints [dict create]
-foreach net $joined {
-    set end [expr {$net eq "db" ? "end" : 0}]
-    dict set joints $net [lindex [dict get $terminals "$net bottom"] $end]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {lb vdd db} {sae sae}]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {vdd qb} {lb}]
+set x [island p [expr {$x + $gap}] 0.84 0.15 {qb vdd} {q}]
+set x [tap n [expr {$x + $gap}] vdd]
+if {$x + 0.18 > $cell_width} {
+    error "sense_amp: the p-channel row ends at $x um, past the cell"
 }
+rect nwell 0 -0.18 $cell_width 2.18
+
+# Place the tail on the axis between the two halves of the output latch
+# The output inverter's n-channel device shares the q side's ground contact.
+begin_row latch
+set x [expr {$centre - [run_width {{tap} {0.15 3}}] - $gap - [run_width {{0.15 4}}] / 2.0}]
+set x [tap p $x vss]
+set x [island n [expr {$x + $gap}] 1.0 0.15 {out vss qs q} {qb la qb}]
+set x [island n [expr {$x + $gap}] 1.25 0.15 {vss tail vss tail vss} {sae sae sae sae}]
+set x [island n [expr {$x + $gap}] 1.0 0.15 {qb bs vss} {q lb}]
+set x [tap p [expr {$x + $gap}] vss]
+set row_y 0
+set row_sign 1
+
+# Join strips of one net that meet a track from both sides
+# Strips of different nets that would touch stop the drawing. Joined strips
+# closer than the contact space share one contact.
+set count [llength $strips]
+for {set i 0} {$i < $count} {incr i} {
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $strips $i] band net x low high
+        lassign [lindex $strips $j] other_band other_net other_x other_low other_high
+        if {$band ne $other_band || abs($other_x - $x) >= 0.36} {
+            continue
+        }
+        if {$low > $other_high + 0.17 || $other_low > $high + 0.17} {
+            continue
+        }
+        if {$net ne $other_net && abs($other_x - $x) < 0.34} {
+            error "sense_amp: $net at $x and $other_net at $other_x touch in the $band band"
+        }
+        if {$net ne $other_net} {
+            continue
+        }
+        set y [dict get $line_y "$band $net"]
+        paint_rect locali [expr {min($x, $other_x) - 0.085}] [expr {$y - 0.085}] [expr {max($x, $other_x) + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# Set the joints, mirroring each pair's
+set joints [dict create]
+dict for {net places} $joint_places {
+    dict set joints $net $places
+    foreach pair $pairs {
+        if {[lindex $pair 0] eq $net} {
+            dict set joints [lindex $pair 1] [lmap x $places {expr {2 * $centre - $x}}]
+        }
+    }
+}
+
+# Find each track's span from its terminals and joints
 set spans [dict create]
 dict for {key xs} $terminals {
-    set net [lindex $key 0]
+    set net [lindex $key 1]
     if {[dict exists $joints $net]} {
-        lappend xs [dict get $joints $net]
+        lappend xs {*}[dict get $joints $net]
     }
     dict set spans $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
-foreach side {top bottom} {
+
+# Give the two nets of a pair on their own tracks one span, so both carry the same wire
+dict for {band names} $bands {
     foreach pair $pairs {
-        set keys [lmap net $pair {list $net $side}]
+        lassign $pair a b
+        set keys [list [list $band $a] [list $band $b]]
         if {![dict exists $spans [lindex $keys 0]] || ![dict exists $spans [lindex $keys 1]]} {
+            continue
+        }
+        if {"$a|$b" in $names} {
+            lassign [dict get $spans [lindex $keys 0]] left_a right_a
+            lassign [dict get $spans [lindex $keys 1]] left_b right_b
+            if {$right_a + 0.43 > $left_b} {
+                error "sense_amp: $a and $b overlap on their track in the $band band"
+            }
             continue
         }
         set left [tcl::mathfunc::min {*}[lmap key $keys {lindex [dict get $spans $key] 0}]]
@@ -176,64 +313,66 @@ foreach side {top bottom} {
 
 # Draw the tracks and their contacts
 dict for {key span} $spans {
-    lassign $key net side
-    set y [track_y $net $side]
+    set y [dict get $line_y $key]
     lassign $span left right
     rect metal1 [expr {$left - 0.145}] [expr {$y - 0.13}] [expr {$right + 0.145}] [expr {$y + 0.13}]
-    foreach x [dict get $terminals $key] {
+    set last -1
+    foreach x [lsort -unique -real [dict get $terminals $key]] {
+        if {$last >= 0 && $x - $last < 0.36} {
+            continue
+        }
+        set last $x
         rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     }
 }
 
-# Draw the shields and strap them to the ground track at the left edge
-set strap_x -0.40
-set track_right [tcl::mathfunc::max {*}[lmap span [dict values $spans] {lindex $span 1}]]
-foreach side {top bottom} {
-    set names [expr {$side eq "top" ? $top_nets : $bottom_nets}]
-    set first [expr {$side eq "top" ? $top_first : $bottom_first}]
-    set direction [expr {$side eq "top" ? 1 : -1}]
+# Draw the shields from strap to strap
+set shield_ys {}
+dict for {band names} $bands {
     set index 0
     foreach name $names {
         if {$name eq "shield"} {
-            set y [expr {$first + $direction * $index * $track_pitch}]
-            rect metal1 [expr {$strap_x - 0.16}] [expr {$y - 0.13}] [expr {$track_right + 0.145}] [expr {$y + 0.13}]
-            via1 $strap_x $y
+            set y [lindex [set shields_$band] $index]
+            lappend shield_ys $y
+            lassign [dict get $joints vss] left right
+            rect metal1 [expr {$left - 0.16}] [expr {$y - 0.13}] [expr {$right + 0.16}] [expr {$y + 0.13}]
         }
         incr index
     }
 }
-set vss_y [track_y vss top]
-rect metal1 [expr {$strap_x - 0.16}] [expr {$vss_y - 0.13}] [lindex [dict get $spans "vss top"] 0] [expr {$vss_y + 0.13}]
-via1 $strap_x $vss_y
-set strap_top [expr {$top_first + [lindex [lsearch -all $top_nets shield] end] * $track_pitch}]
-set strap_bottom [expr {$bottom_first - [lindex [lsearch -all $bottom_nets shield] end] * $track_pitch}]
-rect metal2 [expr {$strap_x - 0.13}] $strap_bottom [expr {$strap_x + 0.13}] $strap_top
 
-# Join the two tracks of each net in metal 2
-foreach net $joined {
-    set x [dict get $joints $net]
-    set top [track_y $net top]
-    set bottom [track_y $net bottom]
-    via1 $x $top
-    via1 $x $bottom
-    rect metal2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+# Join each net's tracks in metal 2
+dict for {net places} $joints {
+    set ys [lmap key [dict keys $spans] {
+        expr {[lindex $key 1] eq $net ? [dict get $line_y $key] : [continue]}
+    }]
+    if {$net eq "vss"} {
+        lappend ys {*}$shield_ys
+    }
+    if {[llength $ys] < 2} {
+        continue
+    }
+    foreach x $places {
+        foreach y $ys {
+            via1 $x $y
+        }
+        rect metal2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+    }
 }
 
 # Label the ports and probed nets
 set index 1
-foreach {net side} {inp bottom inn bottom sae bottom out top vdd top vss top} {
-    lassign [dict get $spans "$net $side"] left right
-    set y [track_y $net $side]
+foreach {net band} {inp input inn input sae gate out diffusion vdd diffusion vss diffusion} {
+    lassign [dict get $spans [list $band $net]] left
+    set y [dict get $line_y "$band $net"]
     port_label $net metal1 $left [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}] $index
     incr index
 }
-foreach net {la lb da db q qb} {
-    set x [lindex [dict get $spans "$net top"] 0]
-    net_label $net metal1 $x [track_y $net top]
+foreach {net band} {la diffusion lb diffusion da diffusion db diffusion q output qb output} {
+    lassign [dict get $spans [list $band $net]] left right
+    net_label $net metal1 [expr {($left + $right) / 2.0}] [dict get $line_y "$band $net"]
 }
 
-set bottom_edge [expr {$bottom_first - ([llength $bottom_nets] - 1) * $track_pitch - 0.30}]
-set top_edge [expr {$top_first + ([llength $top_nets] - 1) * $track_pitch + 0.30}]
-puts "sense_amp: [format %.2f $width] um by [format %.2f [expr {$top_edge - $bottom_edge}]] um"
-finish sense_amp [expr {$strap_x - 0.30}] $bottom_edge $width $top_edge
+puts "sense_amp: [format %.2f $cell_width] um by [format %.2f [expr {$cell_top - $cell_bottom}]] um"
+finish sense_amp 0 $cell_bottom $cell_width $cell_top
 quit -noprompt

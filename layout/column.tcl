@@ -2,9 +2,9 @@
 source layout/include/paint.tcl
 
 # Set the pitch and bitline tracks, um
-# The pitch is the bitcell's width, about 2.6 um as the array netlist assumes.
-# The metal 2 bitlines sit 0.35 to 0.67 um in from each edge of the pitch.
-set pitch 2.60
+# The pitch is the bitcell's width. The metal 2 bitlines sit 0.35 to 0.67 um
+# in from each edge of the pitch, where the bitcell has them.
+set pitch 5.40
 set bitline_inset 0.35
 set bitline_width 0.32
 set height 5.60
@@ -13,6 +13,12 @@ set p $pitch
 set c [expr {$p / 2.0}]
 set bl_x [expr {$bitline_inset + $bitline_width / 2.0}]
 set blb_x [expr {$p - $bl_x}]
+
+# Give each bitline's driver and precharge device its own source contact
+# The devices keep their place beside the bitline, so a diffusion never runs
+# across the pitch to a contact on the axis.
+set source_x 1.30
+set island_right [expr {$source_x + 0.15}]
 
 # Mirror an x coordinate about the column's axis
 proc mirror {x} {
@@ -30,7 +36,8 @@ mcon $c 0.17
 rect metal1 0 0.02 $p 0.32
 
 # Draw the write driver: bl, wr_en, db, vss, d, wr_en, blb
-rect ndiff 0.205 1.08 [mirror 0.205] 2.08
+rect ndiff 0.205 1.08 $island_right 2.08
+rect ndiff [mirror $island_right] 1.08 [mirror 0.205] 2.08
 foreach x {0.49 0.85} {
     rect nfet $x 1.08 [expr {$x + 0.15}] 2.08
     rect nfet [mirror [expr {$x + 0.15}]] 1.08 [mirror $x] 2.08
@@ -56,10 +63,14 @@ foreach x [list 0.985 [mirror 0.985]] {
 }
 
 # Tie the driver sources to ground
-foreach y {1.37 1.79} {
-    cut ndc $c $y
+foreach x [list $source_x [mirror $source_x]] {
+    foreach y {1.37 1.79} {
+        cut ndc $x $y
+    }
+    rect locali [expr {$x - 0.085}] 0.005 [expr {$x + 0.085}] 1.955
+    cut psc $x 0.17
+    mcon $x 0.17
 }
-rect locali [expr {$c - 0.085}] 0.005 [expr {$c + 0.085}] 1.955
 
 # Take the driver drains to the bitlines
 foreach x [list 0.35 [mirror 0.35]] {
@@ -100,7 +111,8 @@ mcon $c 3.60
 rect metal1 0 3.45 $p 3.75
 
 # Draw the precharge devices: bl, pre_b, vdd_array, pre_b, blb
-rect pdiff 0.315 3.92 [mirror 0.315] 4.76
+rect pdiff 0.315 3.92 $island_right 4.76
+rect pdiff [mirror $island_right] 3.92 [mirror 0.315] 4.76
 rect pfet 0.60 3.92 0.75 4.76
 rect pfet [mirror 0.75] 3.92 [mirror 0.60] 4.76
 rect poly 0.60 3.525 0.75 3.92
@@ -121,13 +133,15 @@ via1 $bl_x 4.34
 via1 $blb_x 4.34
 
 # Draw the supply contacts, well tap and bus
-foreach y {4.13 4.55} {
-    cut pdc $c $y
-}
 rect nsd 0.18 5.03 [mirror 0.18] 5.37
-cut nsc $c 5.20
-rect locali [expr {$c - 0.085}] 3.965 [expr {$c + 0.085}] 5.365
-mcon $c 5.20
+foreach x [list $source_x [mirror $source_x]] {
+    foreach y {4.13 4.55} {
+        cut pdc $x $y
+    }
+    cut nsc $x 5.20
+    rect locali [expr {$x - 0.085}] 3.965 [expr {$x + 0.085}] 5.365
+    mcon $x 5.20
+}
 rect metal1 0 5.05 $p 5.35
 
 # Run the bitlines through

@@ -292,24 +292,29 @@ decided ``la`` low at 50 mV of either sign, and its nominal offset was
 signoff/indigo_strobe.toml sense --corner tt --samples 0``, 2026-12-25).
 Neighbouring tracks gave one side of each pair couplings that the other
 lacked: 5.2 fF from ``lb`` to ``q`` and 3.5 fF from ``db`` to ``la``, with
-nothing to match them. Every track of ``da``, ``db``, ``la``, ``lb``,
-``inp`` and ``inn`` now runs between two grounded shields. A pair's order
-below the row is the reverse of its order above, so both nets get the same
-length of contact strips and metal 2, and the metal 2 joints of ``da`` and
-``db`` stand at mirrored gates. The p-channel devices are 0.8 um apart, so
-the contact strips of one pair's nets do not run beside the other pair's.
-The nominal offset after extraction is now -2.1 mV.
+nothing to match them.
 
-Over ten fixed-seed mismatch samples at tt (same command, ``--samples
-10``) the extracted amplifier gives -14.6 to +5.0 mV, a mean of -6.0 mV and
-a sigma of 5.8 mV; the schematic gives -13.2 to +18.4 mV, a mean of -0.8
-mV and a sigma of 9.6 mV. Ten samples fix a sigma only to about 25%, and
-the two sets draw different devices, because the extracted input pair has
-two fingers a side. Over 30 samples (``--samples 30``) the extracted
-amplifier gives -17.9 to +14.5 mV, a mean of -0.2 mV and a sigma of
-8.5 mV, so the 8 mV target is still missed. The kit's mismatch model gives a
-1.5 um finger about 12% more threshold sigma per unit area than a 3 um
-device, which costs the two-finger pair about that much of its share.
+The present layout (``layout/sense_amp.tcl``) avoids that by symmetry. Each
+row mirrors about the cell's axis with the a and b sides exchanged, and the
+input pair is interdigitated as two equal halves (inn, inp, inn, inp) so
+that the mirror holds exactly. A pair whose two nets stay on their own side
+of the axis shares one track, ``la`` left and ``lb`` right, and a pair that
+crosses the axis takes two tracks of one length between grounded shields.
+The shields matter: with the ``la`` and ``lb`` tracks of the gate band left
+unshielded, ``lb`` took 0.2 fF more coupling to ``sae`` than ``la`` did and
+the nominal offset went to -14.7 mV. With them it is +2.1 mV (same
+command, ``--samples 0``).
+
+Over ten fixed-seed mismatch samples at tt (``signoff sim
+signoff/indigo_strobe.toml sense --corner tt --samples 10``, extracted,
+2026-12-25) the amplifier gives -17.5 to +8.8 mV, a mean of -1.7 mV and a
+sigma of 7.8 mV. Sample 1, at -17.5 mV, reads the 15 mV step with the wrong
+sign. The schematic gives -13.2 to +18.4 mV, a mean of -0.8 mV and a sigma
+of 9.6 mV. Ten samples fix a sigma only to about 25%,
+and the two sets draw different devices, because the extracted input pair
+has two fingers a side. The kit's mismatch model gives a 1.5 um finger
+about 12% more threshold sigma per unit area than a 3 um device, which
+costs the two-finger pair about that much of its share.
 
 Sense amplifier decision time after extraction
 ----------------------------------------------
@@ -317,34 +322,47 @@ Sense amplifier decision time after extraction
 The ``decision`` row of ``signoff/sense_amp.toml`` holds the amplifier to
 0.6 ns from ``sae`` to ``out`` at 50 mV, the share that the access budget
 gives the amplifier, its latch and the output inverter at about 200 mV. The
-drawn amplifier takes 0.78 ns at tt and 1.08 ns at ss_cold (``signoff run
-signoff/sense_amp.toml``, 2026-12-25), and the schematic 0.45 and 0.63 ns
-(``signoff sim signoff/sense_amp.toml sense_decision --schematic``), so the
-row is missed on the schematic at ss_cold as well.
+schematic itself takes 0.63 ns at ss_cold (``signoff sim
+signoff/sense_amp.toml sense_decision --schematic``), so the row cannot be
+met there by layout alone.
 
-+----------+-----------+-----------+
-| Corner   | Schematic | Extracted |
-+==========+===========+===========+
-| tt       | 0.45 ns   | 0.78 ns   |
-+----------+-----------+-----------+
-| ss_cold  | 0.63 ns   | 1.08 ns   |
-+----------+-----------+-----------+
-| ff_hot   | 0.37 ns   | 0.64 ns   |
-+----------+-----------+-----------+
-| fs_cold  | 0.49 ns   | 0.85 ns   |
-+----------+-----------+-----------+
-| sf_hot   | 0.44 ns   | 0.76 ns   |
-+----------+-----------+-----------+
+The first layout stood in one row 36 um long and carried 80.6 fF of
+extracted wiring, 17 fF of it on each of ``la`` and ``lb``. The present one
+stands in three rows 10.80 um wide (two bitcell pitches) and 20.4 um tall
+and carries 44.6 fF (``signoff run signoff/sense_amp.toml``, 2026-12-25).
+The p-channel row is flipped, so it shares its contact band with the input
+row below and its gate band with the output latch row above. The nets then
+carry about 7.6 fF each on ``la`` and ``lb``, 5.8 fF on ``da`` and ``db``
+and 5.4 fF on ``q`` and ``qb``.
 
-The layout stands in one row 36 um long, with every net on a track above or
-below it, so ``la`` and ``lb`` carry about 17 fF of wire and shields, and
-``da`` and ``db`` about 11 fF. The latch pair then regenerates about 0.1 ns
-later than on the schematic, and the output latch's 0.42 um pull-ups take
-another 0.2 ns to charge ``q`` and ``qb``. A trial with the p-channel
-devices in a second row above a shared channel, reaching it on metal 2, cut
-``la`` and ``lb`` to 11.6 fF but gave ``q`` and ``qb`` 7 to 9 fF instead of
-5 fF, and took 0.85 ns at tt, so the single row was kept. A layout that
-keeps all four latch nodes short is still to be found.
++----------+-----------+----------------+---------------+
+| Corner   | Schematic | One row, drawn | Three rows    |
++==========+===========+================+===============+
+| tt       | 0.45 ns   | 0.78 ns        | 0.71 ns       |
++----------+-----------+----------------+---------------+
+| ss_cold  | 0.63 ns   | 1.08 ns        | 1.02 ns       |
++----------+-----------+----------------+---------------+
+| ff_hot   | 0.37 ns   | 0.64 ns        | 0.57 ns       |
++----------+-----------+----------------+---------------+
+| fs_cold  | 0.49 ns   | 0.85 ns        | 0.79 ns       |
++----------+-----------+----------------+---------------+
+| sf_hot   | 0.44 ns   | 0.76 ns        | 0.67 ns       |
++----------+-----------+----------------+---------------+
+
+The wiring alone sets the gap to the schematic. With every extracted wiring
+capacitor removed, the extracted netlist decides in 0.452 ns at tt, as the
+schematic does. Removing only the capacitors on ``q`` and ``qb`` gives
+0.556 ns and only those on ``la`` and ``lb`` 0.603 ns (the netlist that
+``signoff sim signoff/sense_amp.toml sense_decision --corner tt`` writes,
+edited and run by hand, 2026-12-25). Per femtofarad, ``q`` and ``qb`` cost
+about twice what ``la`` and ``lb`` do, because the output latch's
+0.42 um pull-ups charge them. Both nets reach a p-channel and an n-channel
+row through two track bands, and the shields that keep the offset small
+give each of ``la``, ``lb``, ``da`` and ``db`` part of its 3 fF to ground. Removing the
+gate band's shields gave 0.68 ns at tt and -14.7 mV of offset, so they
+were kept. Meeting 0.6 ns at tt needs the output latch drawn with gates
+shared between its p-channel and n-channel devices, so that ``q`` and
+``qb`` stay inside one cell-like column, or wider pull-ups in the schematic.
 
 The same wiring raises the macro's supply current. With the drawn column
 periphery and amplifier, the ``function`` bench at tt reads every bit right

@@ -20,16 +20,18 @@ set gap 0.27
 
 # Name each band's tracks from the bottom up
 # a|b puts the two nets of a pair on one track, a left and b right of the
-# axis. A pair that crosses the axis takes two tracks between shields.
+# axis. A pair that crosses the axis takes two tracks between shields,
+# except q and qb in the gate band: they only drive the output, and their
+# shields cost 0.02 ns of decision time.
 set bands {
     input {shield la lb shield inn inp shield da|db}
     diffusion {vss tail shield da db shield la|lb q|qb out vdd}
-    gate {shield la lb shield sae shield q qb shield}
+    gate {shield la lb shield sae q qb}
     output {out q|qb tail vss}
 }
 
-# Stack the bands and rows from the bottom up
-# Each row sits its contact clearance from the bands on either side.
+# Stack the rows between the bands, each with its diffusion and gate bands
+# The clearance is the tallest device plus 0.45 um.
 set rows {
     core {flipped 0 diffusion diffusion gates input clearance 3.45}
     load {flipped 1 diffusion diffusion gates gate clearance 2.45}
@@ -44,9 +46,13 @@ set joint_places {
     la 4.50 da 1.10 q 2.90 tail 5.40 out 0.60 vss {0.13 10.67}
 }
 
-# Find each track's height
+# Find each track's height and each row's origin
+# A row's gate contacts sit 0.80 um from the nearest gate track, and its
+# diffusion contacts its clearance from the nearest diffusion track.
 set line_y [dict create]
+set track_ys [dict create]
 set row_base [dict create]
+set gate_clearance 0.80
 set y 0
 foreach band {input diffusion gate output} {
     set index 0
@@ -54,22 +60,22 @@ foreach band {input diffusion gate output} {
         foreach net [split $name |] {
             dict set line_y "$band $net" [expr {$y + $index * $track_pitch}]
         }
-        lappend shields_$band [expr {$y + $index * $track_pitch}]
+        dict lappend track_ys $band [expr {$y + $index * $track_pitch}]
         incr index
     }
     set top [expr {$y + ($index - 1) * $track_pitch}]
     switch $band {
         input {
-            dict set row_base core [expr {$top + 0.80}]
-            set y [expr {$top + 0.80 + 3.45}]
+            dict set row_base core [expr {$top + $gate_clearance}]
+            set y [expr {$top + $gate_clearance + [dict get $rows core clearance]}]
         }
         diffusion {
-            dict set row_base load [expr {$top + 2.45}]
-            set y [expr {$top + 2.45 + 0.80}]
+            dict set row_base load [expr {$top + [dict get $rows load clearance]}]
+            set y [expr {$top + [dict get $rows load clearance] + $gate_clearance}]
         }
         gate {
-            dict set row_base latch [expr {$top + 0.80}]
-            set y [expr {$top + 0.80 + 1.70}]
+            dict set row_base latch [expr {$top + $gate_clearance}]
+            set y [expr {$top + $gate_clearance + [dict get $rows latch clearance]}]
         }
     }
 }
@@ -332,7 +338,7 @@ dict for {band names} $bands {
     set index 0
     foreach name $names {
         if {$name eq "shield"} {
-            set y [lindex [set shields_$band] $index]
+            set y [lindex [dict get $track_ys $band] $index]
             lappend shield_ys $y
             lassign [dict get $joints vss] left right
             rect metal1 [expr {$left - 0.16}] [expr {$y - 0.13}] [expr {$right + 0.16}] [expr {$y + 0.13}]

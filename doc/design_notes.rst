@@ -364,11 +364,12 @@ were kept. Meeting 0.6 ns at tt needs the output latch drawn with gates
 shared between its p-channel and n-channel devices, so that ``q`` and
 ``qb`` stay inside one cell-like column, or wider pull-ups in the schematic.
 
-The same wiring raises the macro's supply current. With the drawn column
-periphery and amplifier, the ``function`` bench at tt reads every bit right
-with 2.557 ns of access, but draws 436.1 uA against the 350 uA limit and the
-347.9 uA of the schematic (``signoff sim signoff/indigo_strobe.toml function
---corner tt --samples 0``, 2026-12-25). Each amplifier now carries 80.6 fF
-of extracted wiring and the column 5.1 fF. At ss_cold the same run reads
-every bit right with 3.902 ns of access against the 4.0 ns limit (3.21 ns on
-the schematic), so the slower amplifier leaves under 0.1 ns of margin there.
+The wiring also raises the macro's supply current. With the three-row
+amplifier and the column drawn at the bitcell's 5.40 um pitch, the
+``function`` bench at tt reads every bit right with 2.453 ns of access, but
+draws 446.3 uA against the 350 uA limit (``signoff sim
+signoff/indigo_strobe.toml function --corner tt --samples 0 -j 1``, with a
+``[[cell]]`` entry giving ``sense_amp`` its layout, 2026-12-25). The
+one-row amplifier drew 436.1 uA in the same bench with the column at its
+former 2.6 um pitch. The models configuration therefore still simulates
+the amplifier's schematic.

@@ -371,5 +371,8 @@ draws 446.3 uA against the 350 uA limit (``signoff sim
 signoff/indigo_strobe.toml function --corner tt --samples 0 -j 1``, with a
 ``[[cell]]`` entry giving ``sense_amp`` its layout, 2026-12-25). The
 one-row amplifier drew 436.1 uA in the same bench with the column at its
-former 2.6 um pitch. The models configuration therefore still simulates
-the amplifier's schematic.
+former 2.6 um pitch. The same run with the amplifier's schematic draws
+406.1 uA and reads with 2.169 ns of access, so the drawn amplifier adds
+9.9%, and the models configuration still simulates its schematic. The
+rise from the 347.9 uA of the all-schematic run has not yet been split
+between the wider column and the rest.

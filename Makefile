@@ -5,8 +5,8 @@ NGSPICE   ?= ngspice
 PYTHON    ?= python3
 MAGIC     ?= magic
 PDK       ?= sky130A
-# A whole-macro ngspice run takes about 2.4 GB, so eight fit in 23 GB
-SIGNOFF_JOBS ?= 8
+# A whole-macro ngspice run takes 2.5 to 3.1 GB, so seven fit in 23 GB
+SIGNOFF_JOBS ?= 7
 
 RTL_TOP   := cal_fsm_cosim
 RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv

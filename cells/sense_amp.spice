@@ -13,13 +13,6 @@ xlb lb la db vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.
 xpa la lb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regenerates late, so its offset counts least
 xpb lb la vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xpa
 
-* integration load on the pair drains
-* Load da and db so the pair builds its difference there before xla and xlb
-* conduct. Without it the pair drops into triode at once, the latch devices
-* set the current, and their threshold reaches the input one to one.
-xcda vss da vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 25 fF, halves the latch pair's share of the offset
-xcdb vss db vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xcda
-
 * reset while sae is low
 xra la sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ restores in well under the 3 ns low phase
 xrb lb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xra

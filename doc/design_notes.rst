@@ -272,13 +272,16 @@ place grew to 9.5% of the calibrated pulse, because a pulse that short no
 longer lifts the wordline to the supply. Cause: the line's fixed part, the
 ``start`` edge, stack turn-on and the sense inverter's lag, is about 120 ps
 at tt, half the need. The line as built keeps the second arrangement with
-7.6 fF units and a fixed varactor of two units. In place at tt, code 0 gives
-166 ps and code 15 389 ps, 0.66 and 1.55 of the code-5 pulse, and the
-largest step is 7.6% (codes 0 to 1, shrinking to 3.7% at the top). Code 0
-does not resolve at any corner (row ``code0_unresolved``) and code 15
-resolves with 123 to 162 mV to spare. Unmet: the 0.7 and 1.6 range and the
-7% step against the calibrated pulse at every corner, see
-``delay_range`` in ``signoff/pending``. Fix not built: lengthen the need to
+7.6 fF units and a fixed varactor of two units. In place at tt, code 0 gave
+166 ps and code 15 389 ps, 0.66 and 1.55 of the code-5 pulse, with a largest
+step of 7.6% (codes 0 to 1), and after the decoder's ``wlen`` devices were
+narrowed (see the supply current below) 196 and 415 ps, 0.71 and 1.50, with
+a largest step of 6.6% (``signoff sim signoff/indigo_strobe.toml delay
+--corner tt --samples 0``, 2026-12-25). With the first decoder, code 0
+did not resolve at any corner in the ``read`` bench (-41 to -86 mV of
+replica differential) and code 15 resolved with 123 to 162 mV to spare in
+the exploration deck. Unmet: the 0.7 and 1.6 range, see ``delay_range`` in
+``signoff/pending``. Fix not built: lengthen the need to
 about 1.4 times with more matched load on ``rbl`` and ``rblb``, so that the
 line's fixed part is a smaller share.
 
@@ -376,3 +379,30 @@ former 2.6 um pitch. The same run with the amplifier's schematic draws
 9.9%, and the models configuration still simulates its schematic. The
 rise from the 347.9 uA of the all-schematic run has not yet been split
 between the wider column and the rest.
+
+Supply current over its limit after the timing rebuild
+------------------------------------------------------
+
+With the rebuilt sense timing the ``function`` bench drew 392.6 uA at tt
+against the 350 uA limit (``signoff run signoff/indigo_strobe.toml`` of
+commit ``32e2f6b``, bitcell, replica cell and column extracted, 2026-12-25),
+where the first cut had drawn 347.9 uA. The ``supply`` bench, run at tt on
+the first 18 accesses of the same sequence (``signoff sim
+signoff/indigo_strobe.toml supply --corner tt``, same day), broke 377.0 uA
+down as: data amplifiers 120.1, timing 105.0, column periphery on
+``vdd_array`` 48.7, ``din`` flops 34.7, decoder 34.5, delay lines 16.4,
+replica amplifier 10.2, replica precharge 3.9 and array 3.5 uA. Causes: the
+first write timer swung 290 fF on every write, the data amplifiers recharge
+both pair drains, each with about 26 fF of integration capacitor, on every
+read, and the decoder's NAND3 inputs on ``wlen``, widened to match the
+wordline's rise and fall, put about 150 fF on ``wlen``, which swings every
+access. Fixes: the write timer runs one stack copy on a quarter of the load
+for the same window, the amplifiers' integration capacitors are gone, and
+the NAND3's ``wlen`` devices are 2.0 and 1.4 um, which moved the residue to
++10 to +35 ps at tt (``delay`` bench, same day). The write timer and half of
+the capacitors brought the figure to 354.1 uA (``signoff sim
+signoff/indigo_strobe.toml function --corner tt``, same day). Without the
+capacitors the amplifier's offset sigma rose from 10.6 to 14.5 mV over ten
+schematic samples at tt, which the 300 mV and more of bitline differential
+leaves far from a read failure; ``offset`` in ``signoff/pending`` holds the
+miss of the 8 mV aimed for.

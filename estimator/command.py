@@ -1,6 +1,7 @@
 # Read-failure estimator command
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -116,7 +117,9 @@ def run(arguments):
         result = sampling.estimate(read.margins, 4, settings, report)
         figure("design_point_sigma", float(np.linalg.norm(result.design_point)))
         figure("design_points", len(result.design_points))
-        figure("pfail", result.pfail)
+        # Print the estimate from its logarithm, since beyond about 37 sigma it underflows a float
+        print(f"pfail = {result.pfail_text()}", flush=True)
+        figure("pfail_log10", result.log_pfail / math.log(10))
         figure("interval_ratio", result.interval_ratio)
         figure("simulations", session.analyses)
     finally:

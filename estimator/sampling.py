@@ -20,7 +20,7 @@ class NoFailure(EstimatorError):
 class Settings:
     max_radius: float = 20.0
     shell_step: float = 2.0
-    shell_growth: float = 1.2
+    shell_growth: float = 1.5
     mixture_span: float = 0.5
     mixture_points: int = 4
     radius_tolerance: float = 0.01
@@ -36,8 +36,10 @@ class Settings:
 
 @dataclasses.dataclass
 class Estimate:
-    pfail: float
-    standard_error: float
+    """A failure probability held as its natural logarithm, since far design points underflow a float."""
+
+    log_pfail: float
+    relative_error: float
     samples: int
     failures: int
     design_point: np.ndarray
@@ -45,8 +47,12 @@ class Estimate:
     design_points: tuple = ()
 
     @property
-    def relative_error(self):
-        return self.standard_error / self.pfail if self.pfail > 0 else math.inf
+    def pfail(self):
+        return math.exp(self.log_pfail) if self.log_pfail > -745 else 0.0
+
+    @property
+    def standard_error(self):
+        return self.pfail * self.relative_error
 
     @property
     def interval(self):
@@ -55,10 +61,17 @@ class Estimate:
 
     @property
     def interval_ratio(self):
-        lower, upper = self.interval
-        if lower <= 0:
+        """The larger of upper/estimate and estimate/lower of the 95% interval, free of the scale."""
+        half = 1.959963984540054 * self.relative_error
+        if half >= 1:
             return math.inf
-        return max(upper / self.pfail, self.pfail / lower)
+        return max(1 + half, 1 / (1 - half))
+
+    def pfail_text(self):
+        """The estimate in decimal exponent form, exact even where it underflows a float."""
+        exponent = math.floor(self.log_pfail / math.log(10))
+        mantissa = math.exp(self.log_pfail - exponent * math.log(10))
+        return f"{mantissa:.4f}e{exponent:+d}"
 
 
 class Counted:
@@ -217,15 +230,15 @@ def log_weights(points, means):
 
 
 def summarise(log_terms, count):
-    """Mean and standard error of exp(log_terms) padded with zeros to count samples, computed in logs."""
+    """Log of the mean of exp(log_terms) padded with zeros to count samples, and its relative standard error."""
     if len(log_terms) == 0:
-        return 0.0, 0.0
+        return -math.inf, math.inf
     scale = np.max(log_terms)
     terms = np.exp(log_terms - scale)
     mean = terms.sum() / count
     second = (terms ** 2).sum() / count
     variance = max(second - mean ** 2, 0.0) * count / (count - 1)
-    return math.exp(scale) * mean, math.exp(scale) * math.sqrt(variance / count)
+    return scale + math.log(mean), math.sqrt(variance / count) / mean
 
 
 def importance_sample(limit, means, settings, report=print):
@@ -244,12 +257,12 @@ def importance_sample(limit, means, settings, report=print):
         samples += len(points)
 
         # Stop once the relative error is met
-        pfail, error = summarise(np.array(failed_logs), samples)
-        relative = error / pfail if pfail > 0 else math.inf
-        report(f"{samples} samples, {len(failed_logs)} failures, pfail {pfail:.3e}, relative error {relative:.3f}")
+        log_pfail, relative = summarise(np.array(failed_logs), samples)
+        shown = f"10^{log_pfail / math.log(10):.2f}" if math.isfinite(log_pfail) else "0"
+        report(f"{samples} samples, {len(failed_logs)} failures, pfail {shown}, relative error {relative:.3f}")
         enough = samples >= settings.min_samples and len(failed_logs) >= settings.min_failures
         if enough and relative <= settings.relative_error:
-            return pfail, error, samples, len(failed_logs)
+            return log_pfail, relative, samples, len(failed_logs)
 
 
 def estimate(limit, dimension, settings=None, report=print):
@@ -258,8 +271,8 @@ def estimate(limit, dimension, settings=None, report=print):
     points = design_points(counted, settings, report)
     for point in points:
         report(f"design point {np.array2string(point, precision=3)} at {np.linalg.norm(point):.3f} sigma")
-    pfail, error, samples, failures = importance_sample(counted, np.array(points), settings, report)
-    return Estimate(pfail, error, samples, failures, points[0], counted.evaluations, tuple(points))
+    log_pfail, relative, samples, failures = importance_sample(counted, np.array(points), settings, report)
+    return Estimate(log_pfail, relative, samples, failures, points[0], counted.evaluations, tuple(points))
 
 
 def tail(beta):

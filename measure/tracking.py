@@ -36,11 +36,11 @@ def carry(text):
 
 
 def expand(text):
-    """Deck text with $ROOT replaced and each include that names $ROOT inlined."""
+    """Deck text with $ROOT replaced, and each bench include, and each include that names $ROOT, inlined."""
     lines = []
     for line in text.replace("$ROOT", str(ROOT)).splitlines():
         match = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
-        if match and "$ROOT" in Path(match[1]).read_text():
+        if match and (Path(match[1]).parent == ROOT / "benches" or "$ROOT" in Path(match[1]).read_text()):
             lines.append(expand(Path(match[1]).read_text()))
         else:
             lines.append(line)

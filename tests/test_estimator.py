@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import special
 
 from estimator import benches, mismatch, sampling
 from estimator.ngspice import OutputError, Session, parse_figures
@@ -60,6 +61,18 @@ def test_linear_at_30_sigma():
     assert 1e-198 < exact < 1e-196
     assert abs(np.linalg.norm(result.design_point) - 30.0) < 0.05
     assert abs(result.pfail / exact - 1) < 0.2
+
+
+def test_linear_beyond_float_range():
+    print("linear boundary at 40 sigma, whose tail underflows a float")
+    exact_log = float(special.log_ndtr(-40.0))
+    result = run(linear(40.0), relative_error=0.15, max_radius=50.0)
+    print(f"estimate {result.pfail_text()}, exact log {exact_log:.3f}, estimate log {result.log_pfail:.3f}")
+    assert result.pfail == 0.0
+    assert abs(result.log_pfail - exact_log) < math.log(1.2)
+    mantissa, exponent = result.pfail_text().split("e")
+    assert 1 <= float(mantissa) < 10
+    assert int(exponent) == math.floor(result.log_pfail / math.log(10))
 
 
 def test_two_regions_at_equal_distance():

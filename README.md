@@ -17,15 +17,15 @@ devices, one block a file under `cells/`. The calibration state machine is
 
 ```
  clk --> [timing: clock buffer, ce/we flops, start chain] --wlen--> [decoder: address flops, 2:4 predecoders, 16 NAND3 + drivers]
-   |            |  pre_b, wr_en                                        | wl[15:0]
-   |            v                                                      v
-   |   [array: 16 x 16 bitcells] ............................ [replica column: 16 replica cells + 8 load cells]
+   |            |  pre_b, wr_en, start_rd, start_wr                  | wl[15:0]
+   |            v                                                    v
+   |   [array: 16 x 16 bitcells] ............................ [replica column: 16 replica cells + 32 load cells]
    |      bl/blb x16                                            rbl            rblb (dummy, precharged to vref)
-   |   [column x16: precharge-equalize, write driver, din flop]  [timing: replica precharge]
-   |   [sense_amp x16: StrongARM, SR latch, dout driver] <-sae-- [sense_amp: replica] --> resolved
-   |                                                      ^
-   +--clk_buf--> [delay_line: read, code_eff] --fire_r--> [timing: sae pulse and buffers; ends the read wordline]
-   +--clk_buf--> [delay_line: write, code 15] --fire_w--> [timing: ends the write wordline, releases precharge]
+   |   [column x16: precharge-equalize, write driver] [dff x16: din]   [timing: replica precharge]
+   |   [sense_amp x16: StrongARM, SR latch, dout driver] <-sae-- [replica_amp] --> resolved
+   |
+   +--start_rd--> [delay_line: read, code_eff] --fire_r--> [timing: ends wlen; hold-off, sae pulse and buffers]
+   +--start_wr--> [write_delay] ----------------fire_w--> [timing: ends wlen; releases precharge]
                         ^ code_eff[3:0]
                  [cal_fsm (SystemVerilog): binary search, code select, busy] <-- resolved, code[3:0], code_sel, rst_n
 ```
@@ -51,6 +51,26 @@ Release `rst_n` away from a rising `clk` edge, and give the macro at least one
 rising `clk` edge while `rst_n` is low. Calibration takes 11 cycles; user
 accesses are ignored until `cal_done` rises. A failed calibration leaves
 code 15 in use, and `code_sel` acts only after `cal_done`.
+
+## Sense timing
+
+The read delay line times the wordline pulse alone. The access start that
+raises `wlen` also starts the line, and the line's output ends `wlen` through
+one pull-up of the same NAND, so the wordline rises and falls through the
+same `wlen` driver, decoder NAND3 and wordline driver, whose rise and fall are
+matched. The pulse at the far cell is then the line's delay plus 10 to
+35 ps at tt. The line discharges one node through eight copies of the cell's read
+stack and senses it with a balanced inverter near half the supply, so its
+delay follows the cell current over supply and temperature. The code adds
+up to 15 varactor units to that node. Writes time their wordline with
+`write_delay`, a fixed copy of the same stage, started by the same edge.
+
+`sae` fires after the far wordline has fallen below a tenth of the supply, so
+the amplifiers decide on a frozen differential. The replica amplifier
+compares `rbl` with `rblb`, which is precharged to `vref` and loaded by the
+same 48 cells, so the amplifiers' kick is common mode. It has four times the
+data amplifier's input pair area, because calibration copies its offset into
+every read.
 
 ## Results
 

@@ -394,14 +394,21 @@ down as: data amplifiers 120.1, timing 105.0, column periphery on
 replica amplifier 10.2, replica precharge 3.9 and array 3.5 uA. Causes: the
 first write timer swung 290 fF on every write, the data amplifiers recharge
 both pair drains, each with about 26 fF of integration capacitor, on every
-read, and the decoder's NAND3 inputs on ``wlen``, widened to match the
-wordline's rise and fall, put about 150 fF on ``wlen``, which swings every
-access. Fixes: the write timer runs one stack copy on a quarter of the load
-for the same window, the amplifiers' integration capacitors are gone, and
-the NAND3's ``wlen`` devices are 2.0 and 1.4 um, which moved the residue to
-+10 to +35 ps at tt (``delay`` bench, same day). The write timer and half of
-the capacitors brought the figure to 354.1 uA (``signoff sim
-signoff/indigo_strobe.toml function --corner tt``, same day). Without the
+read. Fixes: the write timer runs one stack copy on a quarter of the load
+for the same window, and the amplifiers' integration capacitors are gone.
+The write timer and half of the capacitors brought the figure to 354.1 uA
+(``signoff sim signoff/indigo_strobe.toml function --corner tt``, same day).
+The decoder's NAND3 devices on ``wlen``, widened to match the wordline's
+rise and fall, were also narrowed to 2.0 and 1.4 um, on the estimate that
+``wlen`` carried about 150 fF; the timing block's current did not move
+measurably (105.0 to 104.9 uA in the ``supply`` bench), while the residue
+rose to +10 to +35 ps at tt (``delay`` bench, same day), so that estimate
+was wrong and the narrowing bought nothing. With all three changes the
+``supply`` bench gives 321.0 uA at tt: data amplifiers 63.8, timing 104.9,
+column periphery 50.0, ``din`` flops 34.6, decoder 34.1, delay lines 16.0,
+replica amplifier 10.0, replica precharge 4.0 and array 3.5 uA
+(``signoff sim signoff/indigo_strobe.toml supply --corner tt``, commit
+``9d1a996``, same day). Without the
 capacitors the amplifier's offset sigma rose from 10.6 to 14.5 mV over ten
 schematic samples at tt, which the 300 mV and more of bitline differential
 leaves far from a read failure; ``offset`` in ``signoff/pending`` holds the

@@ -162,8 +162,8 @@ reviewer with only the requirements and the plan.
      - serious
      - The line starts from the access start that raises ``wlen``, and its
        active-low output ends ``wlen`` through one pfet of the same NAND, so
-       the pulse is the line's delay plus a rise-fall residue of about
-       10 ps.
+       the pulse is the line's delay plus a rise-fall residue of 10 to
+       35 ps at tt.
      - row ``code0_unresolved``; ``delay`` prints the far-cell pulse at
        codes 0 and 15
    * - 13

@@ -74,44 +74,91 @@ every read.
 
 ## Results
 
-Every figure in the table below comes from one run: `.ci/run` on a clean clone of commit
-`f20ddfb`, which ran `signoff run signoff/indigo_strobe.toml` on the
-schematic (no block is laid out yet, so nothing is extracted), on
-2026-12-25; the run's `spec/values.csv` holds each value. The verdict was
-SIGNOFF OPEN, every open item being in `signoff/pending`, and CI took
-74 min 30 s. Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V,
-105 C); fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
+Every figure in the first table comes from one run: `.ci/run` on a clean
+clone of commit `9d1a996`, on 2026-12-25, which ran `signoff run` on every
+configuration in `signoff/`; the run's `spec/values.csv` holds each value.
+In the macro benches the bitcell, the replica cell and the column are
+simulated from their layouts, extracted with capacitance only, while the
+amplifiers, the rest of the periphery and the array's straps between cells
+are schematics; `signoff` labels such figures "schematic". Every configuration
+ended in SIGNOFF PASS or SIGNOFF OPEN, every open item being in
+`signoff/pending`, and CI took 71 min 31 s, over the 40 minutes aimed for:
+the `function` runs and then the estimator's take about 25 minutes each,
+and they do not overlap.
+Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
+fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
 |---|---|---|---|---|---|---|---|
-| `function_typical` (function), wrong bits | 0 | 0 | | | | | met |
-| `function` (function), wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| `access` (function), ns | <= 4.0 | 2.183 | 3.21 | 1.792 | 2.55 | 2.053 | met |
-| `calibration` (read), cycles | <= 64 | 11 | 11 | 11 | 11 | 11 | met |
-| `bitline` (read), mV | >= 120 | 205.6 | 517.9 | 328.4 | 253.5 | 347.5 | met |
-| `bitline_mismatch` (read, 10 samples), mV | >= 120 | worst 48.07 (48.07 to 472) | | | | | **missed**, pending |
-| `read_snm` (snm at 1.62 V), mV | >= 150 | 469.18 | 479.56 | 443.50 | 500.75 | 413.01 | met |
-| `read_snm_mismatch` (snm at 1.62 V, 30 samples), mV | >= 150 | worst 419.39 | | | | | met |
-| `write` (write), ns | <= 1.0 | 0.2921 | 0.3516 | 0.2918 | 0.3134 | 0.3047 | met |
-| `write_mismatch` (write, 10 samples), ns | <= 1.0 | worst 0.3032 | | | | | met |
-| `supply_current` (function), uA | <= 350 | 347.9 | | | | | met |
-| `standby_leakage` (leakage, stretch), uA | <= 2 | | | 0.04543 | | | met |
-| `read_failure` (yield) | <= 1e-5 | no value | | | | | **not measured**, pending |
-| `read_failure_interval` (yield) | <= 2 | no value | | | | | **not measured**, pending |
-| `read_failure_worst` (yield, stretch) | <= 1e-6 | no value | no value | no value | no value | no value | not measured |
+| `function_typical` (function, wrong bits) | 0 | 0 |  |  |  |  | met |
+| `function` (function, wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| `access` (function, ns) | <= 4.0 | 2.051 | 3.017 | 1.603 | 2.449 | 1.849 | met |
+| `calibration` (read, cycles) | <= 64 | 11 | 11 | 11 | 11 | 11 | met |
+| `bitline` (read, mV) | >= 120 | 417.5 | 434.6 | 349.1 | 449.3 | 326 | met |
+| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | 356.8 to 412.5 |  |  |  |  | met |
+| `read_snm` (snm at 1.62 V, mV) | >= 150 | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
+| `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | 440.9 to 475.4 |  |  |  |  | met |
+| `write` (write, ns) | <= 1.0 | 0.3574 | 0.4138 | 0.3539 | 0.3903 | 0.3753 | met |
+| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | 0.3422 to 0.3606 |  |  |  |  | met |
+| `supply_current` (function, uA) | <= 350 | 328.5 |  |  |  |  | met |
+| `standby_leakage` (leakage, stretch, uA) | <= 2 |  |  | 0.04939 |  |  | met |
+| `code0_unresolved` (read at code 0, resolved reads) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| `cal_code_window` (read, code) | 1 to 13 | 4 | 3 | 3 | 5 | 2 | met |
+| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | 3 to 4 |  |  |  |  | met |
+| `sense_holdoff` (read, ns) | >= 0 | 0.09957 | 0.1775 | 0.06887 | 0.1301 | 0.09695 | met |
+| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | 0.09722 to 0.1117 |  |  |  |  | met |
+| `tracking` (tracking, mV) | >= 120 | 306.5 |  |  |  |  | met |
+| `read_failure` (yield) | <= 1e-5 | 3.30e-352 | | | | | met |
+| `read_failure_interval` (yield) | <= 2 | 1.952 | | | | | met |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | 3.30e-352 | 3.39e-384 | 7.58e-339 | 1.07e-408 | 3.99e-301 | met |
 
-The `yield` bench gave no value at any corner: at tt, ff_hot, fs_cold and
-sf_hot the estimator found no failing point on its shells out to 20 sigma
-(542 ngspice analyses each) and stopped, since an undecided estimate is not
-a pass; at ss_cold it stopped while finding the amplifier's offset
-sensitivities, the amplifier deciding low at every differential it tried.
-The model, logic, reset and flow rows have no bench yet and are pending.
+The estimator's design point lies at 40.1 sigma at tt (37.1 to 43.2 over
+the corners), and it stops at a relative error of 0.25 or less. It prints
+the probability from its logarithm, since below about 1e-308 a
+double-precision number underflows; `signoff` then reads the figure as 0. A
+design point beyond about 6 sigma extrapolates the kit's Gaussian mismatch
+model far past where it was fitted: read such a figure as "no read failure
+from threshold mismatch within the model", not as a failure rate to trust
+to its exponent. The model, logic, reset and flow rows have no bench yet
+and are pending.
 
-Design benches, not rows of the specification (schematic, `signoff sim
-signoff/indigo_strobe.toml trip --corner CORNER --samples 0`, 2026-12-25):
-the replica resolves at code 7 at tt with a 276 mV `rbl` drop at
-sense-enable, and at code 5 at ss_cold with 332 mV, against the 140 to
-160 mV aimed for (`doc/design_notes.rst`).
+The supply current breaks down by block as follows (`signoff sim
+signoff/indigo_strobe.toml supply --corner tt`, commit `9d1a996`,
+2026-12-25). The `supply` bench averages the first 18 accesses of the
+`function` sequence, writes and reads alternating at 100 MHz, through a
+0 V probe on each block's supply; its total is 321.0 uA against the
+`function` bench's 328.5 uA over the inverse pass. The FSM is digital in
+simulation, so its standard-cell power is not included.
+
+| Block | uA |
+|---|---|
+| `timing`: clock buffer, flops, start chain, `wlen`, `pre_b`, `wr_en` and `sae` drivers | 104.9 |
+| `sense_amp` x16 | 63.8 |
+| `column` x16, on `vdd_array` (precharge and write) | 50.0 |
+| `dff` x16 (`din`) | 34.6 |
+| `decoder` with its wordlines | 34.1 |
+| `delay_line` and `write_delay` | 16.0 |
+| `replica_amp` | 10.0 |
+| replica precharge in `timing`, on `vdd_array` | 4.0 |
+| `array` cells, on `vdd_array` | 3.5 |
+| total | 321.0 |
+
+Design benches, not rows of the specification (same commit and day): in
+place at tt the read line gives a far-cell pulse of 196 ps at code 0 and
+415 ps at code 15, 0.71 and 1.50 of the code-5 pulse, largest step 6.6%,
+and the far wordline is below a tenth of the supply at least 95 ps before
+`sae` (`signoff sim signoff/indigo_strobe.toml delay --corner tt`). The
+write wordline is 1.32 ns wide at tt.
+
+The drawn blocks, with their drawn checks in the same CI run:
+
+| Block | Size (um) | DRC | LVS | Own row |
+|---|---|---|---|---|
+| `bitcell` | 5.40 x 2.82 | clean | match | read SNM at 1.62 V, met |
+| `replica_cell` | 5.40 x 2.82 | clean | match | `blb` leakage, met |
+| `array` | about 104.7 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met |
+| `column` | 5.40 wide | clean | match | bitline restore, met |
+| `sense_amp` | 10.80 x 20.40 | clean | **no match** (it still holds the integration capacitors the schematic dropped) | decision at 50 mV, **missed** |
 
 ## Running it
 
@@ -129,7 +176,9 @@ These two commands do all the set-up on a fresh machine:
 | `make ci` | Installs the Python packages, builds the FSM library, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`; `.ci/run` installs the system packages and calls it |
 
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
-at one corner. `make stimuli` regenerates the array netlists and the bench
+at one corner; the `delay`, `supply`, `need` and `trip` benches are design
+benches that no row uses. `make tracking` carries the calibrated code between
+every pair of supply and temperature extremes at each process corner. `make stimuli` regenerates the array netlists and the bench
 stimuli from their scripts. `make layout` draws every block under `layout/`
 in Magic into `build/layout/`; `make typical` and `make signoff` do it
 first, since the drawn blocks are judged and simulated from that GDS.

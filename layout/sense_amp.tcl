@@ -2,7 +2,7 @@
 source layout/include/paint.tcl
 
 # Devices stand in three rows, gates vertical, two bitcell pitches wide.
-# Bottom: the input pair, the n-channel latch and the integration loads.
+# Bottom: the input pair and the n-channel latch.
 # Middle, flipped: the p-channel devices in one well.
 # Top: the tail and the output latch's n-channel devices.
 # Source and drain contacts and gate contacts reach metal 1 tracks in bands
@@ -25,7 +25,7 @@ set gap 0.27
 # shields cost 0.02 ns of decision time.
 set bands {
     input {shield la lb shield inn inp shield da|db}
-    diffusion {vss tail shield da db shield la|lb q|qb out vdd}
+    diffusion {tail shield da db shield la|lb q|qb out vdd}
     gate {shield la lb shield sae q qb}
     output {out q|qb tail vss}
 }
@@ -207,15 +207,13 @@ start sense_amp
 
 # Place the input pair interdigitated, the n-channel latch between its halves
 # Both halves are drawn alike, so the row mirrors exactly with a and b
-# exchanged. The integration loads at the ends take the long runs of da and db.
+# exchanged.
 begin_row core
-set x [expr {$centre - [run_width {{1.0 1} {0.5 2} {0.3 1} {0.3 1} {0.5 2} {1.0 1}}] / 2.0}]
-set x [island n $x 3.0 1.0 {vss vss} {da}]
-set x [island n [expr {$x + $gap}] 1.5 0.5 {db tail da} {inn inp}]
+set x [expr {$centre - [run_width {{0.5 2} {0.3 1} {0.3 1} {0.5 2}}] / 2.0}]
+set x [island n $x 1.5 0.5 {db tail da} {inn inp}]
 set x [island n [expr {$x + $gap}] 2.0 0.3 {da la} {lb}]
 set x [island n [expr {$x + $gap}] 2.0 0.3 {lb db} {la}]
 set x [island n [expr {$x + $gap}] 1.5 0.5 {db tail da} {inn inp}]
-set x [island n [expr {$x + $gap}] 3.0 1.0 {vss vss} {db}]
 
 # Place the p-channel devices in one well, the cross-coupled pair on the axis
 # The well runs to both edges, so neighbouring amplifiers share it.
@@ -368,7 +366,7 @@ dict for {net places} $joints {
 
 # Label the ports and probed nets
 set index 1
-foreach {net band} {inp input inn input sae gate out diffusion vdd diffusion vss diffusion} {
+foreach {net band} {inp input inn input sae gate out diffusion vdd diffusion vss output} {
     lassign [dict get $spans [list $band $net]] left
     set y [dict get $line_y "$band $net"]
     port_label $net metal1 $left [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}] $index

@@ -1,5 +1,6 @@
 read: calibration, then the farthest word written and read in both polarities
-.include $ROOT/cells/array.spice
+* Only the accessed words and the nearest and farthest bits are whole cells
+.include $ROOT/cells/array_critical.spice
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/benches/read_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc

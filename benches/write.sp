@@ -1,5 +1,6 @@
 write: calibration, the opposite value, then the write that flips the farthest cell
-.include $ROOT/cells/array.spice
+* Only the accessed words and the nearest and farthest bits are whole cells
+.include $ROOT/cells/array_critical.spice
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/benches/write_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc

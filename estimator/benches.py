@@ -272,14 +272,11 @@ xcell bl blb wl vdd_array vss bitcell
 .ic v(xcell.{cell.storage})=0 v(xcell.{cell.storage_bar})={vdd} {opposite}
 cbl bl 0 {WIRE['cbl_wire']}
 cblb blb 0 {WIRE['cbl_wire']}
-xdin clk din d db vdd vss dff
+vd d 0 dc 0
+vdb db 0 dc {vdd}
 xcolumn d db bl blb pre_b wr_en vdd_array vss column
 xsa bl blb sae dout vdd vss sense_amp
 cdout dout 0 10f
-vclk clk_in 0 pulse(0 {vdd} 0.2n 50p 50p 5n 10n)
-rclk clk_in clk 100
-vdin din_in 0 dc 0
-rdin din_in din 1k
 vwr wr_in 0 dc 0
 rwr wr_in wr_en 1k
 vsae sae_in 0 dc 0

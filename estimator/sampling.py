@@ -221,12 +221,67 @@ def design_point(limit, settings, report=print):
     return design_points(limit, settings, report)[0]
 
 
-def log_weights(points, means):
-    """Log of the standard normal density over the equal mixture of unit normals about means, at each point."""
+# Radius beyond which the sampling mixture gains its tilted half. The unit
+# normals alone need about 20 samples per sigma of radius for a relative error
+# of 0.25, so they serve well enough nearer in.
+TILT_RADIUS = 6.0
+
+
+def tilted_components(means):
+    """Unit directions and rates of the tilted components, for design points beyond TILT_RADIUS."""
+    radii = np.linalg.norm(means, axis=1)
+    keep = radii >= TILT_RADIUS
+    return means[keep] / radii[keep, None], radii[keep]
+
+
+def log_proposal(points, means):
+    """Log density of the sampling mixture at each point.
+
+    Half of it is the equal mixture of unit normals about the design points.
+    For each design point beyond TILT_RADIUS, at radius beta, the other half
+    holds a Laplace density of rate beta along its direction about the
+    boundary, times unit normals across it. Far out, the failing tail beyond a
+    near-linear boundary decays as exp(-beta t), so the Laplace half matches
+    it and keeps the weights flat, while the normal half bounds every weight
+    at twice its own. With no design point that far out, the unit normals
+    are the whole mixture.
+    """
     means = np.atleast_2d(means)
+    dimension = means.shape[1]
     exponents = -0.5 * np.sum((points[:, None, :] - means[None, :, :]) ** 2, axis=2)
-    mixture = special.logsumexp(exponents, axis=1) - math.log(len(means))
-    return -0.5 * np.sum(points ** 2, axis=1) - mixture
+    normal = special.logsumexp(exponents, axis=1) - math.log(len(means)) - 0.5 * dimension * math.log(2 * math.pi)
+    directions, rates = tilted_components(means)
+    if len(rates) == 0:
+        return normal
+    along = points @ directions.T
+    across = np.sum(points ** 2, axis=1)[:, None] - along ** 2
+    tilted = (np.log(rates / 2) - rates * np.abs(along - rates)
+              - 0.5 * across - 0.5 * (dimension - 1) * math.log(2 * math.pi))
+    tilted = special.logsumexp(tilted, axis=1) - math.log(len(rates))
+    return np.logaddexp(normal, tilted) - math.log(2)
+
+
+def draw(generator, means, count):
+    """Points from the sampling mixture of log_proposal."""
+    means = np.atleast_2d(means)
+    dimension = means.shape[1]
+    directions, rates = tilted_components(means)
+    points = means[generator.integers(len(means), size=count)] + generator.standard_normal((count, dimension))
+    if len(rates):
+        tilted = generator.random(count) < 0.5
+        chosen = generator.integers(len(rates), size=int(tilted.sum()))
+        across = generator.standard_normal((len(chosen), dimension))
+        across -= np.sum(across * directions[chosen], axis=1)[:, None] * directions[chosen]
+        along = rates[chosen] + generator.laplace(0.0, 1.0 / rates[chosen])
+        points[tilted] = along[:, None] * directions[chosen] + across
+    return points
+
+
+def log_weights(points, means):
+    """Log of the standard normal density over the sampling mixture, at each point."""
+    dimension = np.atleast_2d(means).shape[1]
+    return (-0.5 * np.sum(points ** 2, axis=1) - 0.5 * dimension * math.log(2 * math.pi)
+            - log_proposal(points, means))
 
 
 def summarise(log_terms, count):
@@ -250,8 +305,7 @@ def importance_sample(limit, means, settings, report=print):
             raise EstimatorError(f"relative error still above {settings.relative_error} after {samples} samples")
 
         # Draw one batch from the mixture about the design points
-        components = generator.integers(len(means), size=settings.batch)
-        points = means[components] + generator.standard_normal((settings.batch, limit.dimension))
+        points = draw(generator, means, settings.batch)
         margins = limit(points)
         failed_logs.extend(log_weights(points[margins < 0], means))
         samples += len(points)

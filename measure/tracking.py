@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 READ_DECK = ROOT / "benches" / "read.sp"
 TRIP_DECK = ROOT / "benches" / "trip.sp"
 RUN_MINUTES = 25
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def condition(text):
@@ -67,7 +68,7 @@ def run_deck(deck, folder, header, netlist, vdd, temp, code=None):
             raise MeasureError("the bench's code pin parameters were not found")
     path = folder / "run.sp"
     path.write_text(f"* {deck.stem} at {vdd:g} V, {temp:g} C\n{header_at(header, vdd, temp)}\n.include {netlist}\n{text}\n.end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 timeout=RUN_MINUTES * 60).returncode

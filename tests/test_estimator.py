@@ -75,6 +75,17 @@ def test_linear_beyond_float_range():
     assert int(exponent) == math.floor(result.log_pfail / math.log(10))
 
 
+def test_far_boundary_needs_few_samples():
+    print("linear boundary at 40 sigma, default stopping rule")
+    exact_log = float(special.log_ndtr(-40.0))
+    result = run(linear(40.0), max_radius=50.0)
+    print(f"{result.samples} samples, relative error {result.relative_error:.3f}, "
+          f"estimate log {result.log_pfail:.3f}, exact log {exact_log:.3f}")
+    assert result.samples <= 300
+    assert result.relative_error <= 0.25
+    assert abs(result.log_pfail - exact_log) < math.log(1.5)
+
+
 def test_two_regions_at_equal_distance():
     print("two failure regions, both at 3.5 sigma")
     first = np.array([0.8, 0.6, 0.0, 0.0])

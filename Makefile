@@ -5,8 +5,10 @@ NGSPICE   ?= ngspice
 PYTHON    ?= python3
 MAGIC     ?= magic
 PDK       ?= sky130A
-# A whole-macro ngspice run takes 2.5 to 3.1 GB, so seven fit in 23 GB
-SIGNOFF_JOBS ?= 7
+# A whole-macro ngspice run (function, leakage) holds about 2.7 GB and a
+# reduced one (read, write, trip) about 1.7 GB. No more than six whole-macro
+# runs are ever due at once, so eight jobs fit in 23 GB.
+SIGNOFF_JOBS ?= 8
 
 RTL_TOP   := cal_fsm_cosim
 RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv

@@ -9,9 +9,9 @@ trip: replica bitline drop at the calibrated code
 
 .control
 save clk rst_n cal_done cal_fail cal_code0 cal_code1 cal_code2 cal_code3
-+ xmacro.sae xmacro.wl0 xmacro.rbl xmacro.rblb
++ xmacro.sae xmacro.wl0 xmacro.rbl xmacro.rblb xmacro.resolved
 tran 0.5n $&stop_time
 wrdata trip_waves.txt clk rst_n cal_done cal_fail cal_code0 cal_code1 cal_code2 cal_code3
-+ xmacro.sae xmacro.wl0 xmacro.rbl xmacro.rblb
++ xmacro.sae xmacro.wl0 xmacro.rbl xmacro.rblb xmacro.resolved
 .endc
 .end

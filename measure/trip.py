@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import sequences as seq  # noqa: E402
 
 NAMES = (["clk", "rst_n", "cal_done", "cal_fail"] + [f"cal_code{bit}" for bit in range(4)]
-         + ["sae", "wl", "rbl", "rblb"])
+         + ["sae", "wl", "rbl", "rblb", "resolved"])
 
 def analyse(waves, operations, first_cycle, period):
     """Return the replica drop and differential at sae, the kick, the wordline timing and the code.
@@ -50,6 +50,11 @@ def analyse(waves, operations, first_cycle, period):
     figures["wl_width_ns"] = (dropped[0] - raised[0]) * 1e9
     figures["wl_off_to_sae_ns"] = (fired[0] - waves_module.wordline_off(waves["wl"], raised[0], start + period, supply)) * 1e9
     figures["wl_peak_v"] = float(np.max(np.asarray(level_wl)[inside]))
+
+    # count the reads after which the replica amplifier had resolved
+    figures["resolved_reads"] = sum(
+        1 for index, operation in enumerate(operations)
+        if operation[0] == "read" and sample(*waves["resolved"], edges[first_cycle + index] + 0.9 * period) > half)
     return figures
 
 

@@ -298,6 +298,7 @@ def test_trip_known_answer():
     waves["wl"] = (time, ramp(time, start + 1.1e-9, 200e-12, 0, SUPPLY) - ramp(time, start + 1.6e-9, 200e-12, 0, SUPPLY))
     waves["rbl"] = (time, SUPPLY - 0.3 * ramp(time, start + 1.2e-9, 0.6e-9, 0, 1))
     waves["rblb"] = (time, np.full_like(time, SUPPLY - 0.15))
+    waves["resolved"] = (time, ramp(time, start + 1.6e-9, 100e-12, 0, SUPPLY))
     figures = trip.analyse(waves, operations, first, PERIOD)
     assert figures["wl_to_sae_ns"] == pytest.approx(0.3, abs=0.01)
     assert figures["trip_mv"] == pytest.approx(150, abs=1)
@@ -308,6 +309,7 @@ def test_trip_known_answer():
     assert figures["wl_off_to_sae_ns"] == pytest.approx(-0.28, abs=0.01)
     assert figures["wl_peak_v"] == pytest.approx(SUPPLY, abs=0.01)
     assert figures["cal_code"] == 5
+    assert figures["resolved_reads"] == 1
 
 
 def test_trip_wordline_replay_span():

@@ -55,8 +55,9 @@ setup:
 # Regenerate the array netlist and bench stimuli
 stimuli:
 	$(PYTHON) cells/gen_array.py cells/array.spice
-	$(PYTHON) cells/gen_array.py --reduce replica cells/array_replica.spice
-	$(PYTHON) cells/gen_array.py --reduce critical cells/array_critical.spice
+	$(PYTHON) cells/gen_array.py --straps cells/array_wired.spice
+	$(PYTHON) cells/gen_array.py --straps --reduce replica cells/array_replica.spice
+	$(PYTHON) cells/gen_array.py --straps --reduce critical cells/array_critical.spice
 	$(PYTHON) benches/gen_probed_macro.py cells/sram16x16.spice benches/supply_macro.inc
 	for bench in function read write leakage trip supply; do \
 		$(PYTHON) benches/gen_stimulus.py $$bench benches/$${bench}_stimulus.inc || exit 1; \

@@ -1,5 +1,5 @@
 function: calibration, then checkerboard and inverse at 100 MHz
-.include $ROOT/cells/array.spice
+.include $ROOT/cells/array_wired.spice
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/benches/function_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc

@@ -1,5 +1,5 @@
 leakage: checkerboard written, then idle with the clock stopped
-.include $ROOT/cells/array.spice
+.include $ROOT/cells/array_wired.spice
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/benches/leakage_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc

@@ -1,5 +1,5 @@
 supply: current of each block at 100 MHz, writes and reads alternating
-.include $ROOT/cells/array.spice
+.include $ROOT/cells/array_wired.spice
 .include $ROOT/benches/supply_macro.inc
 .include $ROOT/benches/supply_stimulus.inc
 .include $ROOT/benches/macro_fixture.inc

@@ -413,3 +413,83 @@ capacitors the amplifier's offset sigma rose from 10.6 to 14.5 mV over ten
 schematic samples at tt, which the 300 mV and more of bitline differential
 leaves far from a read failure; ``offset`` in ``signoff/pending`` holds the
 miss of the 8 mV aimed for.
+
+Replica straps missing from the bench array
+-------------------------------------------
+
+The benches built the array from its generated netlist with the bitcell and
+replica cell extracted, so the drawn array's straps, which join the two load
+columns to ``rbl`` and ``rblb`` above the top row, were missing. The
+``bitline_cap`` bench on the extracted array (``signoff run
+signoff/array.toml``, tt) gives 47.92 fF on ``rbl`` and 47.19 fF on
+``rblb``. The same deck run by hand on the generated array with the
+extracted cells gave 42.99 and 43.16 fF, and 14.04 fF on ``bl0`` and
+``bl15`` against the extracted 13.55 and 14.70 fF (2026-12-26). Fix:
+``cells/gen_array.py --straps`` adds the 4.93 and 4.03 fF differences to the
+arrays that the benches include (``array_wired``, ``array_critical`` and
+``array_replica``), after which the hand run gives 47.92 and 47.18 fF. The
+LVS schematic ``cells/array.spice`` stays without them, because LVS refuses
+ideal capacitors. The data bitlines, within 5% of the extracted figures,
+get nothing.
+
+CI run time over its budget
+---------------------------
+
+The CI run of commit ``9d1a996`` took 71 min 31 s on a clean clone against
+40 minutes. The ``indigo_strobe`` sign-off took about 70 minutes of it with
+seven jobs: five ``function`` runs of 24 to 27 minutes, 35 ``read`` and
+``write`` runs of 4 to 6 minutes, five estimator runs of 15 to 16 minutes
+and the ``tracking`` command (16.5 minutes, its two carries one after the
+other) at the end, because signoff starts runs in the order of their rows.
+The causes were found by running that CI's ``read`` deck at tt by hand
+(2026-12-26):
+
+- Most of a macro run's time goes into the array. The trip bench, whose
+  array keeps only row 0 and the replica column, ran 18 cycles in 1.7
+  minutes where the ``read`` bench ran 21 cycles in 5.
+- The estimator's unit normals about a design point at radius beta need
+  about 1.25 beta samples per unit of squared relative error, so at tt
+  (40 sigma) it drew 850 samples to reach 0.25.
+- The bridges around the calibration state machine about double the analog
+  time points even while it is idle: the first 20 ns of the ``read`` deck
+  took 306 time points with them and 132 with the state machine's outputs
+  held by sources. The bridge delays, input thresholds, output edges and
+  XSPICE's convergence options changed nothing. Not fixed.
+- Looser tolerances are no way out. ``reltol=2e-3`` moved the bitline
+  figure from 417.5 to 397.9 mV, gear integration moved the calibrated
+  code, and ``trtol`` and ``itl4`` changed nothing, so the time step is not
+  set by the truncation error.
+
+Fixes:
+
+- The ``read`` and ``write`` benches include ``cells/array_critical.spice``:
+  the replica column, row 0 (which calibration fires), the two words that
+  the benches access and bits 0 and 15 stay whole, and each other cell is
+  its wire and junction load. At tt it calibrates to the same code 4 with
+  417.4 against 417.5 mV of bitline differential, 17.3 against 17.4 mV of
+  replica differential and the same 0.0996 ns of hold-off, and runs in about
+  3 minutes where the whole array took 4.3 minutes with three or four other
+  runs on the machine. The first version left out row 0, and its lighter
+  wordline made every trial resolve, so calibration ended at code 0 with
+  ``cal_fail``.
+- The estimator draws half its samples from a Laplace density along each
+  design point's direction beyond 6 sigma (``estimator/README.md``). At tt
+  it stops at the 200-sample minimum with a relative error of 0.115
+  (interval ratio 1.29) and gives 3.57e-352, against 850 samples, 0.249
+  (1.95) and 3.30e-352 before. Its read-cell deck drives the column's data
+  inputs from sources in place of the ``din`` flop. The whole estimator run
+  at tt took 8.3 minutes against 15.3 (``signoff sim
+  signoff/indigo_strobe.toml yield --corner tt``).
+- The ``code0_unresolved`` row reads word 0 on the trip bench, whose array
+  is smaller, in place of the ``read`` bench.
+- The macro benches release reset after one clock edge in place of two.
+- Signoff runs eight jobs in place of seven. A whole-array run holds about
+  2.7 GB and a reduced one about 1.7 GB, and at most six whole-array runs
+  (five ``function`` and one ``leakage``) are ever due at once.
+
+A bit-slice macro, with bits 1 to 14 reduced to their columns and to the
+gates that their flops and amplifiers hang on ``clk_buf``, ``sae`` and the
+bitlines, ran the ``read`` deck a third faster again, but calibrated to
+code 3 at tt in place of 4, with 383 mV of bitline differential. Keeping
+either the flops or the amplifiers whole still gave code 3, so both loads
+move the replica's decision at the code boundary, and it was dropped.

@@ -285,6 +285,30 @@ the exploration deck. Unmet: the 0.7 and 1.6 range, see ``delay_range`` in
 about 1.4 times with more matched load on ``rbl`` and ``rblb``, so that the
 line's fixed part is a smaller share.
 
+With the replica straps added to the bench arrays (below), the ``delay``
+bench at every corner (``signoff sim signoff/indigo_strobe.toml delay
+--corner tt,ss_cold,ff_hot,fs_cold,sf_hot``, commit ``cfddd85``,
+2026-12-26) gives:
+
++----------+--------+---------+---------------+----------------+--------------+
+| Corner   | Code 0 | Code 15 | Code 0/code 5 | Code 15/code 5 | Largest step |
++==========+========+=========+===============+================+==============+
+| tt       | 196 ps | 416 ps  | 0.71          | 1.50           | 6.6%         |
++----------+--------+---------+---------------+----------------+--------------+
+| ss_cold  | 274 ps | 535 ps  | 0.74          | 1.45           | 5.7%         |
++----------+--------+---------+---------------+----------------+--------------+
+| ff_hot   | 162 ps | 358 ps  | 0.69          | 1.53           | 6.8%         |
++----------+--------+---------+---------------+----------------+--------------+
+| fs_cold  | 226 ps | 460 ps  | 0.73          | 1.47           | 6.1%         |
++----------+--------+---------+---------------+----------------+--------------+
+| sf_hot   | 182 ps | 409 ps  | 0.68          | 1.54           | 7.1%         |
++----------+--------+---------+---------------+----------------+--------------+
+
+The code stays monotonic at every corner. Code 0 is within 0.7 of the
+code-5 pulse only at ff_hot and sf_hot, code 15 falls short of 1.6 at every
+corner, and the step at sf_hot misses 7%. These three arrangements are
+the recorded attempts; the row stays open in ``signoff/pending``.
+
 Sense amplifier offset from track coupling
 ------------------------------------------
 

@@ -187,13 +187,12 @@ first, since the drawn blocks are judged and simulated from that GDS.
 
 | Path | Contents |
 |---|---|
-| `cells/*.spice` | Leaf blocks, hand-written; `array.spice` and `array_replica.spice` are written by `cells/gen_array.py`; `sram16x16.spice` is the hand-written top level |
+| `cells/*.spice` | Leaf blocks, hand-written; `sram16x16.spice` is the hand-written top level. The array netlists are written by `cells/gen_array.py`: `array.spice` is the LVS schematic, `array_wired.spice` adds the drawn array's replica straps for the whole-macro benches, and `array_critical.spice` and `array_replica.spice` are the reduced arrays of the `read`, `write` and `trip` benches |
 | `layout/` | Magic scripts of the drawn blocks, their shared drawing procedures in `layout/include/`, and a picture of each layout |
 | `rtl/` | Calibration FSM and its `d_cosim` wrapper |
 | `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py` |
 | `measure/` | The measurements the macro benches make from their waveforms |
 | `estimator/` | Read-failure estimator (the `yield` bench) |
-| `layout/` | Magic scripts of the drawn blocks, their shared cell drawing in `layout/include/`, and a picture of each |
 | `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |
 | `doc/` | Design review table and design notes |
 | `tests/` | Tests run by CI; inputs written by the project are in `tests/cases/` |

@@ -27,7 +27,7 @@ vcode3 code_drive3 0 pulse(0 {vdd} 87n 0.1n 0.1n 79.9n 160n)
 rcode3 code_drive3 code3 2k
 
 * read path
-xtiming clk ce we 0 0 fire_r fire_w start_rd start_wr clk_buf pre_b wlen wr_en sae rbl rblb vref vdd vdd 0 timing
+xtiming clk ce we 0 0 fire_r fire_w start_rd start_wr clk_buf clk_din pre_b wlen wr_en sae rbl rblb vref vdd vdd 0 timing
 xdecoder clk_buf 0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
 xdelay_read start_rd fire_r code0 code1 code2 code3 vdd 0 delay_line
 xdelay_write start_wr fire_w vdd 0 write_delay

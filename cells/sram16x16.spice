@@ -6,7 +6,7 @@
 + vref vdd vdd_array vss
 
 * timing and row decode
-xtiming clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss timing
+xtiming clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf clk_din pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss timing
 xdecoder clk_buf a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss decoder
 
 * read wordline timer at the calibrated code, and the write wordline timer
@@ -20,22 +20,22 @@ xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rbl rblb vdd_array vss array
 
 * data flops
-xdin0 clk_buf din0 d0 db0 vdd vss dff
-xdin1 clk_buf din1 d1 db1 vdd vss dff
-xdin2 clk_buf din2 d2 db2 vdd vss dff
-xdin3 clk_buf din3 d3 db3 vdd vss dff
-xdin4 clk_buf din4 d4 db4 vdd vss dff
-xdin5 clk_buf din5 d5 db5 vdd vss dff
-xdin6 clk_buf din6 d6 db6 vdd vss dff
-xdin7 clk_buf din7 d7 db7 vdd vss dff
-xdin8 clk_buf din8 d8 db8 vdd vss dff
-xdin9 clk_buf din9 d9 db9 vdd vss dff
-xdin10 clk_buf din10 d10 db10 vdd vss dff
-xdin11 clk_buf din11 d11 db11 vdd vss dff
-xdin12 clk_buf din12 d12 db12 vdd vss dff
-xdin13 clk_buf din13 d13 db13 vdd vss dff
-xdin14 clk_buf din14 d14 db14 vdd vss dff
-xdin15 clk_buf din15 d15 db15 vdd vss dff
+xdin0 clk_din din0 d0 db0 vdd vss dff
+xdin1 clk_din din1 d1 db1 vdd vss dff
+xdin2 clk_din din2 d2 db2 vdd vss dff
+xdin3 clk_din din3 d3 db3 vdd vss dff
+xdin4 clk_din din4 d4 db4 vdd vss dff
+xdin5 clk_din din5 d5 db5 vdd vss dff
+xdin6 clk_din din6 d6 db6 vdd vss dff
+xdin7 clk_din din7 d7 db7 vdd vss dff
+xdin8 clk_din din8 d8 db8 vdd vss dff
+xdin9 clk_din din9 d9 db9 vdd vss dff
+xdin10 clk_din din10 d10 db10 vdd vss dff
+xdin11 clk_din din11 d11 db11 vdd vss dff
+xdin12 clk_din din12 d12 db12 vdd vss dff
+xdin13 clk_din din13 d13 db13 vdd vss dff
+xdin14 clk_din din14 d14 db14 vdd vss dff
+xdin15 clk_din din15 d15 db15 vdd vss dff
 
 * column periphery
 xcol0 d0 db0 bl0 blb0 pre_b wr_en vdd_array vss column

@@ -1,5 +1,5 @@
 * access timing: clock buffer, request flops, wordline, precharge, write and sense enables
-.subckt timing clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss
+.subckt timing clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf clk_din pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss
 
 * clock buffer, 2.0/4.0 output for about 100 fF of flop clocks, delay-line inputs and wire
 xcb0 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -30,6 +30,27 @@ xsw5 we_d we_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * access and write request flops
 xfce clk_buf ce_d ce_q ce_qn vdd vss dff
 xfwe clk_buf we_d we_q we_qn vdd vss dff
+
+* din clock gate
+* we_d passes a latch while clk_buf is low and is held while it is high, so
+* clk_din pulses only in write cycles and never glitches. The din flops then
+* stay still through reads and calibration.
+xgc0 gcb clk_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two latch gates
+xgc1 gcb clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the n width
+xgl0 we_d gcb gl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ input gate, open while clk_buf is low
+xgl1 we_d clk_buf gl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xgl0
+xgl2 glb gl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xgl3 glb gl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the n width
+xgl4 glk glb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper 0.30 long, so the input gate overrides it
+xgl5 glk glb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, as xgl4
+xgl6 glk clk_buf gl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, closed while clk_buf is high
+xgl7 glk gcb gl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xgl6
+xga0 gan clk_buf ga0 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, twice the inverter's n width
+xga1 ga0 gl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xga0
+xga2 gan clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the output inverter's gates
+xga3 gan gl vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xga2
+xgd0 clk_din gan vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 flop clocks, about 40 fF with wire
+xgd1 clk_din gan vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width for equal edges
 
 * read and write qualifiers
 xrd0 rdn ce_q rd0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

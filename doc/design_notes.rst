@@ -422,6 +422,19 @@ read. Fixes: the write timer runs one stack copy on a quarter of the load
 for the same window, and the amplifiers' integration capacitors are gone.
 The write timer and half of the capacitors brought the figure to 354.1 uA
 (``signoff sim signoff/indigo_strobe.toml function --corner tt``, same day).
+Without the rest of the capacitors and with the decoder's ``wlen`` devices
+narrowed, the CI run of commit ``9d1a996`` gave 328.5 uA, and 329.6 uA once
+the bench arrays carried the replica straps (commit ``cfddd85``, 2026-12-26).
+
+The ``din`` flops were clocked by ``clk_buf`` in every cycle, reads and
+calibration included, for 34.6 uA. A clock gate in ``timing`` now latches
+the qualified write request while ``clk_buf`` is low and ands it with
+``clk_buf``, so ``clk_din`` pulses only in write cycles and cannot glitch.
+The ``function`` bench at tt then draws 319.4 uA with 2.014 ns of access and
+no wrong bit (``signoff sim signoff/indigo_strobe.toml function --corner
+tt``, 2026-12-26), and the ``write`` bench still flips the farthest cell in
+0.354 to 0.411 ns over the five corners. These three rounds leave the figure
+within the 350 uA limit but 4.4 uA above the 315 uA aimed for.
 The decoder's NAND3 devices on ``wlen``, widened to match the wordline's
 rise and fall, were also narrowed to 2.0 and 1.4 um, on the estimate that
 ``wlen`` carried about 150 fF; the timing block's current did not move

@@ -107,11 +107,11 @@ set sae_ff = "$&sae_ff"
 set static_na = "$&static_na"
 
 * check both ends of the offset search
-* The offset comes mostly from xinp/xinn and xla/xlb. At tt a 10 mV threshold
-* shift moves it by 11.6 mV on xinp and 5.2 mV on xla, and by less than
-* 0.1 mV on xpa, xra, xrda, xqn2 and xqp1. With the kit's mismatch that gives
-* about 5.5 mV from the input pair and 4.6 mV from the latch pair, 7.1 mV in
-* all. One input sits at the precharge level and the other below it.
+* The offset comes mostly from xinp/xinn and xla/xlb. With the former NAND
+* latch at tt, a 10 mV threshold shift moved it by 11.6 mV on xinp and 5.2 mV
+* on xla, and by less than 0.1 mV on xpa, xra, xrda, xqn2 and xqp1. With the
+* kit's mismatch that gave about 5.5 mV from the input pair and 4.6 mV from
+* the latch pair, 7.1 mV in all. One input sits at the precharge level and the other below it.
 set low = -0.04
 set high = 0.04
 alterparam c2 = $low

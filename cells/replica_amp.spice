@@ -1,8 +1,8 @@
 * replica sense amplifier
 * The data amplifier's StrongARM with four times its input pair area and
 * twice its latch width, because calibration copies this amplifier's offset
-* into every read. Lengths and current densities stay the data amplifier's,
-* so it regenerates inside the same sae pulse.
+* into every read. Its latch keeps the lengths and the NAND SR latch that
+* the data amplifier had before that amplifier's output was buffered.
 
 .subckt replica_amp inp inn sae out vdd vss
 
@@ -12,7 +12,7 @@ xinp da inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps
 xinn db inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xinp
 
 * cross-coupled latch
-xla la lb da vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the data latch width at its length, so it regenerates as fast
+xla la lb da vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the former data latch width at its length, so it regenerates as fast
 xlb lb la db vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xla
 xpa la lb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the data pull-up width
 xpb lb la vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpa
@@ -27,7 +27,7 @@ xrb lb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 xrda da sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the pair drains
 xrdb db sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xrda
 
-* NAND SR latch, as in the data amplifier
+* NAND SR latch
 xqp1 q la vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, to keep the rising q off la
 xqp2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds q high
 xqn1 q qb qs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors xbn1

@@ -380,6 +380,82 @@ former 2.6 um pitch. The same run with the amplifier's schematic draws
 rise from the 347.9 uA of the all-schematic run has not yet been split
 between the wider column and the rest.
 
+Sense amplifier output stage after extraction
+---------------------------------------------
+
+The NAND latch could not meet the ``decision`` row once drawn, even with
+short ``q`` and ``qb``. With the drawn amplifier's extracted capacitors kept
+on ``la``, ``lb``, ``da``, ``db``, ``tail``, ``sae`` and the inputs, and
+none on the latch, it decides in 0.56 ns at tt and 0.85 ns at ss_cold (the
+``sense_decision`` deck run by hand on that netlist, 2026-12-25). Most of
+that time lies between ``la`` and ``q``: the 0.42 um pull-up of the NAND
+fights its own ``la`` pull-down until ``la`` is well below half the supply,
+and it was kept at minimum width because its load on ``la`` depended on the
+stored state.
+
+The output stage is now buffered (``cells/sense_amp.spice``). ``la`` and
+``lb`` drive nothing but one inverter each (``ia``, ``ib``), whose outputs
+are low after every reset, so their load no longer depends on the last
+decision. ``ib`` pulls ``out`` down directly through ``xon``, and ``ia``
+pulls it up through a second inverter (``ja``) and ``xop``. While ``sae``
+is low both drivers are off and a minimum keeper holds ``out``; its
+pull-down is 0.6 um long so that ``xop`` overrides it quickly. The losing
+side of the latch dips to 0.95 V at ss_cold and 1.08 V at ff_hot before it
+recovers, which lifts ``ia`` or ``ib`` by 0.25 V at most. Two reads of the
+same sign in a row move ``out`` by 78 mV at most (extracted, ff_hot). The
+latch pair went from 2/0.3 to 3/0.2, the same area, and the p-channel pair
+from 1/0.3 to 0.7/0.15, so that the middle row keeps the cell's width.
+
+The attempts, each the drawn amplifier extracted and run with ``signoff
+sim signoff/sense_amp.toml sense_decision`` (2026-12-26):
+
++------------------------------------------------+---------+----------+
+| Change                                         | tt      | ss_cold  |
++================================================+=========+==========+
+| Buffered stage, ``xop`` 2 um, ``xiap`` 0.8 um  | 0.40 ns | 0.63 ns  |
++------------------------------------------------+---------+----------+
+| ``xop`` 3 um, middle row 1 um taller           | 0.39 ns | 0.59 ns  |
++------------------------------------------------+---------+----------+
+| ``xiap`` and ``xibp`` 1.2 um, ``xjan`` 1.42 um | 0.36 ns | 0.53 ns  |
++------------------------------------------------+---------+----------+
+
+In the first, the rising ``out`` took 0.15 ns longer than the falling one
+at ss_cold, because of its extra stage and the 7.9 fF of wiring on ``out``
+and 3.5 fF on ``ja``. A stronger ``xiap`` raises the inverter's trip point,
+so ``ia`` rises earlier as ``la`` regenerates.
+
+The last row is the drawn amplifier (``signoff run signoff/sense_amp.toml``,
+2026-12-26, DRC and LVS clean, 51.5 fF of wiring):
+
++----------+-----------+---------+
+| Corner   | Schematic | Drawn   |
++==========+===========+=========+
+| tt       | 0.202 ns  | 0.355 ns|
++----------+-----------+---------+
+| ss_cold  | 0.297 ns  | 0.533 ns|
++----------+-----------+---------+
+| ff_hot   | 0.163 ns  | 0.279 ns|
++----------+-----------+---------+
+| fs_cold  | 0.248 ns  | 0.438 ns|
++----------+-----------+---------+
+| sf_hot   | 0.177 ns  | 0.311 ns|
++----------+-----------+---------+
+
+The schematic column comes from ``signoff sim signoff/sense_amp.toml
+sense_decision --schematic`` (same day). Each inverter's p-channel and
+n-channel halves stand one above the other across the gate band, so their
+gate strips meet on one track. Their drains still reach the two outer
+bands, so ``ia``, ``ib``, ``ja``, ``out`` and ``ob`` each cross the two
+upper rows in metal 2, which is where the wiring went from 41.1 to 51.5 fF.
+
+Two drawing failures came up on the way. With the keeper's pull-down drawn
+1.0 um long at the left end of the top row, the row had no room for its
+tap, and Magic's LU.2 rule found the input pair's n diffusion more than
+15 um from a substrate tap. With the middle row 1 um taller, the same rule
+failed again for the input row. Fix: the keeper's pull-down is 0.6 um long
+beside a tap, and the input row has a tap at each end, tied on local
+interconnect to the shield above the inputs.
+
 Supply current over its limit after the timing rebuild
 ------------------------------------------------------
 

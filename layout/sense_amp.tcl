@@ -4,14 +4,14 @@ source layout/include/paint.tcl
 # Devices stand in three rows, gates vertical, two bitcell pitches wide.
 # Bottom: the input pair and the n-channel latch.
 # Middle, flipped: the p-channel devices in one well.
-# Top: the tail and the output latch's n-channel devices.
+# Top: the tail and the output stage's n-channel devices.
 # Source and drain contacts and gate contacts reach metal 1 tracks in bands
 # between the rows on local interconnect. The middle row shares its
 # diffusion band with the bottom row and its gate band with the top row, so
-# the output latch's q and qb cross only the two upper rows.
-# Each row mirrors about the cell's axis with the a and b sides exchanged,
-# so la, lb, da, db, q and qb see the same wiring. The output inverter, on
-# qb alone, stands at the left edge.
+# each inverter's p-channel and n-channel devices meet on short gate tracks.
+# The rows mirror about the cell's axis with the a and b sides exchanged, so
+# la, lb, da, db, ia and ib see the same wiring. The output driver and its
+# keeper, on one side of the decision alone, fill the outer places.
 set cell_width 10.80
 set centre [expr {$cell_width / 2.0}]
 set track_pitch 0.40
@@ -20,30 +20,30 @@ set gap 0.27
 
 # Name each band's tracks from the bottom up
 # a|b puts the two nets of a pair on one track, a left and b right of the
-# axis. A pair that crosses the axis takes two tracks between shields,
-# except q and qb in the gate band: they only drive the output, and their
-# shields cost 0.02 ns of decision time.
+# axis. A pair that crosses the axis takes two tracks between shields.
+# ja|ob shares a track the same way, ja left and ob right, though the two
+# are no pair.
 set bands {
     input {shield la lb shield inn inp shield da|db}
-    diffusion {tail shield da db shield la|lb q|qb out vdd}
-    gate {shield la lb shield sae q qb}
-    output {out q|qb tail vss}
+    diffusion {tail shield da db shield la|lb ia|ib ja|ob out vdd}
+    gate {shield la lb shield sae ia|ib ja out ob}
+    output {out ia|ib ja|ob tail vss}
 }
 
 # Stack the rows between the bands, each with its diffusion and gate bands
 # The clearance is the tallest device plus 0.45 um.
 set rows {
     core {flipped 0 diffusion diffusion gates input clearance 3.45}
-    load {flipped 1 diffusion diffusion gates gate clearance 2.45}
-    latch {flipped 0 diffusion output gates gate clearance 1.70}
+    load {flipped 1 diffusion diffusion gates gate clearance 3.45}
+    latch {flipped 0 diffusion output gates gate clearance 1.90}
 }
-set pairs {{da db} {la lb} {q qb} {inp inn}}
+set pairs {{da db} {la lb} {ia ib} {inp inn}}
 
 # Place the metal 2 joints, um from the left edge
 # A pair's joints mirror about the axis. Ground takes a strap at each edge,
 # which also ties the shields.
 set joint_places {
-    la 4.50 da 1.10 q 2.90 tail 5.40 out 0.60 vss {0.13 10.67}
+    la 4.50 da 1.10 ia 2.90 tail 5.40 out 10.20 ja 1.90 ob 8.90 vss {0.13 10.67}
 }
 
 # Find each track's height and each row's origin
@@ -209,39 +209,55 @@ start sense_amp
 # Both halves are drawn alike, so the row mirrors exactly with a and b
 # exchanged.
 begin_row core
-set x [expr {$centre - [run_width {{0.5 2} {0.3 1} {0.3 1} {0.5 2}}] / 2.0}]
+set x [expr {$centre - [run_width {{0.5 2} {0.2 1} {0.2 1} {0.5 2}}] / 2.0}]
 set x [island n $x 1.5 0.5 {db tail da} {inn inp}]
-set x [island n [expr {$x + $gap}] 2.0 0.3 {da la} {lb}]
-set x [island n [expr {$x + $gap}] 2.0 0.3 {lb db} {la}]
+set x [island n [expr {$x + $gap}] 3.0 0.2 {da la} {lb}]
+set x [island n [expr {$x + $gap}] 3.0 0.2 {lb db} {la}]
 set x [island n [expr {$x + $gap}] 1.5 0.5 {db tail da} {inn inp}]
+
+# Tie the substrate at both ends of the row to the shield above the inputs
+# The top row's taps stand too far from the input pair for the latch-up rule.
+set shield_y [expr {[lindex [dict get $track_ys input] 6] - $row_y}]
+foreach x0 {0.30 10.09} {
+    set x [expr {$x0 + 0.205}]
+    rect psd $x0 0 [expr {$x0 + 0.41}] 0.50
+    rect psc [expr {$x - 0.085}] 0.15 [expr {$x + 0.085}] 0.32
+    rect locali [expr {$x - 0.085}] [expr {$shield_y - 0.085}] [expr {$x + 0.085}] 0.40
+    rect mcon [expr {$x - 0.085}] [expr {$shield_y - 0.085}] [expr {$x + 0.085}] [expr {$shield_y + 0.085}]
+}
 
 # Place the p-channel devices in one well, the cross-coupled pair on the axis
 # The well runs to both edges, so neighbouring amplifiers share it.
 begin_row load
-set x [expr {$centre - [run_width {{0.15 1} {0.15 1} {0.15 1} {0.15 2}}] - $gap - [run_width {{0.3 2}}] / 2.0}]
-set x [island p $x 2.0 0.15 {out vdd} {qb}]
-set x [island p [expr {$x + $gap}] 0.84 0.15 {vdd q} {qb}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {q vdd} {la}]
+set x [expr {$centre - [run_width {{0.15 1} {0.15 1} {0.15 1} {0.15 2}}] - $gap - [run_width {{0.15 2}}] / 2.0}]
+set x [island p $x 3.0 0.15 {out vdd} {ja}]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {vdd ja} {ia}]
+set x [island p [expr {$x + $gap}] 1.2 0.15 {ia vdd} {la}]
 set x [island p [expr {$x + $gap}] 0.42 0.15 {da vdd la} {sae sae}]
-set x [island p [expr {$x + $gap}] 1.0 0.3 {la vdd lb} {lb la}]
+set x [island p [expr {$x + $gap}] 0.7 0.15 {la vdd lb} {lb la}]
 set x [island p [expr {$x + $gap}] 0.42 0.15 {lb vdd db} {sae sae}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {vdd qb} {lb}]
-set x [island p [expr {$x + $gap}] 0.84 0.15 {qb vdd} {q}]
+set x [island p [expr {$x + $gap}] 1.2 0.15 {vdd ib} {lb}]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {ob vdd out} {out ob}]
 set x [tap n [expr {$x + $gap}] vdd]
 if {$x + 0.18 > $cell_width} {
     error "sense_amp: the p-channel row ends at $x um, past the cell"
 }
-rect nwell 0 -0.18 $cell_width 2.18
+rect nwell 0 -0.18 $cell_width 3.18
 
-# Place the tail on the axis between the two halves of the output latch
-# The output inverter's n-channel device shares the q side's ground contact.
+# Place the tail on the axis between the two buffers of la and lb
+# Each buffer and the ja inverter stand under their p-channel halves, so
+# their gates meet on one strip. xon mirrors xjan, and the long keeper
+# device fills the left edge beside a tap.
 begin_row latch
-set x [expr {$centre - [run_width {{tap} {0.15 3}}] - $gap - [run_width {{0.15 4}}] / 2.0}]
-set x [tap p $x vss]
-set x [island n [expr {$x + $gap}] 1.0 0.15 {out vss qs q} {qb la qb}]
-set x [island n [expr {$x + $gap}] 1.25 0.15 {vss tail vss tail vss} {sae sae sae sae}]
-set x [island n [expr {$x + $gap}] 1.0 0.15 {qb bs vss} {q lb}]
-set x [tap p [expr {$x + $gap}] vss]
+tap p 0.20 vss
+island n 0.88 0.42 0.6 {out vss} {ob}
+island n 2.34 0.8 0.15 {ia vss} {la}
+island n 3.33 1.42 0.15 {ja vss} {ia}
+island n [expr {$centre - [run_width {{0.15 4}}] / 2.0}] 1.25 0.15 {vss tail vss tail vss} {sae sae sae sae}
+island n 6.75 1.42 0.15 {vss out} {ib}
+island n 7.74 0.8 0.15 {vss ib} {lb}
+island n 8.73 0.42 0.15 {ob vss} {out}
+tap p 9.72 vss
 set row_y 0
 set row_sign 1
 
@@ -372,7 +388,7 @@ foreach {net band} {inp input inn input sae gate out diffusion vdd diffusion vss
     port_label $net metal1 $left [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}] $index
     incr index
 }
-foreach {net band} {la diffusion lb diffusion da diffusion db diffusion q output qb output} {
+foreach {net band} {la diffusion lb diffusion da diffusion db diffusion ia output ib output} {
     lassign [dict get $spans [list $band $net]] left right
     net_label $net metal1 [expr {($left + $right) / 2.0}] [dict get $line_y "$band $net"]
 }

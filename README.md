@@ -22,7 +22,7 @@ devices, one block a file under `cells/`. The calibration state machine is
    |   [array: 16 x 16 bitcells] ............................ [replica column: 16 replica cells + 32 load cells]
    |      bl/blb x16                                            rbl            rblb (dummy, precharged to vref)
    |   [column x16: precharge-equalize, write driver] [dff x16: din]   [timing: replica precharge]
-   |   [sense_amp x16: StrongARM, SR latch, dout driver] <-sae-- [replica_amp] --> resolved
+   |   [sense_amp x16: StrongARM, buffers, held dout driver] <-sae-- [replica_amp] --> resolved
    |
    +--start_rd--> [delay_line: read, code_eff] --fire_r--> [timing: ends wlen; hold-off, sae pulse and buffers]
    +--start_wr--> [write_delay] ----------------fire_w--> [timing: ends wlen; releases precharge]

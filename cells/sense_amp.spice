@@ -23,8 +23,8 @@ xrdb db sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * la and lb drive nothing but these two inverters. Their outputs are low
 * after every reset, so the load on la and lb does not depend on the last
 * decision, as it did with the NAND latch that la and lb once drove.
-xian ia la vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sets the trip point with xiap above the losing side's dip to about 0.95 V
-xiap ia la vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ strong, so ia rises early as la regenerates; the losing side then lifts ia by 0.25 V at most
+xian ia la vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ sets the trip point with xiap below the losing side's dip to about 1 V
+xiap ia la vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ strong, so ia rises early as la regenerates; the losing side then lifts ia by 0.2 V at most
 xibn ib lb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matches xian
 xibp ib lb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matches xiap
 xjan ja ia vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42 $ the rising out's extra stage, so it falls fast
@@ -34,9 +34,9 @@ xjap ja ia vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * Both drivers are off while sae is low, and the keeper then holds out.
 xop out ja vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sharp edge into 10 fF plus wire, and strong against xfn
 xon out ib vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=0.15 ad=0.412 as=0.412 pd=3.42 ps=3.42 $ the tallest the top row holds; ib need not load like ia, the decision is made by then
-xkn ob out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper sense, minimum
+xkn ob out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as long as xfn, so the two share one diffusion
 xkp ob out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper sense, minimum
-xfn out ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so xop overrides it quickly; 0.6 um is what the row's edge holds
+xfn out ob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so xop overrides it quickly
 xfp out ob vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ xon is four times as strong
 
 .ends sense_amp

@@ -399,62 +399,120 @@ are low after every reset, so their load no longer depends on the last
 decision. ``ib`` pulls ``out`` down directly through ``xon``, and ``ia``
 pulls it up through a second inverter (``ja``) and ``xop``. While ``sae``
 is low both drivers are off and a minimum keeper holds ``out``; its
-pull-down is 0.6 um long so that ``xop`` overrides it quickly. The losing
-side of the latch dips to 0.95 V at ss_cold and 1.08 V at ff_hot before it
-recovers, which lifts ``ia`` or ``ib`` by 0.25 V at most. Two reads of the
-same sign in a row move ``out`` by 78 mV at most (extracted, ff_hot). The
-latch pair went from 2/0.3 to 3/0.2, the same area, and the p-channel pair
-from 1/0.3 to 0.7/0.15, so that the middle row keeps the cell's width.
+n-channel devices are 0.5 um long so that ``xop`` overrides them quickly.
+The losing side of the latch dips to about 0.96 V at ss_cold and 1.08 V at
+ff_hot before it recovers, which lifts ``ia`` or ``ib`` by 0.2 V at most.
+Two reads of the same sign in a row move ``out`` by 74 mV at most
+(extracted, ff_hot). The latch pair went from 2/0.3 to 3/0.2, the same
+area, and the p-channel pair from 1/0.3 to 0.7/0.15, so that the middle
+row keeps the cell's width.
 
-The attempts, each the drawn amplifier extracted and run with ``signoff
-sim signoff/sense_amp.toml sense_decision`` (2026-12-26):
+Each attempt below is the drawn amplifier, extracted and run with
+``signoff sim signoff/sense_amp.toml sense_decision`` (2026-12-26):
 
-+------------------------------------------------+---------+----------+
-| Change                                         | tt      | ss_cold  |
-+================================================+=========+==========+
-| Buffered stage, ``xop`` 2 um, ``xiap`` 0.8 um  | 0.40 ns | 0.63 ns  |
-+------------------------------------------------+---------+----------+
-| ``xop`` 3 um, middle row 1 um taller           | 0.39 ns | 0.59 ns  |
-+------------------------------------------------+---------+----------+
-| ``xiap`` and ``xibp`` 1.2 um, ``xjan`` 1.42 um | 0.36 ns | 0.53 ns  |
-+------------------------------------------------+---------+----------+
++---------------------------------------------------+---------+---------+--------+
+| Change                                            | tt      | ss_cold | Wiring |
++===================================================+=========+=========+========+
+| Buffered stage, ``xop`` 2 um, ``xiap`` 0.8 um     | 0.40 ns | 0.63 ns | 48.3 fF|
++---------------------------------------------------+---------+---------+--------+
+| ``xop`` 3 um, middle row 1 um taller              | 0.39 ns | 0.59 ns | 51.5 fF|
++---------------------------------------------------+---------+---------+--------+
+| ``xiap``, ``xibp`` 1.2 um and ``xjan`` 1.42 um    | 0.36 ns | 0.53 ns | 51.5 fF|
++---------------------------------------------------+---------+---------+--------+
+| Keeper's n-channel devices under their p-channel  | 0.35 ns | 0.53 ns | 49.6 fF|
+| halves at the right edge                          |         |         |        |
++---------------------------------------------------+---------+---------+--------+
 
 In the first, the rising ``out`` took 0.15 ns longer than the falling one
 at ss_cold, because of its extra stage and the 7.9 fF of wiring on ``out``
 and 3.5 fF on ``ja``. A stronger ``xiap`` raises the inverter's trip point,
-so ``ia`` rises earlier as ``la`` regenerates.
+so ``ia`` rises earlier as ``la`` regenerates. The last row is the present
+amplifier (``signoff run signoff/sense_amp.toml``, SIGNOFF PASS,
+2026-12-26), with its schematic for comparison (``signoff sim
+signoff/sense_amp.toml sense_decision --schematic``, same day):
 
-The last row is the drawn amplifier (``signoff run signoff/sense_amp.toml``,
-2026-12-26, DRC and LVS clean, 51.5 fF of wiring):
++----------+-----------+----------+
+| Corner   | Schematic | Drawn    |
++==========+===========+==========+
+| tt       | 0.204 ns  | 0.352 ns |
++----------+-----------+----------+
+| ss_cold  | 0.300 ns  | 0.529 ns |
++----------+-----------+----------+
+| ff_hot   | 0.165 ns  | 0.276 ns |
++----------+-----------+----------+
+| fs_cold  | 0.250 ns  | 0.434 ns |
++----------+-----------+----------+
+| sf_hot   | 0.178 ns  | 0.308 ns |
++----------+-----------+----------+
 
-+----------+-----------+---------+
-| Corner   | Schematic | Drawn   |
-+==========+===========+=========+
-| tt       | 0.202 ns  | 0.355 ns|
-+----------+-----------+---------+
-| ss_cold  | 0.297 ns  | 0.533 ns|
-+----------+-----------+---------+
-| ff_hot   | 0.163 ns  | 0.279 ns|
-+----------+-----------+---------+
-| fs_cold  | 0.248 ns  | 0.438 ns|
-+----------+-----------+---------+
-| sf_hot   | 0.177 ns  | 0.311 ns|
-+----------+-----------+---------+
-
-The schematic column comes from ``signoff sim signoff/sense_amp.toml
-sense_decision --schematic`` (same day). Each inverter's p-channel and
-n-channel halves stand one above the other across the gate band, so their
-gate strips meet on one track. Their drains still reach the two outer
-bands, so ``ia``, ``ib``, ``ja``, ``out`` and ``ob`` each cross the two
-upper rows in metal 2, which is where the wiring went from 41.1 to 51.5 fF.
+Each inverter's p-channel and n-channel halves stand one above the other
+across the gate band, so their gate strips meet on one track. Their drains
+still reach the two outer bands, so ``ia``, ``ib``, ``ja``, ``out`` and
+``ob`` each cross the two upper rows in metal 2, which is where the wiring
+went from 41.1 to 49.6 fF. ``xop`` stands at the left edge and the keeper
+at the right, so ``out`` also runs the cell's width (7.4 fF).
 
 Two drawing failures came up on the way. With the keeper's pull-down drawn
 1.0 um long at the left end of the top row, the row had no room for its
 tap, and Magic's LU.2 rule found the input pair's n diffusion more than
 15 um from a substrate tap. With the middle row 1 um taller, the same rule
-failed again for the input row. Fix: the keeper's pull-down is 0.6 um long
-beside a tap, and the input row has a tap at each end, tied on local
-interconnect to the shield above the inputs.
+failed again for the input row. Fix: the top row keeps its tap at the left
+end, and the input row has a tap at each end, tied on local interconnect
+to the shield above the inputs.
+
+The supply current is where the drawn amplifier falls short. The
+``supply`` bench at tt gives the sixteen data amplifiers these shares
+(``signoff sim signoff/indigo_strobe.toml supply --corner tt --samples 0
+-j 1``, with a ``[[cell]]`` entry giving ``sense_amp`` its layout,
+2026-12-26):
+
++------------------------------------------------+-------------+-----------+
+| Data amplifier                                 | Share       | Total     |
++================================================+=============+===========+
+| Schematic, NAND latch                          | 63.8 uA     | 321.0 uA  |
++------------------------------------------------+-------------+-----------+
+| Drawn, NAND latch (commit ``dfcd348``)         | 92.0 uA     | 356.7 uA  |
++------------------------------------------------+-------------+-----------+
+| Drawn, buffered, keeper at both edges          | 117.2 uA    | 381.3 uA  |
++------------------------------------------------+-------------+-----------+
+| Drawn, buffered, present                       | 119.3 uA    | 383.2 uA  |
++------------------------------------------------+-------------+-----------+
+
+Moving the keeper took 1.9 fF of wiring off ``out`` and ``ob`` but did not
+lower the share, and why has not been traced. In the ``sense_decision``
+deck at tt the present amplifier draws 26.0 uA on average, its schematic
+17.6 uA. Removing the extracted capacitors on ``ia``, ``ib``, ``ja``,
+``out`` and ``ob`` takes 5.7 uA off the previous layout's 28.4 uA, and those on ``la``, ``lb``, ``da``, ``db`` and ``tail``
+5.8 uA (hand-edited copies of the extracted netlist, 2026-12-26). The
+device sizes barely matter: ``xop`` at 2 um or ``xjan`` at 1.0 um each
+save 0.1 uA. Every read swings ``ia`` or ``ib``, and every read of a one
+swings ``ja``, each with 3.3 to 3.9 fF of wiring, where the NAND latch
+switched only when the data changed. Bringing the share back needs the
+output stage drawn as one compact column whose nets stay on local
+interconnect, and ``xop`` beside the keeper.
+
+In the macro, the ``function`` bench at tt reads every bit right with
+2.045 ns of access (2.051 ns with the schematic amplifier in the CI run of
+``9d1a996``) but draws 388.6 uA against the 350 uA limit (``signoff sim
+signoff/indigo_strobe.toml function --corner tt --samples 0 -j 1``,
+2026-12-26). At ss_cold it reads every bit right with 3.026 ns of
+access, against 3.017 ns with the schematic amplifier in the CI run of
+``9d1a996``, and draws 341.2 uA
+(same command with ``--corner ss_cold``).
+
+Over ten fixed-seed mismatch samples at tt the drawn amplifier's offset
+runs from -25.7 to +12.1 mV, with a mean of -9.6 mV and a sigma of
+13.9 mV, and samples 1, 2, 6 and 10 read the bench's 15 mV step with the
+wrong sign (``signoff sim signoff/indigo_strobe.toml sense --corner tt
+--samples 10``, extracted, 2026-12-26). The previous layout gave a mean of
+-6.6 mV and a sigma of 11.3 mV. The two sets draw different devices,
+because moving the keeper reordered the extracted netlist, so the
+difference lies within what ten samples can tell. The schematic gives -14.9 to +24.1 mV, a mean of
+-2.0 mV and a sigma of 13.0 mV, with sample 4 wrong (same command with
+``--schematic``), where the NAND latch gave 14.5 mV. The nominal offset is -2.7 mV drawn and
+-0.1 mV on the schematic (``--samples 0``). The bitline differential at a
+read is 326 mV or more (``bitline`` row of the CI run of ``9d1a996``), so
+these offsets leave every read far from failing.
 
 Supply current over its limit after the timing rebuild
 ------------------------------------------------------

@@ -26,7 +26,7 @@ set gap 0.27
 set bands {
     input {shield la lb shield inn inp shield da|db}
     diffusion {tail shield da db shield la|lb ia|ib ja|ob out vdd}
-    gate {shield la lb shield sae ia|ib ja out ob}
+    gate {shield la lb shield sae ia|ib ja ob out}
     output {out ia|ib ja|ob tail vss}
 }
 
@@ -246,18 +246,16 @@ rect nwell 0 -0.18 $cell_width 3.18
 
 # Place the tail on the axis between the two buffers of la and lb
 # Each buffer and the ja inverter stand under their p-channel halves, so
-# their gates meet on one strip. xon mirrors xjan, and the long keeper
-# device fills the left edge beside a tap.
+# their gates meet on one strip. xon mirrors xjan, and the keeper's two
+# long devices stand at the right edge under their p-channel halves.
 begin_row latch
 tap p 0.20 vss
-island n 0.88 0.42 0.6 {out vss} {ob}
 island n 2.34 0.8 0.15 {ia vss} {la}
 island n 3.33 1.42 0.15 {ja vss} {ia}
 island n [expr {$centre - [run_width {{0.15 4}}] / 2.0}] 1.25 0.15 {vss tail vss tail vss} {sae sae sae sae}
 island n 6.75 1.42 0.15 {vss out} {ib}
 island n 7.74 0.8 0.15 {vss ib} {lb}
-island n 8.73 0.42 0.15 {ob vss} {out}
-tap p 9.72 vss
+island n 8.73 0.42 0.5 {ob vss out} {out ob}
 set row_y 0
 set row_sign 1
 

@@ -111,15 +111,17 @@ def main(argv=None):
         return 1
 
     try:
-        codes, worst = {}, None
+        codes, reads, worst = {}, {}, None
         for number, (found, used) in enumerate(arguments.carries):
             # calibrate once at each condition
             if found not in codes:
                 codes[found] = calibrate(folder / f"calibrate_{len(codes)}", header, netlist, *found)
                 print(f"calibrated_code_{len(codes) - 1} = {codes[found]}")
 
-            # read at the other condition with the code found
-            figures = read_at(folder / f"carry_{number}", header, netlist, *used, codes[found])
+            # read once at each condition and code
+            if (used, codes[found]) not in reads:
+                reads[used, codes[found]] = read_at(folder / f"carry_{number}", header, netlist, *used, codes[found])
+            figures = reads[used, codes[found]]
             print(f"carry_{number}_mv = {figures['bitline_mv']:.4g}")
             print(f"tracking: {found[0]:g} V {found[1]:g} C code {codes[found]} read at {used[0]:g} V {used[1]:g} C: "
                   f"{figures['bitline_mv']:.1f} mV", flush=True)

@@ -128,12 +128,11 @@ pin_sel=1``, schematic, 2026-12-25) gives a bitline differential of -0.4 mV,
 a failed read, against the 120 mV limit. Cause: the starved delay line slows
 with temperature far more than the start chain and decoder, and the
 wordline pulse is the small difference of the two, so it vanishes at the hot
-end with a code found cold. Not fixed; the ``tracking`` row of
-``signoff/pending`` holds it. Fix planned: start the read delay line from the
-wordline start rather than the clock, so the code measures only the
-wordline-to-sense interval that the bitline needs, and then carry the code
-found at each supply and temperature extreme to the others at every process
-corner, adding code margin where the limit needs it.
+end with a code found cold. Fix: the read delay line now starts from the
+access start that raises the wordline (see the wordline pulse below), so the
+code measures only the wordline-to-sense interval that the bitline needs.
+With it every carry between the extremes gives 306 mV or more (see the
+carried code below).
 
 Bitline differential under mismatch
 -----------------------------------
@@ -413,3 +412,72 @@ capacitors the amplifier's offset sigma rose from 10.6 to 14.5 mV over ten
 schematic samples at tt, which the 300 mV and more of bitline differential
 leaves far from a read failure; ``offset`` in ``signoff/pending`` holds the
 miss of the 8 mV aimed for.
+
+Carried code over supply and temperature
+----------------------------------------
+
+The part is reset once, so the code found at power-up must serve at every
+supply and temperature the part meets afterwards. ``make tracking``
+calibrates with the ``trip`` bench at each pairing of 1.62 or 1.98 V with
+-40 or 105 C, then runs the ``read`` bench at each of the other three with
+that code forced through the ``code`` pins, at all five process corners
+(``signoff sim signoff/indigo_strobe.toml tracking_sweep --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 3``, commit ``bcd57d3``,
+bitcell, replica cell and column extracted, 2026-12-26). The bench reads
+once for each read condition and code, so carries from two calibrations that
+found the same code share one read. The table gives ``bitline_mv`` at the
+read condition for all 60 carries. Every carry is above the 120 mV limit,
+and no run failed.
+
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| Process | Calibrated at | Code | 1.62 V -40 C (mV) | 1.62 V 105 C (mV) | 1.98 V -40 C (mV) | 1.98 V 105 C (mV) |
++=========+===============+======+===================+===================+===================+===================+
+| tt      | 1.62 V -40 C  | 4    |                   | 368.2             | 435.0             | 393.7             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| tt      | 1.62 V 105 C  | 6    | 520.6             |                   | 522.7             | 464.8             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| tt      | 1.98 V -40 C  | 2    | 338.9             | 306.4             |                   | 324.6             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| tt      | 1.98 V 105 C  | 3    | 391.9             | 337.3             | 393.4             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.62 V -40 C  | 3    |                   | 372.4             | 448.1             | 384.6             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.62 V 105 C  | 5    | 517.3             |                   | 545.8             | 455.1             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.98 V -40 C  | 2    | 392.7             | 338.3             |                   | 345.8             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.98 V 105 C  | 3    | 434.6             | 372.4             | 448.1             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.62 V -40 C  | 4    |                   | 346.8             | 386.4             | 382.1             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.62 V 105 C  | 6    | 459.4             |                   | 464.0             | 447.8             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.98 V -40 C  | 3    | 339.4             | 315.7             |                   | 349.0             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.98 V 105 C  | 3    | 339.4             | 315.7             | 346.7             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.62 V -40 C  | 5    |                   | 381.4             | 493.5             | 432.5             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.62 V 105 C  | 7    | 517.0             |                   | 574.0             | 494.2             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.98 V -40 C  | 3    | 372.5             | 325.0             |                   | 363.5             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.98 V 105 C  | 4    | 411.6             | 353.2             | 450.0             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.62 V -40 C  | 3    |                   | 345.0             | 373.1             | 364.1             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.62 V 105 C  | 4    | 438.5             |                   | 420.2             | 398.3             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.98 V -40 C  | 2    | 342.0             | 310.8             |                   | 326.4             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.98 V 105 C  | 2    | 342.0             | 310.8             | 325.5             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+
+The code found is highest at 1.62 V 105 C and lowest at 1.98 V -40 C at
+every process, and spans 2 to 7 over the twenty calibrations. The lowest
+carries are those calibrated at 1.98 V -40 C and read at 1.62 V 105 C:
+306.4 mV at tt and 310.8 mV at sf_hot. At sf_hot and ff_hot the code found at
+1.98 V 105 C is the same as at 1.98 V -40 C, so their carries to 1.62 V give
+the same figures. With at least 306 mV against 120 mV, no margin code after the search
+in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the lowest
+carry at tt and sf_hot.

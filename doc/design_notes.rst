@@ -481,3 +481,90 @@ carries are those calibrated at 1.98 V -40 C and read at 1.62 V 105 C:
 the same figures. With at least 306 mV against 120 mV, no margin code after the search
 in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the lowest
 carry at tt and sf_hot.
+
+Crossings of process with supply and temperature
+------------------------------------------------
+
+The ss and ff corners pair the slow process with the low supply and the
+cold end, and the fast process with the high supply and the hot end. Each
+block's shortest bench was also run once at the four crossings below, with
+``signoff sim CONFIG BENCH --corner CORNER --at ... --samples 0 -j 1`` on the
+design of commit ``bcd57d3`` (2026-12-26). ``snm`` is the bench of
+``signoff/bitcell.toml``, ``sense_decision`` that of
+``signoff/sense_amp.toml`` and ``column`` that of ``signoff/column.toml``, all
+three on the extracted cell. The macro benches of
+``signoff/indigo_strobe.toml`` simulate the bitcell, replica cell and column
+extracted and the other blocks as schematics.
+
++--------------+-------------------------------------------+
+| Crossing     | Options                                   |
++==============+===========================================+
+| ss 1.62 105  | ``--corner ss_cold --at temp=105``        |
++--------------+-------------------------------------------+
+| ff 1.62 105  | ``--corner ff_hot --at vdd=1.62``         |
++--------------+-------------------------------------------+
+| ff 1.98 -40  | ``--corner ff_hot --at temp=-40``         |
++--------------+-------------------------------------------+
+| ss 1.98 -40  | ``--corner ss_cold --at vdd=1.98``        |
++--------------+-------------------------------------------+
+
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| Figure (bench)                          | Limit  | ss 1.62 105 | ff 1.62 105 | ff 1.98 -40 | ss 1.98 -40 |
++=========================================+========+=============+=============+=============+=============+
+| ``read_snm_mv`` (``snm``)               | >= 150 | 469.9       | 443.5       | 463.4 (1)   | 586.5 (2)   |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``decision_ns`` (``sense_decision``)    | <= 0.6 | 1.059       | 0.741       | 0.483       | 0.679       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| the same, schematic                     | <= 0.6 | 0.622       | 0.430       | 0.280       | 0.405       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``restore_ns`` (``column``)             | <= 3.0 | 1.019       | 0.761       | 0.678       | 0.873       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``cal_code`` (``trip``)                 |        | 5           | 6           | 3           | 2           |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``trip_mv`` (``trip``)                  |        | 158.3       | 192.2       | 307.3       | 213.2       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``pulse0_ns`` (``delay``)               |        | 0.311       | 0.217       | 0.122       | 0.175       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``pulse15_ns`` (``delay``)              |        | 0.648       | 0.455       | 0.269       | 0.370       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``range_low`` (``delay``)               |        | 0.72        | 0.71        | 0.69        | 0.70        |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``range_high`` (``delay``)              |        | 1.50        | 1.50        | 1.51        | 1.49        |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``step_max_pct`` (``delay``)            |        | 6.2         | 6.4         | 7.0         | 6.7         |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``bitline_mv`` (``read``)               | >= 120 | 435.9       | 406.1       | 346.7       | 398.5       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``resolved_reads`` at code 0 (``read``) | <= 0   | 0           | 0           | 0           | 0           |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``wl_off_to_sae_ns`` (``read``)         | >= 0   | 0.137       | 0.102       | 0.081       | 0.092       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``flip_ns`` (``write``)                 | <= 1.0 | 0.604       | 0.434       | 0.225       | 0.298       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``window_ns`` (``write``)               |        | 2.095       | 1.460       | 0.846       | 1.159       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``access_ns`` (``function``)            | <= 4.0 | 3.079       |             |             |             |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``errors`` (``function``)               | <= 0   | 0           |             |             |             |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+
+(1) At 1.62 V, the supply of the ``read_snm`` row. (2) At 1.98 V. At ss
+1.62 V -40 C the row is the ``ss_cold`` corner itself.
+
+Calibration took 11 cycles at every crossing, ``write`` read back without
+error, and ``function`` at ss 1.62 V 105 C read every bit right and drew
+303.9 uA. The ``delay`` bench has no row. As at tt, the line misses the span of 0.7
+or less at code 0 and 1.6 or more at code 15 that ``delay_range`` in
+``signoff/pending`` holds open: code 0 gives 0.69 to 0.72 of the code-5
+pulse and code 15 only 1.49 to 1.51. The steps stay under 7.1% and the line
+is monotonic at every crossing.
+
+The sense amplifier misses its 0.6 ns ``decision`` row at three crossings,
+drawn: 1.059 ns at ss 1.62 V 105 C, 0.741 ns at ff 1.62 V 105 C and
+0.679 ns at ss 1.98 V -40 C. The cause is the one given above for the
+corners, the extracted wiring on ``q``, ``qb``, ``la`` and ``lb``, and at
+ss 1.62 V 105 C the schematic itself takes 0.622 ns. Low supply costs the
+amplifier far more than the cold end does: ss 1.98 V -40 C takes 0.679 ns,
+while ss 1.62 V 105 C is close to the 1.12 ns of ``ss_cold``. Not mended. The output latch drawn with shared
+gates, or wider pull-ups in the schematic, is still the fix, and
+``crossing_decision`` in ``signoff/pending`` holds the figures.

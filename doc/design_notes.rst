@@ -478,9 +478,9 @@ every process, and spans 2 to 7 over the twenty calibrations. The lowest
 carries are those calibrated at 1.98 V -40 C and read at 1.62 V 105 C:
 306.4 mV at tt and 310.8 mV at sf_hot. At sf_hot and ff_hot the code found at
 1.98 V 105 C is the same as at 1.98 V -40 C, so their carries to 1.62 V give
-the same figures. With at least 306 mV against 120 mV, no margin code after the search
-in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the lowest
-carry at tt and sf_hot.
+the same figures. With at least 306 mV against 120 mV, no margin code after
+the search in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the
+lowest carry at tt and sf_hot.
 
 Crossings of process with supply and temperature
 ------------------------------------------------
@@ -548,23 +548,23 @@ extracted and the other blocks as schematics.
 | ``errors`` (``function``)               | <= 0   | 0           |             |             |             |
 +-----------------------------------------+--------+-------------+-------------+-------------+-------------+
 
-(1) At 1.62 V, the supply of the ``read_snm`` row. (2) At 1.98 V. At ss
-1.62 V -40 C the row is the ``ss_cold`` corner itself.
+(1) Run at 1.62 V, the supply of the ``read_snm`` row. (2) Run at 1.98 V,
+since ss at 1.62 V and -40 C is the ``ss_cold`` corner itself.
 
 Calibration took 11 cycles at every crossing, ``write`` read back without
 error, and ``function`` at ss 1.62 V 105 C read every bit right and drew
 303.9 uA. The ``delay`` bench has no row. As at tt, the line misses the span of 0.7
 or less at code 0 and 1.6 or more at code 15 that ``delay_range`` in
-``signoff/pending`` holds open: code 0 gives 0.69 to 0.72 of the code-5
-pulse and code 15 only 1.49 to 1.51. The steps stay under 7.1% and the line
-is monotonic at every crossing.
+``signoff/pending`` holds open: code 0 gives 0.69 (ff 1.98 V -40 C) to 0.72 of
+the code-5 pulse and code 15 only 1.49 to 1.51. The steps stay under 7.1% and
+the line is monotonic at every crossing.
 
 The sense amplifier misses its 0.6 ns ``decision`` row at three crossings,
-drawn: 1.059 ns at ss 1.62 V 105 C, 0.741 ns at ff 1.62 V 105 C and
-0.679 ns at ss 1.98 V -40 C. The cause is the one given above for the
-corners, the extracted wiring on ``q``, ``qb``, ``la`` and ``lb``, and at
-ss 1.62 V 105 C the schematic itself takes 0.622 ns. Low supply costs the
-amplifier far more than the cold end does: ss 1.98 V -40 C takes 0.679 ns,
-while ss 1.62 V 105 C is close to the 1.12 ns of ``ss_cold``. Not mended. The output latch drawn with shared
-gates, or wider pull-ups in the schematic, is still the fix, and
+drawn: 1.059 ns at ss 1.62 V 105 C, 0.741 ns at ff 1.62 V 105 C and 0.679 ns
+at ss 1.98 V -40 C. The cause is the one given above for the corners, the
+extracted wiring on ``q``, ``qb``, ``la`` and ``lb``, and at ss 1.62 V 105 C
+the schematic itself takes 0.622 ns. Low supply costs the amplifier far more
+than the cold end does: ss 1.98 V -40 C takes 0.679 ns, while ss 1.62 V 105 C
+is close to the 1.12 ns of ``ss_cold``. Not mended. The output latch drawn
+with shared gates, or wider pull-ups in the schematic, is still the fix, and
 ``crossing_decision`` in ``signoff/pending`` holds the figures.

@@ -480,7 +480,9 @@ carries are those calibrated at 1.98 V -40 C and read at 1.62 V 105 C:
 1.98 V 105 C is the same as at 1.98 V -40 C, so their carries to 1.62 V give
 the same figures. With at least 306 mV against 120 mV, no margin code after
 the search in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the
-lowest carry at tt and sf_hot.
+lowest carry at tt and sf_hot, and gave the same 306.4 and 310.8 mV alone
+(``signoff sim signoff/indigo_strobe.toml tracking --samples 0 -j 2``,
+2026-12-26).
 
 Crossings of process with supply and temperature
 ------------------------------------------------

@@ -128,12 +128,11 @@ pin_sel=1``, schematic, 2026-12-25) gives a bitline differential of -0.4 mV,
 a failed read, against the 120 mV limit. Cause: the starved delay line slows
 with temperature far more than the start chain and decoder, and the
 wordline pulse is the small difference of the two, so it vanishes at the hot
-end with a code found cold. Not fixed; the ``tracking`` row of
-``signoff/pending`` holds it. Fix planned: start the read delay line from the
-wordline start rather than the clock, so the code measures only the
-wordline-to-sense interval that the bitline needs, and then carry the code
-found at each supply and temperature extreme to the others at every process
-corner, adding code margin where the limit needs it.
+end with a code found cold. Fix: the read delay line now starts from the
+access start that raises the wordline (see the wordline pulse below), so the
+code measures only the wordline-to-sense interval that the bitline needs.
+With it every carry between the extremes gives 306 mV or more (see the
+carried code below).
 
 Bitline differential under mismatch
 -----------------------------------
@@ -664,3 +663,160 @@ bitlines, ran the ``read`` deck a third faster again, but calibrated to
 code 3 at tt in place of 4, with 383 mV of bitline differential. Keeping
 either the flops or the amplifiers whole still gave code 3, so both loads
 move the replica's decision at the code boundary, and it was dropped.
+
+Carried code over supply and temperature
+----------------------------------------
+
+The part is reset once, so the code found at power-up must serve at every
+supply and temperature the part meets afterwards. ``make tracking``
+calibrates with the ``trip`` bench at each pairing of 1.62 or 1.98 V with
+-40 or 105 C, then runs the ``read`` bench at each of the other three with
+that code forced through the ``code`` pins, at all five process corners
+(``signoff sim signoff/indigo_strobe.toml tracking_sweep --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 3``, commit ``bcd57d3``,
+bitcell, replica cell and column extracted, 2026-12-26). The bench reads
+once for each read condition and code, so carries from two calibrations that
+found the same code share one read. The table gives ``bitline_mv`` at the
+read condition for all 60 carries. Every carry is above the 120 mV limit,
+and no run failed.
+
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| Process | Calibrated at | Code | 1.62 V -40 C (mV) | 1.62 V 105 C (mV) | 1.98 V -40 C (mV) | 1.98 V 105 C (mV) |
++=========+===============+======+===================+===================+===================+===================+
+| tt      | 1.62 V -40 C  | 4    |                   | 368.2             | 435.0             | 393.7             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| tt      | 1.62 V 105 C  | 6    | 520.6             |                   | 522.7             | 464.8             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| tt      | 1.98 V -40 C  | 2    | 338.9             | 306.4             |                   | 324.6             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| tt      | 1.98 V 105 C  | 3    | 391.9             | 337.3             | 393.4             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.62 V -40 C  | 3    |                   | 372.4             | 448.1             | 384.6             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.62 V 105 C  | 5    | 517.3             |                   | 545.8             | 455.1             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.98 V -40 C  | 2    | 392.7             | 338.3             |                   | 345.8             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ss      | 1.98 V 105 C  | 3    | 434.6             | 372.4             | 448.1             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.62 V -40 C  | 4    |                   | 346.8             | 386.4             | 382.1             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.62 V 105 C  | 6    | 459.4             |                   | 464.0             | 447.8             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.98 V -40 C  | 3    | 339.4             | 315.7             |                   | 349.0             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| ff      | 1.98 V 105 C  | 3    | 339.4             | 315.7             | 346.7             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.62 V -40 C  | 5    |                   | 381.4             | 493.5             | 432.5             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.62 V 105 C  | 7    | 517.0             |                   | 574.0             | 494.2             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.98 V -40 C  | 3    | 372.5             | 325.0             |                   | 363.5             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| fs      | 1.98 V 105 C  | 4    | 411.6             | 353.2             | 450.0             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.62 V -40 C  | 3    |                   | 345.0             | 373.1             | 364.1             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.62 V 105 C  | 4    | 438.5             |                   | 420.2             | 398.3             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.98 V -40 C  | 2    | 342.0             | 310.8             |                   | 326.4             |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+| sf      | 1.98 V 105 C  | 2    | 342.0             | 310.8             | 325.5             |                   |
++---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
+
+The code found is highest at 1.62 V 105 C and lowest at 1.98 V -40 C at
+every process, and spans 2 to 7 over the twenty calibrations. The lowest
+carries are those calibrated at 1.98 V -40 C and read at 1.62 V 105 C:
+306.4 mV at tt and 310.8 mV at sf_hot. At sf_hot and ff_hot the code found at
+1.98 V 105 C is the same as at 1.98 V -40 C, so their carries to 1.62 V give
+the same figures. With at least 306 mV against 120 mV, no margin code after
+the search in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the
+lowest carry at tt and sf_hot, and gave the same 306.4 and 310.8 mV alone
+(``signoff sim signoff/indigo_strobe.toml tracking --samples 0 -j 2``,
+2026-12-26).
+
+Crossings of process with supply and temperature
+------------------------------------------------
+
+The ss and ff corners pair the slow process with the low supply and the
+cold end, and the fast process with the high supply and the hot end. Each
+block's shortest bench was also run once at the four crossings below, with
+``signoff sim CONFIG BENCH --corner CORNER --at ... --samples 0 -j 1`` on the
+design of commit ``bcd57d3`` (2026-12-26). ``snm`` is the bench of
+``signoff/bitcell.toml``, ``sense_decision`` that of
+``signoff/sense_amp.toml`` and ``column`` that of ``signoff/column.toml``, all
+three on the extracted cell. The macro benches of
+``signoff/indigo_strobe.toml`` simulate the bitcell, replica cell and column
+extracted and the other blocks as schematics.
+
++--------------+-------------------------------------------+
+| Crossing     | Options                                   |
++==============+===========================================+
+| ss 1.62 105  | ``--corner ss_cold --at temp=105``        |
++--------------+-------------------------------------------+
+| ff 1.62 105  | ``--corner ff_hot --at vdd=1.62``         |
++--------------+-------------------------------------------+
+| ff 1.98 -40  | ``--corner ff_hot --at temp=-40``         |
++--------------+-------------------------------------------+
+| ss 1.98 -40  | ``--corner ss_cold --at vdd=1.98``        |
++--------------+-------------------------------------------+
+
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| Figure (bench)                          | Limit  | ss 1.62 105 | ff 1.62 105 | ff 1.98 -40 | ss 1.98 -40 |
++=========================================+========+=============+=============+=============+=============+
+| ``read_snm_mv`` (``snm``)               | >= 150 | 469.9       | 443.5       | 463.4 (1)   | 586.5 (2)   |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``decision_ns`` (``sense_decision``)    | <= 0.6 | 1.059       | 0.741       | 0.483       | 0.679       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| the same, schematic                     | <= 0.6 | 0.622       | 0.430       | 0.280       | 0.405       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``restore_ns`` (``column``)             | <= 3.0 | 1.019       | 0.761       | 0.678       | 0.873       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``cal_code`` (``trip``)                 |        | 5           | 6           | 3           | 2           |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``trip_mv`` (``trip``)                  |        | 158.3       | 192.2       | 307.3       | 213.2       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``pulse0_ns`` (``delay``)               |        | 0.311       | 0.217       | 0.122       | 0.175       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``pulse15_ns`` (``delay``)              |        | 0.648       | 0.455       | 0.269       | 0.370       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``range_low`` (``delay``)               |        | 0.72        | 0.71        | 0.69        | 0.70        |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``range_high`` (``delay``)              |        | 1.50        | 1.50        | 1.51        | 1.49        |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``step_max_pct`` (``delay``)            |        | 6.2         | 6.4         | 7.0         | 6.7         |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``bitline_mv`` (``read``)               | >= 120 | 435.9       | 406.1       | 346.7       | 398.5       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``resolved_reads`` at code 0 (``read``) | <= 0   | 0           | 0           | 0           | 0           |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``wl_off_to_sae_ns`` (``read``)         | >= 0   | 0.137       | 0.102       | 0.081       | 0.092       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``flip_ns`` (``write``)                 | <= 1.0 | 0.604       | 0.434       | 0.225       | 0.298       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``window_ns`` (``write``)               |        | 2.095       | 1.460       | 0.846       | 1.159       |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``access_ns`` (``function``)            | <= 4.0 | 3.079       |             |             |             |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+| ``errors`` (``function``)               | <= 0   | 0           |             |             |             |
++-----------------------------------------+--------+-------------+-------------+-------------+-------------+
+
+(1) Run at 1.62 V, the supply of the ``read_snm`` row. (2) Run at 1.98 V,
+since ss at 1.62 V and -40 C is the ``ss_cold`` corner itself.
+
+Calibration took 11 cycles at every crossing, ``write`` read back without
+error, and ``function`` at ss 1.62 V 105 C read every bit right and drew
+303.9 uA. The ``delay`` bench has no row. As at tt, the line misses the span of 0.7
+or less at code 0 and 1.6 or more at code 15 that ``delay_range`` in
+``signoff/pending`` holds open: code 0 gives 0.69 (ff 1.98 V -40 C) to 0.72 of
+the code-5 pulse and code 15 only 1.49 to 1.51. The steps stay under 7.1% and
+the line is monotonic at every crossing.
+
+The NAND-latch amplifier of that design missed its 0.6 ns ``decision`` row
+at three crossings once drawn: 1.059 ns at ss 1.62 V 105 C, 0.741 ns at ff
+1.62 V 105 C and 0.679 ns at ss 1.98 V -40 C, with the schematic itself at
+0.622 ns at ss 1.62 V 105 C. The cause was the one given above for the
+corners. The amplifier with the buffered output stage (above), drawn and
+extracted, decides in 0.513, 0.380, 0.250 and 0.326 ns at the four
+crossings in the table's order (the same commands, commit ``86c7c1c`` with
+both changes merged, 2026-12-26).

@@ -818,5 +818,5 @@ at three crossings once drawn: 1.059 ns at ss 1.62 V 105 C, 0.741 ns at ff
 0.622 ns at ss 1.62 V 105 C. The cause was the one given above for the
 corners. The amplifier with the buffered output stage (above), drawn and
 extracted, decides in 0.513, 0.380, 0.250 and 0.326 ns at the four
-crossings in the table's order (the same commands, commit ``86c7c1c`` with
+crossings in the table's order (the same commands, commit ``ea4c298`` with
 both changes merged, 2026-12-26).

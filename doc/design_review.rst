@@ -120,15 +120,13 @@ Second set of cases
        bitline path, sense-enable fires early and the differential falls
        below the limit, while every bench calibrates where it measures.
      - serious
-     - Open; the case holds. At the ss process the code found at 1.62 V and
-       -40 C is 5 and at 1.98 V and 105 C is 9; code 5 used at 1.98 V and
-       105 C gives -0.4 mV of bitline differential, a failed read. The fix
-       planned is to start the read delay line from the wordline start and
-       then carry each extreme's code to the others at every process corner
-       through the ``code`` pins, adding code margin where needed
-       (``doc/design_notes.rst``, sense timing that does not track).
-     - ``trip`` and ``read`` benches at ss with ``--at`` (schematic,
-       2026-12-25); row ``tracking`` of ``signoff/pending``
+     - The read delay line now starts from the wordline start, so the code
+       sets only the wordline-to-sense interval. Every code found at a
+       supply and temperature extreme, carried to the other three at every
+       process corner, keeps 306.4 mV or more of bitline differential, so
+       no margin code is added.
+     - ``make tracking`` (all 60 carries, ``doc/design_notes.rst``); row
+       ``tracking``, the lowest carry at tt and sf_hot
    * - 2
      - Reset released with ``code_sel`` high runs every trial at the pin
        code, so the search ends at 0 and fails on a good macro.

@@ -537,6 +537,13 @@ difference lies within what ten samples can tell. The schematic gives -14.9 to +
 read is 326 mV or more (``bitline`` row of the CI run of ``9d1a996``), so
 these offsets leave every read far from failing.
 
+The macro configuration therefore keeps the amplifier's schematic. With it
+and the ``din`` clock gate the ``supply`` bench at tt gives 323.1 uA, of
+which the amplifiers draw 74.7 uA, against 312.8 and 64.0 uA with the NAND
+latch (``signoff sim signoff/indigo_strobe.toml supply --corner tt``,
+2026-12-26), and ``layouts`` in ``signoff/pending`` holds the drawn
+amplifier out of the macro until its output stage is drawn again.
+
 Supply current over its limit after the timing rebuild
 ------------------------------------------------------
 

@@ -671,6 +671,12 @@ code 3 at tt in place of 4, with 383 mV of bitline differential. Keeping
 either the flops or the amplifiers whole still gave code 3, so both loads
 move the replica's decision at the code boundary, and it was dropped.
 
+With these fixes, the ``din`` clock gate and the buffered amplifier, CI on
+a clean clone of commit ``8c745f7`` took 32 min 41 s (2026-12-26). The
+``indigo_strobe`` sign-off took 31 minutes of it: the five ``function``
+runs about 21 minutes each, the estimator runs about 7 minutes and the
+``read`` and ``write`` runs about 2 minutes each.
+
 Carried code over supply and temperature
 ----------------------------------------
 

@@ -21,7 +21,7 @@ devices, one block a file under `cells/`. The calibration state machine is
    |            v                                                    v
    |   [array: 16 x 16 bitcells] ............................ [replica column: 16 replica cells + 32 load cells]
    |      bl/blb x16                                            rbl            rblb (dummy, precharged to vref)
-   |   [column x16: precharge-equalize, write driver] [dff x16: din]   [timing: replica precharge]
+   |   [column x16: precharge-equalize, write driver] [dff x16: din, on clk_din]   [timing: replica precharge]
    |   [sense_amp x16: StrongARM, buffers, held dout driver] <-sae-- [replica_amp] --> resolved
    |
    +--start_rd--> [delay_line: read, code_eff] --fire_r--> [timing: ends wlen; hold-off, sae pulse and buffers]
@@ -75,80 +75,86 @@ every read.
 ## Results
 
 Every figure in the first table comes from one run: `.ci/run` on a clean
-clone of commit `9d1a996`, on 2026-12-25, which ran `signoff run` on every
-configuration in `signoff/`; the run's `spec/values.csv` holds each value.
-In the macro benches the bitcell, the replica cell and the column are
-simulated from their layouts, extracted with capacitance only, while the
-amplifiers, the rest of the periphery and the array's straps between cells
-are schematics; `signoff` labels such figures "schematic". Every configuration
-ended in SIGNOFF PASS or SIGNOFF OPEN, every open item being in
-`signoff/pending`, and CI took 71 min 31 s, over the 40 minutes aimed for:
-the `function` runs and then the estimator's take about 25 minutes each,
-and they do not overlap.
+clone of commit `8c745f7`, on 2026-12-26, which ran `signoff run` on every
+configuration in `signoff/`. `doc/results_table.py` wrote the table from
+that run's `build/signoff/indigo_strobe` folder. "Extracted" marks the macro
+benches, in which the bitcell, the replica cell and the column are simulated
+from their layouts, extracted with capacitance only, and the array carries
+the drawn array's replica straps; the amplifiers and the rest of the
+periphery are schematics there (`layouts` in `signoff/pending` says why the
+drawn data amplifier is not yet in the macro), and `signoff` itself labels
+these figures "schematic", since the top level is not extracted. Every
+configuration ended in SIGNOFF PASS except `indigo_strobe`, which ended in
+SIGNOFF OPEN with only the model, logic and flow rows open, each listed in
+`signoff/pending`. CI took 32 min 41 s.
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
 fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
-|---|---|---|---|---|---|---|---|
-| `function_typical` (function, wrong bits) | 0 | 0 |  |  |  |  | met |
-| `function` (function, wrong bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| `access` (function, ns) | <= 4.0 | 2.051 | 3.017 | 1.603 | 2.449 | 1.849 | met |
-| `calibration` (read, cycles) | <= 64 | 11 | 11 | 11 | 11 | 11 | met |
-| `bitline` (read, mV) | >= 120 | 417.5 | 434.6 | 349.1 | 449.3 | 326 | met |
-| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | 356.8 to 412.5 |  |  |  |  | met |
-| `read_snm` (snm at 1.62 V, mV) | >= 150 | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
-| `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | 440.9 to 475.4 |  |  |  |  | met |
-| `write` (write, ns) | <= 1.0 | 0.3574 | 0.4138 | 0.3539 | 0.3903 | 0.3753 | met |
-| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | 0.3422 to 0.3606 |  |  |  |  | met |
-| `supply_current` (function, uA) | <= 350 | 328.5 |  |  |  |  | met |
-| `standby_leakage` (leakage, stretch, uA) | <= 2 |  |  | 0.04939 |  |  | met |
-| `code0_unresolved` (read at code 0, resolved reads) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| `cal_code_window` (read, code) | 1 to 13 | 4 | 3 | 3 | 5 | 2 | met |
-| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | 3 to 4 |  |  |  |  | met |
-| `sense_holdoff` (read, ns) | >= 0 | 0.09957 | 0.1775 | 0.06887 | 0.1301 | 0.09695 | met |
-| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | 0.09722 to 0.1117 |  |  |  |  | met |
-| `tracking` (tracking, mV) | >= 120 | 306.5 |  |  |  |  | met |
-| `read_failure` (yield) | <= 1e-5 | 3.30e-352 | | | | | met |
-| `read_failure_interval` (yield) | <= 2 | 1.952 | | | | | met |
-| `read_failure_worst` (yield, stretch) | <= 1e-6 | 3.30e-352 | 3.39e-384 | 7.58e-339 | 1.07e-408 | 3.99e-301 | met |
+| Row (bench) | Limit | Netlist | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| `function_typical` (function, wrong bits) | 0 | extracted | 0 |  |  |  |  | met |
+| `function` (function, wrong bits) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
+| `access` (function, ns) | <= 4.0 | extracted | 1.846 | 2.704 | 1.469 | 2.246 | 1.677 | met |
+| `calibration` (read, cycles) | <= 64 | extracted | 11 | 11 | 11 | 11 | 11 | met |
+| `bitline` (read, mV) | >= 120 | extracted | 424.2 | 476.9 | 380.8 | 486.7 | 403.1 | met |
+| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 409.6 to 481.8 |  |  |  |  | met |
+| `read_snm` (snm at 1.62 V, mV) | >= 150 | schematic | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
+| `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | schematic | 440.9 to 475.4 |  |  |  |  | met |
+| `write` (write, ns) | <= 1.0 | extracted | 0.3584 | 0.4114 | 0.3538 | 0.3845 | 0.375 | met |
+| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3388 to 0.3694 |  |  |  |  | met |
+| `supply_current` (function, uA) | <= 350 | extracted | 330 |  |  |  |  | met |
+| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.04139 |  |  | met |
+| `code0_unresolved` (trip at code 0, resolved reads) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
+| `cal_code_window` (read, code) | 1 to 13 | extracted | 4 | 4 | 4 | 6 | 4 | met |
+| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 4 to 6 |  |  |  |  | met |
+| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.09985 | 0.1761 | 0.06831 | 0.129 | 0.09339 | met |
+| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.09203 to 0.105 |  |  |  |  | met |
+| `tracking` (tracking, mV) | >= 120 | extracted | 346.2 |  |  |  | 353.9 | met |
+| `read_failure` (yield) | <= 1e-5 | schematic | 1.0309e-352 |  |  |  |  | met |
+| `read_failure_interval` (yield) | <= 2 | schematic | 1.287 |  |  |  |  | met |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | schematic | 1.0309e-352 | 1.1545e-382 | 2.4096e-337 | 7.0325e-407 | 1.1650e-299 | met |
 
-The estimator's design point lies at 40.1 sigma at tt (37.1 to 43.2 over
-the corners), and it stops at a relative error of 0.25 or less. It prints
-the probability from its logarithm, since below about 1e-308 a
-double-precision number underflows; `signoff` then reads the figure as 0. A
-design point beyond about 6 sigma extrapolates the kit's Gaussian mismatch
-model far past where it was fitted: read such a figure as "no read failure
-from threshold mismatch within the model", not as a failure rate to trust
-to its exponent. The model, logic, reset and flow rows have no bench yet
-and are pending.
+
+The estimator's design point lies at 40.1 sigma at tt (37.0 to 43.1 over
+the corners), and it stops at a relative error of 0.25 or less, here after
+the 200-sample minimum at every corner. It prints the probability from its
+logarithm, since below about 1e-308 a double-precision number underflows;
+`signoff` then reads the figure as 0. A design point beyond about 6 sigma
+extrapolates the kit's Gaussian mismatch model far past where it was
+fitted: read such a figure as "no read failure from threshold mismatch
+within the model", not as a failure rate to trust to its exponent. The
+model, logic, reset and flow rows have no bench yet and are pending.
 
 The supply current breaks down by block as follows (`signoff sim
-signoff/indigo_strobe.toml supply --corner tt`, commit `9d1a996`,
-2026-12-25). The `supply` bench averages the first 18 accesses of the
-`function` sequence, writes and reads alternating at 100 MHz, through a
-0 V probe on each block's supply; its total is 321.0 uA against the
-`function` bench's 328.5 uA over the inverse pass. The FSM is digital in
-simulation, so its standard-cell power is not included.
+signoff/indigo_strobe.toml supply --corner tt`, 2026-12-26, on a scratch
+copy whose netlists match commit `8c745f7` device for device). The `supply`
+bench averages the first 18 accesses of the `function` sequence, writes and
+reads alternating at 100 MHz, through a 0 V probe on each block's supply. The
+FSM is digital in simulation, so its standard-cell power is not included.
 
 | Block | uA |
 |---|---|
-| `timing`: clock buffer, flops, start chain, `wlen`, `pre_b`, `wr_en` and `sae` drivers | 104.9 |
-| `sense_amp` x16 | 63.8 |
-| `column` x16, on `vdd_array` (precharge and write) | 50.0 |
-| `dff` x16 (`din`) | 34.6 |
-| `decoder` with its wordlines | 34.1 |
+| `timing`: clock buffer, flops, `din` clock gate, start chain, `wlen`, `pre_b`, `wr_en` and `sae` drivers | 105.5 |
+| `sense_amp` x16 | 74.7 |
+| `column` x16, on `vdd_array` (precharge and write) | 49.9 |
+| `decoder` with its wordlines | 34.2 |
+| `dff` x16 (`din`), clocked in write cycles only | 24.9 |
 | `delay_line` and `write_delay` | 16.0 |
-| `replica_amp` | 10.0 |
-| replica precharge in `timing`, on `vdd_array` | 4.0 |
+| `replica_amp` | 10.4 |
+| replica precharge in `timing`, on `vdd_array` | 4.1 |
 | `array` cells, on `vdd_array` | 3.5 |
-| total | 321.0 |
+| total | 323.1 |
 
-Design benches, not rows of the specification (same commit and day): in
-place at tt the read line gives a far-cell pulse of 196 ps at code 0 and
-415 ps at code 15, 0.71 and 1.50 of the code-5 pulse, largest step 6.6%,
-and the far wordline is below a tenth of the supply at least 95 ps before
-`sae` (`signoff sim signoff/indigo_strobe.toml delay --corner tt`). The
-write wordline is 1.32 ns wide at tt.
+Design benches, not rows of the specification: in place, the read line's
+far-cell pulse at code 0 is 0.68 to 0.74 of the code-5 pulse and at code 15
+1.45 to 1.54 over the five corners, with the largest step 5.7 to 7.1%
+(`signoff sim signoff/indigo_strobe.toml delay`, commit `cfddd85`,
+2026-12-26; `delay_range` in `signoff/pending`). Every code found at a supply
+and temperature extreme and carried to the others keeps 306.4 mV or more of
+bitline differential at every process corner (`make tracking`, 60 carries),
+and each block's shortest bench meets its limits at the four crossings of
+process with supply and temperature; both are tabled in
+`doc/design_notes.rst`.
 
 The drawn blocks, with their drawn checks in the same CI run:
 
@@ -158,7 +164,7 @@ The drawn blocks, with their drawn checks in the same CI run:
 | `replica_cell` | 5.40 x 2.82 | clean | match | `blb` leakage, met |
 | `array` | about 104.7 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met |
 | `column` | 5.40 wide | clean | match | bitline restore, met |
-| `sense_amp` | 10.80 x 20.40 | clean | **no match** (it still holds the integration capacitors the schematic dropped) | decision at 50 mV, **missed** |
+| `sense_amp` | 10.80 x 22.9 | clean | match | decision at 50 mV, met (0.28 to 0.53 ns) |
 
 ## Running it
 
@@ -176,7 +182,7 @@ These two commands do all the set-up on a fresh machine:
 | `make ci` | Installs the Python packages, builds the FSM library, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`; `.ci/run` installs the system packages and calls it |
 
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
-at one corner; the `delay`, `supply`, `need` and `trip` benches are design
+at one corner; the `delay`, `supply` and `need` benches are design
 benches that no row uses. `make tracking` carries the calibrated code between
 every pair of supply and temperature extremes at each process corner. `make stimuli` regenerates the array netlists and the bench
 stimuli from their scripts. `make layout` draws every block under `layout/`
@@ -194,5 +200,5 @@ first, since the drawn blocks are judged and simulated from that GDS.
 | `measure/` | The measurements the macro benches make from their waveforms |
 | `estimator/` | Read-failure estimator (the `yield` bench) |
 | `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |
-| `doc/` | Design review table and design notes |
+| `doc/` | Design review table and design notes; `results_table.py` writes the Results table from a run's `build/signoff/indigo_strobe` folder |
 | `tests/` | Tests run by CI; inputs written by the project are in `tests/cases/` |

@@ -1,5 +1,5 @@
 read: calibration, then the farthest word written and read in both polarities
-* Only the accessed words and the nearest and farthest bits are whole cells
+* The replica column, row 0, the accessed words and bits 0 and 15 are whole cells
 .include $ROOT/cells/array_critical.spice
 .include $ROOT/cells/sram16x16.spice
 .include $ROOT/benches/read_stimulus.inc

@@ -1,7 +1,7 @@
 * access timing: clock buffer, request flops, wordline, precharge, write and sense enables
 .subckt timing clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf clk_din pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss
 
-* clock buffer, 2.0/4.0 output for about 100 fF of flop clocks, delay-line inputs and wire
+* clock buffer, 2.0/4.0 output, sized for about 100 fF when it also clocked the din flops; it now drives the request and address flops, the din clock gate, the start chain and wire
 xcb0 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xcb1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xcb2 clk_buf clkn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

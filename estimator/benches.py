@@ -272,8 +272,10 @@ xcell bl blb wl vdd_array vss bitcell
 .ic v(xcell.{cell.storage})=0 v(xcell.{cell.storage_bar})={vdd} {opposite}
 cbl bl 0 {WIRE['cbl_wire']}
 cblb blb 0 {WIRE['cbl_wire']}
-vd d 0 dc 0
-vdb db 0 dc {vdd}
+vd d_in 0 dc 0
+rd d_in d 1k
+vdb db_in 0 dc {vdd}
+rdb db_in db 1k
 xcolumn d db bl blb pre_b wr_en vdd_array vss column
 xsa bl blb sae dout vdd vss sense_amp
 cdout dout 0 10f

@@ -151,9 +151,11 @@ far-cell pulse at code 0 is 0.68 to 0.74 of the code-5 pulse and at code 15
 (`signoff sim signoff/indigo_strobe.toml delay`, commit `cfddd85`,
 2026-12-26; `delay_range` in `signoff/pending`). Every code found at a supply
 and temperature extreme and carried to the others keeps 306.4 mV or more of
-bitline differential at every process corner (`make tracking`, 60 carries),
+bitline differential at every process corner (`make tracking`, 60 carries, on the
+design of commit `bcd57d3`, before the replica straps were added),
 and each block's shortest bench meets its limits at the four crossings of
-process with supply and temperature; both are tabled in
+process with supply and temperature (same design; the amplifier's decision
+rerun on commit `ea4c298`); both are tabled in
 `doc/design_notes.rst`.
 
 The drawn blocks, with their drawn checks in the same CI run:

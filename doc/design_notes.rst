@@ -675,7 +675,10 @@ With these fixes, the ``din`` clock gate and the buffered amplifier, CI on
 a clean clone of commit ``8c745f7`` took 32 min 41 s (2026-12-26). The
 ``indigo_strobe`` sign-off took 31 minutes of it: the five ``function``
 runs about 21 minutes each, the estimator runs about 7 minutes and the
-``read`` and ``write`` runs about 2 minutes each.
+``read`` and ``write`` runs about 2 minutes each. CI on a clean clone of commit
+``faea968``, which only adds source resistance to the estimator's read-cell
+deck and mends comments, took 33 min 08 s, with the same figures but for
+the last digits of the read-failure estimates.
 
 Carried code over supply and temperature
 ----------------------------------------

@@ -75,7 +75,7 @@ every read.
 ## Results
 
 Every figure in the first table comes from one run: `.ci/run` on a clean
-clone of commit `8c745f7`, on 2026-12-26, which ran `signoff run` on every
+clone of commit `faea968`, on 2026-12-26, which ran `signoff run` on every
 configuration in `signoff/`. `doc/results_table.py` wrote the table from
 that run's `build/signoff/indigo_strobe` folder. "Extracted" marks the macro
 benches, in which the bitcell, the replica cell and the column are simulated
@@ -86,7 +86,7 @@ drawn data amplifier is not yet in the macro), and `signoff` itself labels
 these figures "schematic", since the top level is not extracted. Every
 configuration ended in SIGNOFF PASS except `indigo_strobe`, which ended in
 SIGNOFF OPEN with only the model, logic and flow rows open, each listed in
-`signoff/pending`. CI took 32 min 41 s.
+`signoff/pending`. CI took 33 min 08 s.
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
 fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 
@@ -110,9 +110,9 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 | `sense_holdoff` (read, ns) | >= 0 | extracted | 0.09985 | 0.1761 | 0.06831 | 0.129 | 0.09339 | met |
 | `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.09203 to 0.105 |  |  |  |  | met |
 | `tracking` (tracking, mV) | >= 120 | extracted | 346.2 |  |  |  | 353.9 | met |
-| `read_failure` (yield) | <= 1e-5 | schematic | 1.0309e-352 |  |  |  |  | met |
+| `read_failure` (yield) | <= 1e-5 | schematic | 1.0310e-352 |  |  |  |  | met |
 | `read_failure_interval` (yield) | <= 2 | schematic | 1.287 |  |  |  |  | met |
-| `read_failure_worst` (yield, stretch) | <= 1e-6 | schematic | 1.0309e-352 | 1.1545e-382 | 2.4096e-337 | 7.0325e-407 | 1.1650e-299 | met |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | schematic | 1.0310e-352 | 1.1522e-382 | 2.4093e-337 | 6.9931e-407 | 1.1636e-299 | met |
 
 
 The estimator's design point lies at 40.1 sigma at tt (37.0 to 43.1 over

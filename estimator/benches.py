@@ -17,6 +17,11 @@ WIRE = {"cbl_wire": "6f", "cwl_load": "30f", "cin_wire": "20f"}
 PRECHARGE_OFF_NS = 0.6
 WORDLINE_START_NS = 1.0
 
+# Each corner of a PWL source is a breakpoint that restarts ngspice's time
+# step, so the replayed wordline keeps only the points it needs to stay
+# within this many volts of the recording
+WORDLINE_TOLERANCE = 1e-3
+
 # Amplifier nodes that must be back at the supply before a decision
 RESET_NODES = ("la", "lb", "da", "db")
 
@@ -208,10 +213,13 @@ def offset_contributions(decide, sigmas, tolerance=5e-5, report=print):
     nominal = find_offset(lambda x: decide(x, np.zeros(count)), -0.05, 0.05, tolerance)
     report(f"amplifier offset with no shift: {nominal * 1e3:.3f} mV")
     contributions = []
+    # Bracket each shifted offset tightly about the nominal one and let the
+    # search widen it, because most devices move the offset by less than the
+    # tolerance, and a bracket of two sigma spent up to 13 decisions on each
+    span = 4 * tolerance
     for index, sigma in enumerate(sigmas):
         shifts = np.zeros(count)
         shifts[index] = sigma
-        span = 2 * sigma + 4 * tolerance
         shifted = find_offset(lambda x: decide(x, shifts), nominal - span, nominal + span, tolerance)
         contributions.append(shifted - nominal)
         report(f"device {index + 1} of {count}: {(shifted - nominal) / sigma:+.3f} V/V over {sigma * 1e3:.1f} mV")
@@ -230,10 +238,32 @@ def corner_delvto(session, paths):
     return [figures[name] for name in names]
 
 
+def simplified(times, levels, tolerance):
+    """Indices of the points whose polyline stays within tolerance of every point (Ramer-Douglas-Peucker, in level)."""
+    times, levels = np.asarray(times, dtype=float), np.asarray(levels, dtype=float)
+    if len(times) != len(levels) or len(times) < 2 or np.any(np.diff(times) <= 0):
+        raise ValueError("a polyline needs two or more points at rising times")
+    kept, spans = {0, len(times) - 1}, [(0, len(times) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = np.interp(times[inner], times[[first, last]], levels[[first, last]])
+        error = np.abs(levels[inner] - line)
+        worst = int(np.argmax(error))
+        if error[worst] > tolerance:
+            middle = int(inner[worst])
+            kept.add(middle)
+            spans += [(first, middle), (middle, last)]
+    return sorted(kept)
+
+
 def wordline_driver(vdd, width_ns, recorded):
     """Lines that drive the read cell's wordline: the recorded pulse, or a driven pulse."""
     if recorded:
-        times, levels = recorded
+        indices = simplified(*recorded, WORDLINE_TOLERANCE)
+        times, levels = ([recorded[0][index] for index in indices], [recorded[1][index] for index in indices])
         points = " ".join(f"{WORDLINE_START_NS + moment:.5f}n {level:.5f}" for moment, level in zip(times, levels))
         return f"vwl wl_in 0 pwl(0 0 {points})\nrwl wl_in wl 50"
     return f"""vwl wl_in 0 pulse(0 {vdd} {WORDLINE_START_NS - 0.1}n 50p 50p {max(width_ns - 0.05, 0.02):.4f}n 10n)

@@ -244,3 +244,25 @@ def test_offset_search_without_a_decision_fails():
     print("amplifier stand-in that always decides high")
     with pytest.raises(OutputError):
         benches.offset_contributions(lambda differential, shifts: True, [5e-3], report=print)
+
+
+def test_wordline_simplified_to_its_corners():
+    print("replayed wordline: collinear points dropped, a curve kept within tolerance")
+    times = np.linspace(0.0, 3.0, 31)
+    levels = np.interp(times, [0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 1.8, 1.8])
+    assert benches.simplified(times, levels, 1e-3) == [0, 10, 20, 30]
+
+    curve = 1.8 / (1 + np.exp(-(times - 1.5) * 8))
+    kept = benches.simplified(times, curve, 1e-3)
+    replayed = np.interp(times, times[kept], curve[kept])
+    print(f"  {len(kept)} of {len(times)} points kept, worst error {np.max(np.abs(replayed - curve)) * 1e3:.3f} mV")
+    assert kept[0] == 0 and kept[-1] == 30 and len(kept) < len(times)
+    assert np.max(np.abs(replayed - curve)) <= 1e-3
+
+
+def test_wordline_simplification_refuses_garbled_times():
+    print("replayed wordline with times out of order")
+    with pytest.raises(ValueError):
+        benches.simplified([0.0, 2.0, 1.0], [0.0, 1.0, 0.5], 1e-3)
+    with pytest.raises(ValueError):
+        benches.simplified([0.0], [0.0], 1e-3)

@@ -28,10 +28,10 @@ The command exits non-zero, and prints no `pfail`, when any step fails. This cov
 
 ## Steps
 
-1. The trip bench's deck, `benches/trip.sp`, is run after the header and the netlist in the same ngspice process, with `$ROOT` resolved and its waves written to `SIGNOFF_DIR`. It resets the macro with the replica-only array, calibrates, writes word 0 and reads it. `measure/trip.py` then gives `wl_to_sae_ns` (wordline 50% to sense-enable 50% in the measured read) and `cal_code`.
+1. The trip bench's deck, `benches/trip.sp`, is run after the header and the netlist in the same ngspice process, with `$ROOT` resolved and its waves written to `SIGNOFF_DIR`. It resets the macro with the replica-only array, calibrates, writes word 0 and reads it. `measure/trip.py` then gives `wl_to_sae_ns` (wordline 50% to sense-enable 50% in the measured read), `cal_code` and the measured read's wordline.
 2. Each device's threshold sigma is taken from the kit's mismatch expression for its w and l. It is checked against constant-current thresholds (100 nA times w/l, drain at the supply) of 48 copies of each geometry at each of seeds 1, 2 and 3, with the kit's mismatch switched on.
-3. The amplifier is preset by one decision and then decides a test differential, and its offset is found by bisection to 50 uV. The offset is found again with each device shifted by one sigma.
-4. The read cell stores a 0 on its bl side, and the 15 load cells store the opposite value, so their leakage works against the read. The wordline is driven through two inverters, and the differential is taken at wordline 50% plus `wl_to_sae_ns`. Threshold shifts are added to the delvto that the corner already gives each device, with `alter`.
+3. The amplifier is preset by one decision and then decides a test differential, and its offset is found by bisection to 50 uV. The offset is found again with each device shifted by one sigma, from a bracket of 200 uV about the nominal offset that widens as far as needed, because most devices move it by less than 50 uV.
+4. The read cell stores a 0 on its bl side, and the 15 load cells store the opposite value, so their leakage works against the read. The wordline replays the calibration deck's measured read through 50 Ohm, with only the points that keep it within 1 mV of the recording, because each point of the PWL source restarts the time step. The differential is taken at wordline 50% plus `wl_to_sae_ns`. Threshold shifts are added to the delvto that the corner already gives each device, with `alter`.
 5. Shells at 2, 4, 6, 8 and 10 sigma, then each half as far again, are searched along 24 directions, out to the radius at which the access device's threshold shift reaches the supply. The failing directions of the first failing shell are bisected to the boundary, and the nearest point is refined by linearised steps until it moves less than 0.02 sigma.
 6. Samples are drawn with seed 1 in batches of 50 and reweighted by the likelihood ratio. Half come from unit normals about the design points. For a design point beyond 6 sigma, at radius beta, the other half come from a Laplace density of rate beta along its direction, centred on the boundary, with unit normals across it. Far out the failing tail decays as exp(-beta t), so unit normals alone would need about 20 samples per sigma of radius, some 800 at 40 sigma, where the Laplace half stops at the 200-sample minimum. Sampling stops once there are at least 200 samples and 20 failures and the relative error is 0.25 or less. It fails at 2,000 samples.
 

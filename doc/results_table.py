@@ -8,10 +8,10 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
 
-# Netlist of each bench: the macro benches simulate the drawn blocks from
-# their extracted layouts, the others schematics
+# Netlist of each bench: every bench simulates the drawn blocks from their
+# extracted layouts, and the supply bench the data amplifiers as schematics
 EXTRACTED = "extracted"
-SCHEMATIC = "schematic"
+SCHEMATIC_AMPLIFIERS = "extracted, amplifiers as schematics"
 
 # row, bench and unit as shown, limit as shown, bound, kind of bound, netlist
 ROWS = [
@@ -21,11 +21,12 @@ ROWS = [
     ("calibration", "read, cycles", "<= 64", 64, "max", EXTRACTED),
     ("bitline", "read, mV", ">= 120", 120, "min", EXTRACTED),
     ("bitline_mismatch", "read, 10 samples, mV", ">= 120", 120, "min", EXTRACTED),
-    ("read_snm", "snm at 1.62 V, mV", ">= 150", 150, "min", SCHEMATIC),
-    ("read_snm_mismatch", "snm at 1.62 V, 30 samples, mV", ">= 150", 150, "min", SCHEMATIC),
+    ("read_snm", "snm at 1.62 V, mV", ">= 150", 150, "min", EXTRACTED),
+    ("read_snm_mismatch", "snm at 1.62 V, 30 samples, mV", ">= 150", 150, "min", EXTRACTED),
     ("write", "write, ns", "<= 1.0", 1.0, "max", EXTRACTED),
     ("write_mismatch", "write, 10 samples, ns", "<= 1.0", 1.0, "max", EXTRACTED),
     ("supply_current", "function, uA", "<= 350", 350, "max", EXTRACTED),
+    ("supply_current_schematic", "supply, uA", "<= 350", 350, "max", SCHEMATIC_AMPLIFIERS),
     ("standby_leakage", "leakage, stretch, uA", "<= 2", 2, "max", EXTRACTED),
     ("code0_unresolved", "trip at code 0, resolved reads", "0", 0, "max", EXTRACTED),
     ("cal_code_window", "read, code", "1 to 13", (1, 13), "window", EXTRACTED),
@@ -33,9 +34,9 @@ ROWS = [
     ("sense_holdoff", "read, ns", ">= 0", 0, "min", EXTRACTED),
     ("sense_holdoff_mismatch", "read, 10 samples, ns", ">= 0", 0, "min", EXTRACTED),
     ("tracking", "tracking, mV", ">= 120", 120, "min", EXTRACTED),
-    ("read_failure", "yield", "<= 1e-5", 1e-5, "max", SCHEMATIC),
-    ("read_failure_interval", "yield", "<= 2", 2, "max", SCHEMATIC),
-    ("read_failure_worst", "yield, stretch", "<= 1e-6", 1e-6, "max", SCHEMATIC),
+    ("read_failure", "yield", "<= 1e-5", 1e-5, "max", EXTRACTED),
+    ("read_failure_interval", "yield", "<= 2", 2, "max", EXTRACTED),
+    ("read_failure_worst", "yield, stretch", "<= 1e-6", 1e-6, "max", EXTRACTED),
 ]
 YIELD_ROWS = ("read_failure", "read_failure_worst")
 

@@ -75,18 +75,23 @@ every read.
 ## Results
 
 Every figure in the first table comes from one run: `.ci/run` on a clean
-clone of commit `faea968`, on 2026-12-26, which ran `signoff run` on every
+clone of commit `c94c695`, on 2026-12-26, which ran `signoff run` on every
 configuration in `signoff/`. `doc/results_table.py` wrote the table from
-that run's `build/signoff/indigo_strobe` folder. "Extracted" marks the macro
-benches, in which the bitcell, the replica cell and the column are simulated
-from their layouts, extracted with capacitance only, and the array carries
-the drawn array's replica straps; the amplifiers and the rest of the
-periphery are schematics there (`layouts` in `signoff/pending` says why the
-drawn data amplifier is not yet in the macro), and `signoff` itself labels
-these figures "schematic", since the top level is not extracted. Every
-configuration ended in SIGNOFF PASS except `indigo_strobe`, which ended in
-SIGNOFF OPEN with only the model, logic and flow rows open, each listed in
-`signoff/pending`. CI took 33 min 08 s.
+that run's `build/signoff/indigo_strobe` folder. "Extracted" marks every
+bench here: the bitcell, the replica cell, the column and the data
+amplifier are simulated from their layouts, extracted with capacitance
+only, in the macro benches, the read SNM bench and the estimator, and the
+bench arrays carry the drawn array's replica straps. The replica amplifier
+and the rest of the periphery are schematics, and `signoff` itself labels
+these figures "schematic", since the top level is not extracted. The
+specification states supply current on schematic transistors, which signoff
+cannot judge beside extracted rows, so `supply_current` is listed in
+`signoff/pending` as a "tool:" row at its extracted figure, and the
+`supply` bench, with the data amplifiers as schematics, stands in for it as
+`supply_current_schematic`. Every configuration ended in SIGNOFF PASS
+except `indigo_strobe`, which ended in SIGNOFF OPEN with only that row and
+the model, logic and flow rows open, each listed in `signoff/pending`. CI
+took 37 min 45 s.
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
 fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 
@@ -94,28 +99,29 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 |---|---|---|---|---|---|---|---|---|
 | `function_typical` (function, wrong bits) | 0 | extracted | 0 |  |  |  |  | met |
 | `function` (function, wrong bits) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
-| `access` (function, ns) | <= 4.0 | extracted | 1.846 | 2.704 | 1.469 | 2.246 | 1.677 | met |
+| `access` (function, ns) | <= 4.0 | extracted | 2.021 | 2.981 | 1.6 | 2.469 | 1.827 | met |
 | `calibration` (read, cycles) | <= 64 | extracted | 11 | 11 | 11 | 11 | 11 | met |
-| `bitline` (read, mV) | >= 120 | extracted | 424.2 | 476.9 | 380.8 | 486.7 | 403.1 | met |
-| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 409.6 to 481.8 |  |  |  |  | met |
-| `read_snm` (snm at 1.62 V, mV) | >= 150 | schematic | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
-| `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | schematic | 440.9 to 475.4 |  |  |  |  | met |
-| `write` (write, ns) | <= 1.0 | extracted | 0.3584 | 0.4114 | 0.3538 | 0.3845 | 0.375 | met |
-| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3388 to 0.3694 |  |  |  |  | met |
-| `supply_current` (function, uA) | <= 350 | extracted | 330 |  |  |  |  | met |
-| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.04139 |  |  | met |
+| `bitline` (read, mV) | >= 120 | extracted | 381.4 | 413.7 | 350.4 | 430.6 | 368.2 | met |
+| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 380.4 to 427.9 |  |  |  |  | met |
+| `read_snm` (snm at 1.62 V, mV) | >= 150 | extracted | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
+| `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | extracted | 440.9 to 475.4 |  |  |  |  | met |
+| `write` (write, ns) | <= 1.0 | extracted | 0.3695 | 0.4217 | 0.3607 | 0.3951 | 0.3823 | met |
+| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3481 to 0.3781 |  |  |  |  | met |
+| `supply_current` (function, uA) | <= 350 | extracted | 380.3 |  |  |  |  | **missed** |
+| `supply_current_schematic` (supply, uA) | <= 350 | extracted, amplifiers as schematics | 323.1 |  |  |  |  | met |
+| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.03192 |  |  | met |
 | `code0_unresolved` (trip at code 0, resolved reads) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
 | `cal_code_window` (read, code) | 1 to 13 | extracted | 4 | 4 | 4 | 6 | 4 | met |
-| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 4 to 6 |  |  |  |  | met |
-| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.09985 | 0.1761 | 0.06831 | 0.129 | 0.09339 | met |
-| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.09203 to 0.105 |  |  |  |  | met |
-| `tracking` (tracking, mV) | >= 120 | extracted | 346.2 |  |  |  | 353.9 | met |
-| `read_failure` (yield) | <= 1e-5 | schematic | 1.0310e-352 |  |  |  |  | met |
-| `read_failure_interval` (yield) | <= 2 | schematic | 1.287 |  |  |  |  | met |
-| `read_failure_worst` (yield, stretch) | <= 1e-6 | schematic | 1.0310e-352 | 1.1522e-382 | 2.4093e-337 | 6.9931e-407 | 1.1636e-299 | met |
+| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 4 to 5 |  |  |  |  | met |
+| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.1369 | 0.2347 | 0.09936 | 0.1705 | 0.1318 | met |
+| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.1301 to 0.1422 |  |  |  |  | met |
+| `tracking` (tracking, mV) | >= 120 | extracted | 306.2 |  |  |  | 316 | met |
+| `read_failure` (yield) | <= 1e-5 | extracted | 1.5520e-351 |  |  |  |  | met |
+| `read_failure_interval` (yield) | <= 2 | extracted | 1.296 |  |  |  |  | met |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | extracted | 1.5520e-351 | 1.2605e-381 | 6.6225e-336 | 6.5792e-406 | 1.6236e-298 | met |
 
 
-The estimator's design point lies at 40.1 sigma at tt (37.0 to 43.1 over
+The estimator's design point lies at 40.1 sigma at tt (36.9 to 43.1 over
 the corners), and it stops at a relative error of 0.25 or less, here after
 the 200-sample minimum at every corner. It prints the probability from its
 logarithm, since below about 1e-308 a double-precision number underflows;
@@ -124,12 +130,17 @@ extrapolates the kit's Gaussian mismatch model far past where it was
 fitted: read such a figure as "no read failure from threshold mismatch
 within the model", not as a failure rate to trust to its exponent. The
 model, logic, reset and flow rows have no bench yet and are pending.
+`supply_current` misses its limit on the drawn amplifier, 380.3 uA against
+350 uA, and is pending as a "tool:" row, since the specification states it
+on schematic transistors; `supply_margin` in `signoff/pending` records the
+drawn figure.
 
-The supply current breaks down by block as follows (`signoff sim
-signoff/indigo_strobe.toml supply --corner tt`, 2026-12-26, on a scratch
-copy whose netlists match commit `8c745f7` device for device). The `supply`
-bench averages the first 18 accesses of the `function` sequence, writes and
-reads alternating at 100 MHz, through a 0 V probe on each block's supply. The
+The supply current breaks down by block as follows (the `supply` bench at
+tt in the same CI run, which is the `supply_current_schematic` row). The
+bench averages the 3rd to the 18th access of the `function` sequence, writes
+and reads alternating at 100 MHz, through a 0 V probe on each block's
+supply, with the data amplifiers as schematics. Drawn, the sixteen
+amplifiers draw 119.3 uA in place of 74.7 uA (`doc/design_notes.rst`). The
 FSM is digital in simulation, so its standard-cell power is not included.
 
 | Block | uA |
@@ -152,7 +163,10 @@ far-cell pulse at code 0 is 0.68 to 0.74 of the code-5 pulse and at code 15
 2026-12-26; `delay_range` in `signoff/pending`). Every code found at a supply
 and temperature extreme and carried to the others keeps 306.4 mV or more of
 bitline differential at every process corner (`make tracking`, 60 carries, on the
-design of commit `bcd57d3`, before the replica straps were added),
+design of commit `bcd57d3`, before the replica straps were added and with
+the data amplifier's schematic; the `tracking` row's two carries fell from
+346.2 and 353.9 mV with that schematic to 306.2 and 316.0 mV with the drawn
+amplifier, and the sweep was not run again),
 and each block's shortest bench meets its limits at the four crossings of
 process with supply and temperature (same design; the amplifier's decision
 rerun on commit `ea4c298`); both are tabled in
@@ -198,7 +212,7 @@ first, since the drawn blocks are judged and simulated from that GDS.
 | `cells/*.spice` | Leaf blocks, hand-written; `sram16x16.spice` is the hand-written top level. The array netlists are written by `cells/gen_array.py`: `array.spice` is the LVS schematic, `array_wired.spice` adds the drawn array's replica straps for the whole-macro benches, and `array_critical.spice` and `array_replica.spice` are the reduced arrays of the `read`, `write` and `trip` benches |
 | `layout/` | Magic scripts of the drawn blocks, their shared drawing procedures in `layout/include/`, and a picture of each layout |
 | `rtl/` | Calibration FSM and its `d_cosim` wrapper |
-| `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py` |
+| `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py`, and `supply_macro.inc`, the macro with a current probe on each block and the data amplifiers as schematics, by `benches/gen_probed_macro.py` |
 | `measure/` | The measurements the macro benches make from their waveforms |
 | `estimator/` | Read-failure estimator (the `yield` bench) |
 | `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |

@@ -547,29 +547,31 @@ Drawn data amplifier in the macro
 ---------------------------------
 
 The macro benches simulate the drawn amplifier, extracted, like the other
-drawn blocks. The ``function`` bench reads every bit right at every corner
-with 1.60 to 2.98 ns of access, against 1.47 to 2.70 ns on the schematic,
-and every other row holds. The bitline differential at ``sae`` falls from
-380.8 to 486.7 mV to 350.4 to 430.6 mV, and the wordline-off to ``sae``
-interval grows from 68 to 176 ps to 99 to 235 ps, because the drawn
-amplifier loads the bitlines and ``sae`` more. The two carries of the
-``tracking`` row fall from 346.2 and 353.9 mV to 306.2 and 316.0 mV (CI run
-of ``c94c695``). The sweep of all 60 carries was not run again with the
-drawn amplifier.
+drawn blocks. In the CI run of ``c94c695`` the ``function`` bench reads
+every bit right at every corner with 1.60 to 2.98 ns of access, against
+1.47 to 2.70 ns with the schematic in the CI run of ``faea968``, and every
+other row holds. Each comparison below is between those two runs. The
+bitline differential at ``sae`` falls from 380.8 to 486.7 mV to 350.4 to
+430.6 mV, and the wordline-off to ``sae`` interval grows from 68 to 176 ps
+to 99 to 235 ps, because the drawn amplifier loads the bitlines and ``sae``
+more. The two carries of the ``tracking`` row fall from 346.2 and 353.9 mV
+to 306.2 and 316.0 mV. The sweep of all 60 carries was not run again with
+the drawn amplifier.
 
 The supply current is where it differs. Drawn, the macro draws 380.3 uA at
-tt in the ``function`` bench, over the 350 uA limit. The specification
-states supply current on schematic transistors, but signoff judges every
-row of a configuration on the netlists that its ``[[cell]]`` keys choose,
-so ``supply_current`` is judged on the drawn amplifier. That row stays in
-``signoff/pending`` with a reason that starts with "tool:", and the
-``supply`` bench stands in for it as the row ``supply_current_schematic``.
-``benches/gen_probed_macro.py`` instantiates the amplifier's schematic in
-that bench under the name ``sense_amp_schematic``, which signoff leaves as
-it is. The bench averages the same alternation of writes and reads at
-100 MHz from the third to the eighteenth access and gives 323.1 uA at tt.
-The drawn figure stays in ``supply_margin``, with the output stage drawn
-again as the fix that is not built.
+tt in the ``function`` bench of the CI run of ``c94c695``, over the 350 uA
+limit. The specification states supply current on schematic transistors,
+but signoff judges every row of a configuration on the netlists that its
+``[[cell]]`` keys choose, so ``supply_current`` is judged on the drawn
+amplifier. That row stays in ``signoff/pending`` with a reason that starts
+with "tool:", and the ``supply`` bench stands in for it as the row
+``supply_current_schematic``. ``benches/gen_probed_macro.py`` instantiates
+the amplifier's schematic in that bench under the name
+``sense_amp_schematic``, which signoff leaves as it is. The bench averages
+the same alternation of writes and reads at 100 MHz from the third to the
+eighteenth access and gives 323.1 uA at tt in the same run. The drawn
+figure stays in ``supply_margin``, with the output stage drawn again as the
+fix that is not built.
 
 The macro runs also took longer. On a scratch clone of this design, run
 alone with eight jobs (``signoff run signoff/indigo_strobe.toml``,
@@ -737,25 +739,31 @@ against 40 minutes (2026-12-26). The ``indigo_strobe`` sign-off took
 
 Fixes:
 
-- Each amplifier device's offset is searched from a bracket of 200 uV about
-  the nominal offset, which widens as needed, where the bracket of two sigma
-  spent up to 13 decisions on every device.
-- The estimator replays the calibration read's wordline with the points of
-  its 160 that keep it within 1 mV, 53 at tt. Every point of a PWL source is
-  a breakpoint, and the read-cell run went from 813 to 401 time points and
-  from 0.55 to 0.30 s. At tt the estimator gives 1.552e-351 against
-  1.506e-351, with the design point at 40.079 against 40.080 sigma, and
-  takes 6.4 minutes against 9.3 (``signoff sim signoff/indigo_strobe.toml
-  yield --corner tt``, 2026-12-26).
-- The ``supply_current_schematic`` and ``tracking`` rows come first among the
-  own rows, so that their runs, the longest after the estimator's, start
-  before the trip bench's short ones. A schedule of the measured run times
-  over eight jobs gives 37.4 minutes for the sign-off in this order, 41.1
-  with ``tracking`` first and 38.3 in the order before.
+- Each amplifier device's offset is searched from a bracket of 200 uV
+  about the nominal offset, which widens as needed, where the bracket of
+  two sigma spent up to 13 decisions on every device.
+- The estimator replays the calibration read's wordline with the points
+  of its 160 that keep it within 1 mV, 53 at tt. Every point of a PWL
+  source is a breakpoint, and the read-cell run went from 813 to 401 time
+  points and from 0.55 to 0.30 s (that run's read-cell deck from the CI run
+  of ``5502a8e``, repeated 20 times by hand in one ngspice). At tt the estimator gives 1.552e-351
+  against 1.506e-351, with the design point at 40.079 against 40.080
+  sigma, and takes 6.4 minutes against 9.3 (``signoff sim
+  signoff/indigo_strobe.toml yield --corner tt``, 2026-12-26).
+- The ``supply_current_schematic`` and ``tracking`` rows come first among
+  the own rows, so that their runs, the longest after the estimator's,
+  start before the trip bench's short ones. A list schedule over eight
+  jobs of the run times measured in the CI run of ``5502a8e``, worked by
+  a scratch script that is not committed, gives 37.4 minutes for the
+  sign-off in this order, 41.1 with ``tracking`` first and 38.3 in the
+  order before.
 
 A looser charge tolerance was tried and dropped. ``chgtol=1e-13`` halved the
-time points of the ``read`` deck's first 30 ns, but moved the calibrated code
-from 4 to 3 at tt and from 4 to 2 at ss_cold.
+time points of the first 30 ns of the ``read`` deck at tt (that deck, cut
+short and run by hand), but moved the calibrated code from 4 to 3 at tt and
+from 4 to 2 at ss_cold (``signoff sim signoff/indigo_strobe.toml read
+--corner tt,ss_cold`` on a scratch copy with the option in ``[spice]``,
+2026-12-26).
 
 With these fixes CI on a clean clone of commit ``c94c695`` took 37 min 45 s
 (2026-12-26), of which the ``indigo_strobe`` sign-off took 36.0 minutes,

@@ -137,11 +137,13 @@ drawn figure.
 
 The supply current breaks down by block as follows (the `supply` bench at
 tt in the same CI run, which is the `supply_current_schematic` row). The
-bench averages the 3rd to the 18th access of the `function` sequence, writes
-and reads alternating at 100 MHz, through a 0 V probe on each block's
-supply, with the data amplifiers as schematics. Drawn, the sixteen
-amplifiers draw 119.3 uA in place of 74.7 uA (`doc/design_notes.rst`). The
-FSM is digital in simulation, so its standard-cell power is not included.
+bench averages the 3rd to the 18th access of the `function` sequence,
+writes and reads alternating at 100 MHz, through a 0 V probe on each
+block's supply, with the data amplifiers as schematics. Drawn, the sixteen
+amplifiers draw 119.3 uA in place of 74.7 uA (`signoff sim
+signoff/indigo_strobe.toml supply --corner tt` with the drawn amplifier,
+2026-12-26, in `doc/design_notes.rst`). The FSM is digital in simulation,
+so its standard-cell power is not included.
 
 | Block | uA |
 |---|---|

@@ -90,6 +90,8 @@ def calibration(session, deck_path, header, netlist, folder, root):
         figures["wordline"] = trip.wordline(waves, *arguments)
     except MeasureError as error:
         raise OutputError(f"calibration deck: {error}") from error
+    if figures["cal_fail"]:
+        raise OutputError("calibration deck: calibration failed, so there is no calibrated sense timing")
     session.run("remcirc")
     return figures
 

@@ -19,17 +19,30 @@ NAMES = (["clk", "rst_n", "cal_done", "cal_fail"] + [f"cal_code{bit}" for bit in
 WORD = 15
 
 
-def calibration(waves, edges, first_access, half):
-    """Return cycles from reset release to cal_done, and the code, or None."""
+def calibration_state(waves, edges, first_access, half):
+    """Return whether calibration finished before the first access and failed, its cycles and the code in use.
+
+    The code is read from the cal_code pins, so after a failed calibration it
+    is the code 15 that the macro then uses. The cycle count is None unless
+    calibration finished.
+    """
     released = crossings(*waves["rst_n"], half, +1)
     if not released:
         raise MeasureError("rst_n is never released")
     done = crossings(*waves["cal_done"], half, +1, start=released[0])
-    if not done or done[0] > first_access or sample(*waves["cal_fail"], first_access) > half:
-        return None
-    cycles = sum(1 for edge in edges if released[0] < edge <= done[0])
+    finished = bool(done) and done[0] <= first_access
+    failed = sample(*waves["cal_fail"], first_access) > half
+    cycles = sum(1 for edge in edges if released[0] < edge <= done[0]) if finished else None
     code = sum((1 << bit) for bit in range(4) if sample(*waves[f"cal_code{bit}"], first_access) > half)
-    return cycles, code
+    return {"finished": finished, "failed": failed, "cycles": cycles, "code": code}
+
+
+def calibration(waves, edges, first_access, half):
+    """Return cycles from reset release to cal_done, and the code, or None."""
+    state = calibration_state(waves, edges, first_access, half)
+    if not state["finished"] or state["failed"]:
+        return None
+    return state["cycles"], state["code"]
 
 
 def analyse(waves, operations, first_cycle, period):

@@ -83,6 +83,8 @@ def calibrate(folder, header, netlist, vdd, temp):
     columns = read_columns(str(folder / "trip_waves.txt"), len(trip.NAMES))
     figures = trip.analyse(dict(zip(trip.NAMES, columns)), seq.trip_operations(),
                            seq.first_access_cycle(), seq.PERIOD_NS * 1e-9)
+    if figures["cal_fail"]:
+        raise MeasureError(f"calibration failed at {vdd:g} V {temp:g} C")
     return figures["cal_code"]
 
 

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.read import calibration
+from measure.read import calibration_state
 from measure.report import clock_edges, run
 from measure import waves as waves_module
 from measure.waves import crossings, sample
@@ -19,14 +19,22 @@ NAMES = (["clk", "rst_n", "cal_done", "cal_fail"] + [f"cal_code{bit}" for bit in
 def analyse(waves, operations, first_cycle, period):
     """Return the replica drop and differential at sae, the kick, the wordline timing and the code.
 
+    cal_code and cal_cycles are left out when calibration failed, and
+    cal_fail then reads 1.
+
     The read wordline ends at sense-enable, so at the calibrated code it can
     be a pulse that never reaches the supply; its peak is reported.
     """
     supply, half, edges = clock_edges(waves, first_cycle + len(operations))
-    result = calibration(waves, edges, edges[first_cycle], half)
-    if result is None:
-        raise MeasureError("calibration did not finish, or failed")
-    figures = {"cal_cycles": result[0], "cal_code": result[1]}
+    state = calibration_state(waves, edges, edges[first_cycle], half)
+    if not state["finished"]:
+        raise MeasureError("calibration did not finish before the first access")
+
+    # Keep measuring after a failed calibration, because the reads still run
+    # at code 15, or at the code that the pins force
+    figures = {"cal_fail": int(state["failed"])}
+    if not state["failed"]:
+        figures["cal_cycles"], figures["cal_code"] = state["cycles"], state["code"]
 
     measured = [index for index, operation in enumerate(operations) if operation[3]]
     if len(measured) != 1 or operations[measured[0]][0] != "read":

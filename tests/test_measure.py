@@ -309,7 +309,43 @@ def test_trip_known_answer():
     assert figures["wl_off_to_sae_ns"] == pytest.approx(-0.28, abs=0.01)
     assert figures["wl_peak_v"] == pytest.approx(SUPPLY, abs=0.01)
     assert figures["cal_code"] == 5
+    assert figures["cal_fail"] == 0
     assert figures["resolved_reads"] == 1
+
+
+def test_trip_failed_calibration():
+    print("trip: after a failed calibration the reads are still counted, and no code is given")
+    from measure import trip
+    operations = [("write", 0, 0xAAAA, False, False), ("read", 0, 0xAAAA, False, False),
+                  ("read", 0, 0xAAAA, True, False)]
+    first = 3
+    time = np.linspace(0, 80e-9, 80001)
+    waves = {"clk": (time, clocked(7, time))}
+    waves.update(calibrated(time))
+    waves["cal_fail"] = (time, ramp(time, 25.3e-9, 100e-12, 0, SUPPLY))
+    for bit in range(4):
+        waves[f"cal_code{bit}"] = (time, np.full_like(time, SUPPLY))
+    sae = np.zeros_like(time)
+    wordline = np.zeros_like(time)
+    for cycle in (first + 1, first + 2):
+        start = 5e-9 + PERIOD * cycle
+        sae += ramp(time, start + 1.45e-9, 100e-12, 0, SUPPLY) - ramp(time, start + 2.5e-9, 100e-12, 0, SUPPLY)
+        wordline += ramp(time, start + 1.1e-9, 200e-12, 0, SUPPLY) - ramp(time, start + 1.3e-9, 200e-12, 0, SUPPLY)
+    waves["sae"] = (time, sae)
+    waves["wl"] = (time, wordline)
+    waves["rbl"] = (time, np.full_like(time, SUPPLY - 0.02))
+    waves["rblb"] = (time, np.full_like(time, SUPPLY))
+    waves["resolved"] = (time, ramp(time, 5e-9 + PERIOD * (first + 1) + 1.6e-9, 100e-12, 0, SUPPLY))
+    figures = trip.analyse(waves, operations, first, PERIOD)
+    assert figures["cal_fail"] == 1
+    assert "cal_code" not in figures and "cal_cycles" not in figures
+    assert figures["resolved_reads"] == 2
+    assert figures["replica_mv"] == pytest.approx(20, abs=1)
+
+    print("trip: a calibration that never finishes stops the bench")
+    waves["cal_done"] = (time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        trip.analyse(waves, operations, first, PERIOD)
 
 
 def test_trip_wordline_replay_span():

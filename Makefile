@@ -77,12 +77,27 @@ tracking: cosim layout
 		-j $(SIGNOFF_JOBS) --out build/tracking
 
 # Run every sign-off configuration, then list what is still open
-CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+# The drawn blocks' configurations run one job at a time beside the macro's, at
+# a lower priority, so they take the cores that the macro's last runs leave
+# idle; one extracted array run holds about 1.5 GB. Their reports follow the
+# macro's.
+MACRO_CONFIG := signoff/indigo_strobe.toml
+BLOCK_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml $(MACRO_CONFIG),$(wildcard signoff/*.toml))
+BLOCK_JOBS ?= 1
 
 signoff: cosim layout
-	status=0; for config in $(CONFIGS); do \
-		echo "signoff: $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
+	( for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		nice -n 10 signoff run -j $(BLOCK_JOBS) $$config > build/signoff-logs/$$name.log 2>&1 \
+			|| echo $$config >> build/signoff-logs/failed; \
+	done ) & blocks=$$!; \
+	status=0; echo "signoff: $(MACRO_CONFIG)"; signoff run -j $(SIGNOFF_JOBS) $(MACRO_CONFIG) || status=1; \
+	wait $$blocks || status=1; \
+	for config in $(BLOCK_CONFIGS); do \
+		echo "signoff: $$config"; cat build/signoff-logs/$$(basename $$config .toml).log || status=1; \
 	done; \
+	if [ -e build/signoff-logs/failed ]; then status=1; fi; \
 	echo "signoff: open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 # Build, test and sign off, as CI does

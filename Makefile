@@ -50,7 +50,7 @@ layout:
 
 # Install the Python packages the project imports
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest pyyaml
 
 # Regenerate the array netlist and bench stimuli
 stimuli:

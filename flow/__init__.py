@@ -1,0 +1,1 @@
+# OpenROAD flow of the calibration FSM

@@ -1,0 +1,1 @@
+# Logic bench and reset test of the calibration FSM

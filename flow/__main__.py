@@ -50,11 +50,14 @@ def main():
     if work.is_relative_to(Path(flow_home).resolve()):
         return fail(f"refusing to work under FLOW_HOME ({work})")
     work.mkdir(parents=True, exist_ok=True)
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
     logs = work / "logs" / STAGE_PATH
     reports = work / "reports" / STAGE_PATH
 
     # Run the stages up to detailed route, then the extraction and reports
-    # The last target is the finish stage's report alone, so no fill or GDS is made.
+    # The last target is the finish stage's report alone, so no GDS is streamed
+    # and no DRC or LVS runs.
     make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={work}", f"PYTHON_EXE={python}", "NUM_CORES=1"]
     stages = ["synth", "floorplan", "place", "cts", "route", str(logs / "6_report.log")]

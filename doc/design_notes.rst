@@ -929,3 +929,26 @@ corners. The amplifier with the buffered output stage (above), drawn and
 extracted, decides in 0.513, 0.380, 0.250 and 0.326 ns at the four
 crossings in the table's order (the same commands, commit ``ea4c298`` with
 both changes merged, 2026-12-26).
+
+FSM clock power after calibration
+---------------------------------
+
+The FSM's clock keeps running once calibration has ended, and its 25
+flip-flops and the clock tree that the flow builds for them (three
+``clkbuf_16`` and one ``clkbuf_1``) draw most of its power whether or not
+anything else switches. The flow's own report gives 182 uW at the slow
+corner and 272 uW at the fast corner at OpenSTA's default switching activity
+(``signoff sim signoff/indigo_strobe.toml flow --corner tt``, commit
+``5eeed01``, 2026-12-26).
+With every input held and only the clock running, the same routed block
+draws 142 uW at the slow corner, 213 uW at the fast corner and 184 uW with
+the typical library (1.80 V, 25 C), which is about 102 uA (``report_power``
+after ``set_power_activity -input -activity 0`` in an OpenROAD session on
+that run's ``6_final.odb`` and ``6_final.spef``, by hand, 2026-12-26). The
+macro's supply current, 323.1 uA at tt on schematic amplifiers, leaves the
+FSM out, and with it the macro would draw about 425 uA against the 350 uA
+limit.
+
+Stopping the FSM's clock while ``cal_done`` is high, through a clock gate
+that reset opens again, would remove nearly all of it. This is not built,
+and ``rtl/cal_fsm.sv`` is unchanged.

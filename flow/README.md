@@ -41,3 +41,20 @@ removal of the asynchronous reset are counted with setup and hold.
 | `power_slow_uw`, `power_fast_uw` | Total of each corner in the `report_power` section of `reports/.../6_finish.rpt`, at OpenSTA's default switching activity |
 
 A missing report, section or figure fails the run.
+
+## Results
+
+`signoff sim signoff/indigo_strobe.toml flow --corner tt` on commit
+`5eeed01` (2026-12-26) took 5 min 5 s, with 4.4 minutes of CPU in the
+flow's tools, most of it in the router's pin access, which global and
+detailed routing each run.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack (ns) | 0.7198 | 3.331 |
+| Hold slack (ns) | 0.1700 | 0.1699 |
+| Power at default activity (uW) | 182 | 272 |
+
+Detailed routing ended with no DRC violation and no antenna violation. The
+slowest path runs from `resolved` through the search's midpoint adder to
+`trial_code`.

@@ -35,14 +35,13 @@ module sram16x16_model #(
     real decision_reference_mv;
     real replica_decision_ns;
     real output_ns;
-    real write_window_ns;
-    real flip_ns;
 
     // Figures of the last read, for benches
     real last_pulse_ns;
     real last_bitline_mv;
     real last_replica_mv;
     real last_access_ns;
+    bit  last_read_good;
     int  reads;
 
     logic [15:0] memory [16];
@@ -76,6 +75,7 @@ module sram16x16_model #(
         real   result;
         string word;
         string line;
+        string rest;
 
         file = $fopen(PARAMETERS, "r");
         if (file == 0)
@@ -83,10 +83,10 @@ module sram16x16_model #(
         found = 0;
         result = 0.0;
         while ($fgets(line, file) > 0) begin
-            count = $sscanf(line, "%s %f", word, value);
+            count = $sscanf(line, "%s %f %s", word, value, rest);
             if (count >= 1 && word == name) begin
-                if (count != 2)
-                    $fatal(1, "model: %s has no number in %s", name, PARAMETERS);
+                if (count != 2 || value != value)
+                    $fatal(1, "model: %s is not one number in %s: %s", name, PARAMETERS, line);
                 found++;
                 result = value;
             end
@@ -114,8 +114,6 @@ module sram16x16_model #(
         decision_reference_mv  = figure("decision_reference_mv");
         replica_decision_ns    = figure("replica_decision_ns");
         output_ns              = figure("output_ns");
-        write_window_ns        = figure("write_window_ns");
-        flip_ns                = figure("flip_ns");
         reads = 0;
     end
 
@@ -131,17 +129,20 @@ module sram16x16_model #(
     assign access_read  = busy ? cal_req : (ce && !we);
     assign access_write = !busy && ce && we;
 
-    // Write: the cell flips if the wordline outlasts its flip time
+    // Write: the word is taken when its wordline rises
+    // Write timing is not modelled, because the write bench holds it on
+    // transistors.
     always @(posedge clk) begin
-        if (rst_n !== 1'b0 && access_write === 1'b1 && write_window_ns >= flip_ns)
-            memory[addr] <= #(clk_to_wordline_ns + flip_ns) din;
+        if (rst_n !== 1'b0 && access_write === 1'b1)
+            memory[addr] <= #(clk_to_wordline_ns) din;
     end
 
     // Read: differential is slew times pulse, access is the sum of the delays
     // Every figure is taken at the clock edge, and the results land later
-    // through delayed nonblocking assignments.
+    // through delayed nonblocking assignments. A read resolves when its
+    // differential reaches offset_multiple offset sigmas, and the replica
+    // when rblb less rbl exceeds its own offset.
     real sense_ns;
-    bit  read_good;
 
     always @(posedge clk) begin
         if (access_read === 1'b1) begin
@@ -149,12 +150,12 @@ module sram16x16_model #(
             last_bitline_mv = bitline_slew_mv_per_ns * last_pulse_ns;
             last_replica_mv = replica_slew_mv_per_ns * last_pulse_ns - reference_gap_mv;
             sense_ns        = clk_to_wordline_ns + last_pulse_ns + wordline_off_to_sae_ns;
-            read_good       = last_bitline_mv >= offset_multiple * offset_sigma_mv;
-            last_access_ns  = sense_ns + latch_ns(read_good ? last_bitline_mv : decision_reference_mv) + output_ns;
+            last_read_good  = last_bitline_mv >= offset_multiple * offset_sigma_mv;
+            last_access_ns  = sense_ns + latch_ns(last_read_good ? last_bitline_mv : decision_reference_mv) + output_ns;
             reads++;
 
             resolved <= #(sense_ns + replica_decision_ns) (last_replica_mv > replica_offset_mv);
-            dout     <= #(last_access_ns) (read_good ? memory[addr] : 16'bx);
+            dout     <= #(last_access_ns) (last_read_good ? memory[addr] : 16'bx);
         end
     end
 

@@ -15,7 +15,7 @@ RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
-.PHONY: all cosim test check-tools setup stimuli layout typical tracking signoff ci
+.PHONY: all cosim test check-tools setup stimuli layout typical tracking model-sweep model-params model-montecarlo signoff ci
 
 all: cosim layout
 
@@ -59,7 +59,7 @@ stimuli:
 	$(PYTHON) cells/gen_array.py --straps --reduce replica cells/array_replica.spice
 	$(PYTHON) cells/gen_array.py --straps --reduce critical cells/array_critical.spice
 	$(PYTHON) benches/gen_probed_macro.py cells/sram16x16.spice benches/supply_macro.inc
-	for bench in function read write leakage trip supply; do \
+	for bench in function read write leakage trip supply model; do \
 		$(PYTHON) benches/gen_stimulus.py $$bench benches/$${bench}_stimulus.inc || exit 1; \
 	done
 
@@ -75,6 +75,25 @@ typical: setup cosim layout
 tracking: cosim layout
 	signoff sim signoff/indigo_strobe.toml tracking_sweep --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 \
 		-j $(SIGNOFF_JOBS) --out build/tracking
+
+# Sweep the model's blocks and calibration over process, supply and temperature
+# A failed run is kept in the table, so signoff's own status is not the target's.
+MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
+
+model-sweep: layout
+	-signoff sim signoff/indigo_strobe.toml model_sweep --corner $(MODEL_CORNERS) \
+		--at vdd=1.62,1.8,1.98 --at temp=-40,25,105 --samples 0 -j 2 --out build/model_sweep
+	$(PYTHON) -m model.collect sweep build/model_sweep --command "make model-sweep"
+
+# Write the model's parameter files at the five corners for the logic bench
+model-params: layout
+	signoff sim signoff/indigo_strobe.toml model_sweep --corner $(MODEL_CORNERS) --samples 0 -j 2 --out build/model_params
+	$(PYTHON) -m model.collect params build/model_params --command "make model-params"
+
+# Calibrate the model over fixed-seed mismatch samples at tt
+model-montecarlo: layout
+	-signoff sim signoff/indigo_strobe.toml model_montecarlo --corner tt --samples 0 -j 1 --out build/model_montecarlo
+	$(PYTHON) -m model.collect montecarlo build/model_montecarlo --command "make model-montecarlo"
 
 # Run every sign-off configuration, then list what is still open
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))

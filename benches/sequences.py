@@ -74,6 +74,15 @@ def trip_operations():
             ("read", 0, pattern(0), True, False)]
 
 
+def model_operations():
+    """Return the model bench's transistor read: word 0 written, then read.
+
+    Word 0 starts at the inverse data, which calibration's trial reads put
+    on the outputs, so the measured read changes all 16 of them.
+    """
+    return [("write", 0, pattern(0), False, False), ("read", 0, pattern(0), True, False)]
+
+
 def supply_operations():
     """Return the supply breakdown bench accesses: the first 18 accesses of the function bench.
 
@@ -90,6 +99,7 @@ BENCHES = {
     "leakage": leakage_operations,
     "trip": trip_operations,
     "supply": supply_operations,
+    "model": model_operations,
 }
 
 # time run past the last clock edge: the leakage bench's idle wait, and for the

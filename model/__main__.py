@@ -1,0 +1,7 @@
+# Command entry
+
+import sys
+
+from .command import main
+
+sys.exit(main())

@@ -15,7 +15,7 @@ RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
-.PHONY: all cosim test check-tools setup stimuli layout typical tracking signoff ci
+.PHONY: all cosim test check-tools setup stimuli layout typical tracking signoff ci plot-setup amplifier-runs datasheet
 
 all: cosim layout
 
@@ -87,3 +87,35 @@ signoff: cosim layout
 
 # Build, test and sign off, as CI does
 ci: test signoff
+
+# Datasheet tables and plots from a sign-off run
+# RUN is a run's build/signoff/indigo_strobe folder, and COMMIT and DATE
+# name that run. The amplifier runs, the layout picture and the model sweep
+# are made here, on the commit checked out now.
+RUN            ?= build/signoff/indigo_strobe
+DATASHEET_DIR  := build/datasheet
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+HERE_COMMIT     = $(shell git describe --always --dirty)
+TODAY           = $(shell date +%F)
+
+# Install the plotting package, which only the datasheet plots import
+plot-setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+# Run the data amplifier's offset and noise benches
+amplifier-runs: layout
+	signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 \
+		-j 2 --out $(DATASHEET_DIR)/amplifier_corners
+	signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10 -j 2 --out $(DATASHEET_DIR)/amplifier_samples
+
+datasheet: plot-setup
+	@test -n "$(COMMIT)" -a -n "$(DATE)" || { echo "error: name the run, for example make datasheet COMMIT=1234abc DATE=2026-12-27" >&2; exit 1; }
+	@test -f $(RUN)/report.json || { echo "error: $(RUN) holds no sign-off run" >&2; exit 1; }
+	$(MAKE) amplifier-runs
+	mkdir -p $(DATASHEET_DIR)
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/array.gds $(DATASHEET_DIR)/core.png --width 1000 --height 460 --no-text
+	$(PYTHON) doc/datasheet_tables.py $(RUN) --commit $(COMMIT) --date $(DATE) \
+		--amplifier-corners $(DATASHEET_DIR)/amplifier_corners --amplifier-samples $(DATASHEET_DIR)/amplifier_samples \
+		--amplifier-commit $(HERE_COMMIT) --amplifier-date $(TODAY)
+	$(PYTHON) doc/datasheet_plots.py $(RUN) --run-name "signoff run signoff/indigo_strobe.toml, commit $(COMMIT), $(DATE)" \
+		--layout-image $(DATASHEET_DIR)/core.png --layout-name "make layout, commit $(HERE_COMMIT), $(TODAY)"

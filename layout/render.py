@@ -13,6 +13,7 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=800)
     parser.add_argument("--height", type=int, default=600)
+    parser.add_argument("--no-text", action="store_true", help="leave the labels out")
     arguments = parser.parse_args()
 
     # Load the layout with the kit's layer colours
@@ -23,6 +24,8 @@ def main():
     view.load_layout(arguments.gds, True)
     view.load_layer_props(properties)
     view.max_hier()
+    if arguments.no_text:
+        view.set_config("text-visible", "false")
     view.zoom_fit()
 
     # Write a small picture

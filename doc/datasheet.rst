@@ -1,0 +1,384 @@
+Indigo-Strobe 16 x 16 SRAM macro
+================================
+
+Indigo-Strobe is a single-port static RAM of 16 words by 16 bits on the
+SKY130 process, built from the PDK's 1.8 V transistors (``nfet_01v8`` and
+``pfet_01v8``). It is meant as a small scratchpad placed beside a processor
+or accelerator core, which accesses it once per clock cycle. It runs from
+1.62 to 1.98 V and from -40 to 105 C, and its read access is specified at
+4.0 ns or less over that whole range.
+
+The macro sets its own sense-enable timing. After reset it makes a few dummy
+reads of a replica column, searches for the shortest read delay at which the
+replica amplifier resolves, and uses that delay for every read afterwards.
+The sense amplifiers therefore fire as early as the silicon allows, on the
+die and at the supply and temperature where it was reset.
+
+Architecture
+------------
+
+A rising ``clk`` edge with ``ce`` high starts one access. The address flops
+feed two 2-to-4 NAND predecoders and 16 NAND3 gates, whose drivers raise one
+of 16 wordlines across 16 data columns and one replica column. Each data
+column has a precharge-equalize circuit and a write driver on ``vdd_array``,
+and a StrongARM sense amplifier whose output stage holds ``dout`` between
+reads.
+
+The read wordline pulse is timed by a delay line whose stages are starved by
+copies of the bitcell's read stack, so its delay follows the cell current
+over supply and temperature. A 4-bit code adds up to 15 varactor units to
+the starved node and so lengthens the pulse. When the line ends, the
+wordline falls, and the sense enable ``sae`` fires once the far wordline is
+below a tenth of the supply, so the amplifiers decide on a settled bitline
+difference. Writes use a second, fixed delay line.
+
+The replica column carries 16 replica cells and 32 load cells on each of its
+two lines. ``rbl`` is precharged to ``vdd_array`` and discharged by the
+replica cell of the selected row, while ``rblb`` is precharged to ``vref``
+and only loaded. The replica amplifier, with four times the input pair area
+of a data amplifier, compares the two at ``sae``. The calibration state
+machine reads its decision as ``resolved``.
+
+The bitcell, the replica cell, the array, the column and the data amplifier
+are drawn. Their sizes are given below. The decoder, the timing block, the
+delay lines, the replica amplifier and the state machine are not drawn yet,
+so there is no layout, LEF or Liberty view of the whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+   * - Bitcell and replica cell
+     - 5.40 x 2.82
+   * - Array with replica column
+     - about 104.7 x 46.4
+   * - Column (precharge and write driver)
+     - 5.40 wide
+   * - Data amplifier
+     - 10.80 x 22.9
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``clk``
+     - input
+     - A rising edge samples ``ce``, ``we``, ``a0`` to ``a3`` and ``din0``
+       to ``din15`` and starts one access.
+   * - ``ce``
+     - input
+     - Access enable, active high.
+   * - ``we``
+     - input
+     - High for a write, low for a read.
+   * - ``a0`` to ``a3``
+     - input
+     - Word address, ``a0`` the least significant bit.
+   * - ``din0`` to ``din15``
+     - input
+     - Write data.
+   * - ``dout0`` to ``dout15``
+     - output
+     - Read data, held until the next read. Each output is specified into
+       10 fF.
+   * - ``rst_n``
+     - input
+     - Active-low reset. Calibration starts when it is released.
+   * - ``cal_done``
+     - output
+     - High once calibration has finished. Accesses are ignored while it is
+       low.
+   * - ``cal_fail``
+     - output
+     - High when calibration found no usable code. Code 15 is then in use.
+   * - ``cal_code0`` to ``cal_code3``
+     - output
+     - The delay code chosen by calibration, or 15 after a failure.
+   * - ``code0`` to ``code3``
+     - input
+     - Delay code used in place of the calibrated one while ``code_sel`` is
+       high.
+   * - ``code_sel``
+     - input
+     - High selects ``code0`` to ``code3`` once ``cal_done`` is high. Tie it
+       low for normal use.
+   * - ``vref``
+     - analog input
+     - Replica reference, 150 mV below ``vdd_array``.
+   * - ``vdd``
+     - supply
+     - Periphery supply.
+   * - ``vdd_array``
+     - supply
+     - Array and bitline supply, at the same voltage as ``vdd``.
+   * - ``vss``
+     - supply
+     - Ground.
+
+``vref`` sets the bitline drop at which the replica resolves. It only
+precharges ``rblb`` (about 47 fF) in each cycle. In every testbench it is
+driven from a source 150 mV below ``vdd_array`` through 2 kOhm with 2 pF of
+decoupling, and you should provide at least that. Its tolerance and its
+current have not been measured.
+
+Operation
+---------
+
+Power-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold ``rst_n`` low while ``clk`` gives at least one rising edge, then
+release it away from a rising edge of ``clk``. The clock must keep running
+through calibration. The state machine then runs a trial read at code 15,
+and if the replica resolves there it searches codes 0 to 15 in four more
+trials, two clock cycles each. The smallest resolving code is used for every
+read from then on. ``cal_done`` rises 11 cycles after the release. Until it
+does, ``ce`` and ``we`` are ignored and the dummy reads may change ``dout``,
+so the first read after ``cal_done`` is the first whose data you can use.
+
+Calibration fails in two cases, and ``cal_fail`` and ``cal_done`` then rise
+together with code 15 in use. In the first, the replica does not resolve at
+code 15, which ends calibration 3 cycles after the release. In the second,
+the search ends at code 0, which no working replica reaches, so a replica
+that resolves at every code is reported instead of trusted. With ``cal_fail``
+high the macro still reads and writes at code 15, the longest pulse, but no
+figure in this datasheet applies.
+
+The code is held until the next reset. A code found at one supply and
+temperature corner must serve at every other one, and the ``tracking`` row
+below reads the bitcell at 1.62 V and 105 C with the code found at 1.98 V and
+-40 C, the carry that loses the most bitline difference. Calibration runs
+again at every reset.
+
+Reads and writes
+~~~~~~~~~~~~~~~~
+
+Every access takes one clock cycle. At the rising edge of ``clk``, ``ce``
+high and ``we`` low start a read of the word at ``a0`` to ``a3``. ``dout``
+changes within the access time given below and then holds until the next
+read, through writes and idle cycles. ``ce`` and ``we`` high write
+``din0`` to ``din15`` into the addressed word, and ``dout`` keeps the last
+read data. With ``ce`` low the cycle is idle.
+
+Overriding the delay code
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once ``cal_done`` is high, ``code_sel`` high makes every read use the code
+on ``code0`` to ``code3`` in place of the calibrated one. While calibration
+runs, the search sets the code whatever ``code_sel`` holds, so a reset
+released with ``code_sel`` high still calibrates. The override is meant for
+characterisation. ``code0`` to ``code3`` and ``code_sel`` reach the delay
+line without a register, so change them only between accesses, at least one
+clock cycle before the read that must use them.
+
+Code 0 gives 0.68 to 0.74 and code 15 gives 1.45 to 1.54 times the read
+wordline pulse of code 5 over the five corners. The largest step between
+neighbouring codes is 5.7 to 7.1% of the code-5 pulse, and the pulse rises
+with the code at every corner (``signoff sim signoff/indigo_strobe.toml delay --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot``, commit ``cfddd85``, 2026-12-26).
+
+Corners
+-------
+
+Every figure in this datasheet is given at the five corners below, which
+pair process, supply and temperature. In the SKY130 models ``fs`` has slow
+n-channel and fast p-channel devices, and ``sf`` the reverse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Use
+   * - tt
+     - typical
+     - 1.80
+     - 25
+     - typical figures
+   * - ss_cold
+     - slow, high wire resistance and capacitance
+     - 1.62
+     - -40
+     - slowest access
+   * - ff_hot
+     - fast, low wire resistance and capacitance
+     - 1.98
+     - 105
+     - leakage
+   * - fs_cold
+     - slow n, fast p
+     - 1.62
+     - -40
+     - hardest write
+   * - sf_hot
+     - fast n, slow p
+     - 1.98
+     - 105
+     - least read stability
+
+Each figure is marked with the netlist it was simulated on. "Extracted"
+means that the bitcell, the replica cell, the column and the data amplifier
+are simulated from their layouts, extracted with capacitance only, while the
+decoder, timing block, delay lines and replica amplifier are schematics and
+the state machine runs as compiled SystemVerilog. "Schematic" means
+schematics only and "model" the real-number model of the macro.
+
+Timing
+------
+
+Access time is measured from ``clk`` at 50% to the slowest ``dout`` at 50%
+into 10 fF, over every timed read of a checkerboard and its inverse, after
+calibration. The write figure is the time from the wordline at 50% to the
+crossing of the written cell's storage nodes, in the farthest cell. Writes
+and reads alternate at 100 MHz.
+
+.. begin generated block timing: written by doc/datasheet_tables.py, do not edit down to its end line
+
+This table has not been filled from a sign-off run yet.
+
+.. end generated block timing
+
+Every testbench clocks the macro at 100 MHz with a 50% duty cycle and edges
+of 100 ps through 300 Ohm, and changes the other inputs half a period before
+the edge that samples them, with 100 ps edges through 1 kOhm. These are the
+only conditions verified. Not yet measured:
+
+- setup and hold times of ``ce``, ``we``, ``a0`` to ``a3``, ``din0`` to
+  ``din15``, ``rst_n``, ``code0`` to ``code3`` and ``code_sel`` against
+  ``clk``,
+- the minimum ``clk`` high and low times, and the highest clock frequency,
+- the output hold time of ``dout`` after ``clk``,
+- input capacitances, and the current drawn from ``vref``.
+
+Until they are, give every input at least 5 ns of setup and 5 ns of hold,
+and keep the clock period at 10 ns or longer.
+
+Sense amplifier offset and noise
+--------------------------------
+
+The data amplifier's offset decides how much bitline difference a read
+needs. Its input-referred noise is an estimate from ``.noise`` at one bias
+point, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The bias point holds ``sae`` high with both inputs at
+the precharge level, so that the latch sits at its balanced point. There the
+input pair has already discharged its drains and works in triode, and only a
+small share of the input reaches the latch (the gain column), so the
+latch's own devices set most of the figure. In a read the pair amplifies the
+bitline difference before the latch regenerates, so the noise a read meets
+should be well below this estimate. Read the figure as a pessimistic bound,
+not as a measured noise. The band ends at 1/(2 x 0.35 ns), the drawn
+amplifier's decision time at tt.
+
+.. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
+
+This table has not been filled from a sign-off run yet.
+
+.. end generated block amplifier
+
+Read-failure probability
+------------------------
+
+A read fails when the bitline difference at ``sae`` is below four times the
+data amplifier's offset sigma. The estimator shifts the thresholds of the
+selected cell's access and pull-down devices, with the sense timing that
+calibration gives at that corner, finds the nearest failing point and
+samples around it. Its design point lies far beyond where the PDK's Gaussian
+mismatch model was fitted, so read a probability this small as "no read
+failure from threshold mismatch within the model", not as a rate whose
+exponent you can trust.
+
+.. begin generated block yield: written by doc/datasheet_tables.py, do not edit down to its end line
+
+This table has not been filled from a sign-off run yet.
+
+.. end generated block yield
+
+Supply current and leakage
+--------------------------
+
+Supply current is the average from both supplies over alternating writes and
+reads of the checkerboard at 100 MHz, at tt. The specification states it on
+schematic transistors, so two figures are given: the macro with the drawn
+data amplifiers extracted, and the same macro with the data amplifiers as
+schematics. The
+calibration state machine is digital in simulation, so its power is not
+included. Standby leakage is the ``vdd_array`` current with the macro idle
+after a checkerboard write, at ff_hot, taken from a settled transient.
+
+.. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
+
+This table has not been filled from a sign-off run yet.
+
+.. end generated block supply
+
+Specification at every corner
+-----------------------------
+
+Every row of the specification, with the macro's own rows on its sense
+timing, at every corner where it applies. Rows with samples give the range
+over that many fixed-seed mismatch samples at tt. A stretch row is a goal
+beyond the specification and gates nothing. "Open" marks a row that is not
+met or not yet measured and is recorded as an open item, and "missed" a row
+that is not met.
+
+.. begin generated block spec: written by doc/datasheet_tables.py, do not edit down to its end line
+
+This table has not been filled from a sign-off run yet.
+
+.. end generated block spec
+
+Plots
+-----
+
+.. figure:: plots/code_sweep.png
+
+   Bitline difference at ``sae`` and access time against the delay code at
+   each corner, from the real-number model.
+
+.. figure:: plots/calibrated_code.png
+
+   The code that calibration finds over supply and temperature, from the
+   real-number model.
+
+.. figure:: plots/butterfly_sf_hot.png
+
+   Read butterfly of the extracted bitcell at sf_hot and 1.62 V, with both
+   bitlines and the wordline at the supply.
+
+.. figure:: plots/estimator.png
+
+   The read-failure estimator's design point and probability at each corner.
+
+.. figure:: plots/core_layout.png
+
+   The drawn array: 16 rows of 16 data columns, with the replica column and
+   its load columns at the right.
+
+Limitations
+-----------
+
+- The macro has no layout, LEF or Liberty view as a whole, so it cannot be
+  placed yet. Only the array, the column and the data amplifier are drawn.
+- With the drawn data amplifiers, the supply current at tt is above the
+  350 uA of the specification (``supply_current`` above). On schematic
+  amplifiers it is within it.
+- The delay line spans less than the range of 0.7 or less to 1.6 or more
+  times the nominal pulse that was aimed for. Calibration still finds a
+  code inside 1 to 13 (``cal_code_window`` above).
+- The data amplifier's offset sigma is above the 8 mV aimed for. The bitline
+  difference at a read leaves a wide margin to it (``bitline`` and
+  ``read_failure`` above).
+- The real-number model's agreement with the transistors, the logic
+  testbench, the reset test and the digital flow of the state machine are
+  not finished, and their rows are open.
+- Setup, hold, minimum clock high and low times and the other items listed
+  under Timing are not yet measured.

@@ -274,8 +274,8 @@ input pair has already discharged its drains and works in triode, and only a
 small share of the input reaches the latch (the gain column), so the
 latch's own devices set most of the figure. In a read the pair amplifies the
 bitline difference before the latch regenerates, so the noise a read meets
-should be well below this estimate. Read the figure as a pessimistic bound,
-not as a measured noise. The band ends at 1/(2 x 0.35 ns), the drawn
+should be well below this estimate. Read the figure as a pessimistic
+estimate, not as a measured noise. The band ends at 1/(2 x 0.35 ns), the drawn
 amplifier's decision time at tt.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line

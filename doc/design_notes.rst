@@ -929,3 +929,37 @@ corners. The amplifier with the buffered output stage (above), drawn and
 extracted, decides in 0.513, 0.380, 0.250 and 0.326 ns at the four
 crossings in the table's order (the same commands, commit ``ea4c298`` with
 both changes merged, 2026-12-26).
+
+Sense amplifier noise at its balanced point
+-------------------------------------------
+
+The ``sense_noise`` bench runs ``.noise`` on the data amplifier with ``sae``
+held high and both inputs at the precharge level, so that the latch sits at
+its balanced point. In its first run at tt (``signoff sim
+signoff/indigo_strobe.toml sense_noise --corner tt --samples 0 -j 1``,
+2026-12-26, before the bench was committed) the operating point landed in a
+decided state (``la`` at 0 V, ``lb`` at 1.8 V), where the latch has no
+small-signal gain from the inputs, and the bench stopped on its balance
+check. A ``.nodeset`` of half the supply on ``la`` and ``lb`` and 0.1 V on
+``da`` and ``db`` now starts the solver near the balanced point, and at tt
+the latch then sits at 0.77 V on both sides.
+
+At that point the estimate is far above any noise a read can meet. Over
+1 kHz to 1.41 GHz the input-referred noise is 86.5 mV rms at tt, 518 mV at
+ss_cold, 55.6 mV at ff_hot, 180 mV at fs_cold and 66.0 mV at sf_hot, with a
+gain from ``inp`` to ``la`` less ``lb`` of only 0.0066 at tt and 0.0015 at
+ss_cold (``signoff sim signoff/indigo_strobe.toml sense_noise --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 1``, extracted, commit
+``2873c57``, 2026-12-26). Cause: the pair has discharged its drains to
+18 mV and works in triode, so the latch's own devices set the figure. The
+same deck at tt, run by hand with ngspice's totals by device over 100 MHz
+to 1.5 GHz, gave 42.6 and 42.4 mV from the latch's n-channel pair, 22.2 and
+22.1 mV from its p-channel pair and 10.9 mV from each input device. A
+transient of the same netlist at tt with 2 mV between the inputs, both
+signs, run by hand, shows the pair's drains falling from 1.8 to 0.48 V
+within 50 ps of ``sae``, while the input pair is in saturation, and the
+input has moved ``la`` less ``lb`` by about 17 mV per mV by the time their
+common level reaches 0.8 V. In a read the input therefore reaches the latch
+with far more gain than the balanced point shows. Not fixed: ngspice has no
+periodic noise analysis, so the datasheet gives the figure as a pessimistic
+estimate.

@@ -5,7 +5,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from run_folder import ROOT, RunError, RunFolder, estimator_figures, figure, read_figures
+from run_folder import ROOT, RunError, RunFolder, estimator_figures, figure, load_configuration, read_figures
 
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN = ".. begin generated block {name}: written by doc/datasheet_tables.py, do not edit down to its end line"
@@ -226,9 +226,9 @@ def replace_block(text, name, lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="the run's build/signoff/indigo_strobe folder")
-    parser.add_argument("--commit", required=True, help="the commit the run was made on")
-    parser.add_argument("--date", required=True, help="the date of the run")
+    parser.add_argument("run", type=Path, nargs="?", help="the run's build/signoff/indigo_strobe folder")
+    parser.add_argument("--commit", help="the commit the run was made on")
+    parser.add_argument("--date", help="the date of the run")
     parser.add_argument("--amplifier-corners", type=Path, help="signoff sim folder of sense and sense_noise at every corner")
     parser.add_argument("--amplifier-samples", type=Path, help="signoff sim folder of sense over mismatch samples at tt")
     parser.add_argument("--amplifier-commit", help="the commit of the amplifier runs")
@@ -237,23 +237,33 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        print(f"datasheet: reading {arguments.run}")
-        run = RunFolder(arguments.run)
-        blocks = {
-            "spec": spec_block(run, arguments.commit, arguments.date),
-            "timing": timing_block(run, arguments.commit, arguments.date),
-            "supply": supply_block(run, arguments.commit, arguments.date),
-            "yield": yield_block(run, arguments.commit, arguments.date),
-        }
+        blocks = {}
+        if arguments.run:
+            if not (arguments.commit and arguments.date):
+                raise RunError("name the run with --commit and --date")
+            print(f"datasheet: reading {arguments.run}")
+            run = RunFolder(arguments.run)
+            corners = list(run.corners)
+            blocks = {
+                "spec": spec_block(run, arguments.commit, arguments.date),
+                "timing": timing_block(run, arguments.commit, arguments.date),
+                "supply": supply_block(run, arguments.commit, arguments.date),
+                "yield": yield_block(run, arguments.commit, arguments.date),
+            }
+        else:
+            print("datasheet: no sign-off run given, so its blocks are kept as they are")
+            corners = list(load_configuration()[0])
         if arguments.amplifier_corners or arguments.amplifier_samples:
             if not (arguments.amplifier_corners and arguments.amplifier_samples
                     and arguments.amplifier_commit and arguments.amplifier_date):
                 raise RunError("the amplifier block needs both folders, their commit and their date")
             print(f"datasheet: reading {arguments.amplifier_corners} and {arguments.amplifier_samples}")
             blocks["amplifier"] = amplifier_block(arguments.amplifier_corners, arguments.amplifier_samples,
-                                                  list(run.corners), arguments.amplifier_commit, arguments.amplifier_date)
+                                                  corners, arguments.amplifier_commit, arguments.amplifier_date)
         else:
             print("datasheet: no amplifier runs given, so the amplifier block is kept as it is")
+        if not blocks:
+            raise RunError("give a sign-off run, the amplifier runs or both")
 
         text = arguments.datasheet.read_text()
         for name, lines in blocks.items():

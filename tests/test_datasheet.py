@@ -271,3 +271,25 @@ def test_model_sweep(tmp_path):
             plots.code_sweep(path)
     with pytest.raises(RunError):
         plots.code_sweep(tmp_path / "nothing.csv")
+
+
+def test_nothing_to_write(tmp_path):
+    print("tables: no run and no amplifier runs, or a run without its name, fail")
+    datasheet = copy_datasheet(tmp_path)
+    assert tables.main(["--datasheet", str(datasheet)]) == 1
+    run = tmp_path / "run"
+    make_run(run)
+    assert tables.main([str(run), "--datasheet", str(datasheet)]) == 1
+
+
+def test_amplifier_block_alone(tmp_path):
+    print("tables: the amplifier block alone leaves the run's blocks as they are")
+    write_amplifier_runs(tmp_path, [-4, 2, 5], [0, 0, 0])
+    datasheet = copy_datasheet(tmp_path)
+    before = datasheet.read_text()
+    assert tables.main(["--datasheet", str(datasheet), "--amplifier-corners", str(tmp_path / "corners"),
+                        "--amplifier-samples", str(tmp_path / "samples"), "--amplifier-commit", "5678def",
+                        "--amplifier-date", "2026-12-27"]) == 0
+    after = datasheet.read_text()
+    assert block(after, "spec") == block(before, "spec")
+    assert "sigma of 4.6 mV" in block(after, "amplifier") and "0 of the samples" in block(after, "amplifier")

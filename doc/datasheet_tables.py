@@ -39,6 +39,7 @@ SUPPLY_BLOCKS = [
     ("replica_amp_ua", "Replica amplifier"),
     ("timing_cells_ua", "Replica precharge, on vdd_array"),
     ("array_cells_ua", "Bitcells, on vdd_array"),
+    ("outside_ua", "Outside the probed blocks"),
 ]
 
 
@@ -58,7 +59,7 @@ def list_table(header, rows, widths=None):
     lines.append("")
     for record in [header] + rows:
         for index, cell in enumerate(record):
-            lines.append(("   * - " if index == 0 else "     - ") + (cell if cell != "" else " "))
+            lines.append((("   * - " if index == 0 else "     - ") + cell).rstrip())
     return lines
 
 
@@ -140,6 +141,8 @@ def supply_block(run, commit, date):
     if abs(total - run.single("supply_current_schematic", "tt")) > 0.01 * total:
         raise RunError(f"{folder}: supply_ua {total:g} differs from the row's value")
     parts = [(label, figure(figures, name, folder / "run.log")) for name, label in SUPPLY_BLOCKS]
+    if abs(sum(value for _, value in parts) - total) > 0.1:
+        raise RunError(f"{folder}: the blocks' currents do not add up to supply_ua")
     breakdown = [[label, f"{value:.1f}"] for label, value in parts] + [["Total", f"{total:.1f}"]]
     lines += ["", "The same supply figure by block (supply bench at tt, amplifiers as schematics):", ""]
     lines += list_table(["Block", "uA"], breakdown, [40, 8])

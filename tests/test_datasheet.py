@@ -15,7 +15,8 @@ from run_folder import RunError, RunFolder, load_configuration, read_figures  # 
 
 PENDING_BENCHES = ("model", "logic", "flow")
 SUPPLY_PARTS = {"timing_ua": 100.0, "sense_ua": 70.0, "column_cells_ua": 50.0, "decoder_ua": 30.0, "din_ua": 25.0,
-                "delay_ua": 16.0, "replica_amp_ua": 10.0, "timing_cells_ua": 4.0, "array_cells_ua": 3.5}
+                "delay_ua": 16.0, "replica_amp_ua": 10.0, "timing_cells_ua": 4.0, "array_cells_ua": 3.5,
+                "outside_ua": 0.02}
 
 
 def where_of(row, corner, sample=None):
@@ -134,7 +135,7 @@ def test_missing_run_folder(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["no report", "garbled report", "no values", "header", "empty", "number",
-                                    "corner", "row", "status", "pfail", "supply part", "supply total"])
+                                    "corner", "row", "status", "pfail", "supply part", "supply total", "supply sum"])
 def test_garbled_run_fails(tmp_path, damage):
     print(f"tables: a run folder with {damage} fails")
     run = tmp_path / "run"
@@ -170,6 +171,9 @@ def test_garbled_run_fails(tmp_path, damage):
     elif damage == "supply total":
         log = run / "spec" / "supply" / "tt" / "run.log"
         log.write_text(log.read_text().replace("supply_ua = ", "supply_ua = 1"))
+    elif damage == "supply sum":
+        log = run / "spec" / "supply" / "tt" / "run.log"
+        log.write_text(log.read_text().replace("decoder_ua = 30.0", "decoder_ua = 31.0"))
     datasheet = copy_datasheet(tmp_path)
     before = datasheet.read_text()
     assert run_tables(run, datasheet) == 1

@@ -280,7 +280,43 @@ amplifier's decision time at tt.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
 
-This table has not been filled from a sign-off run yet.
+Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``9ea1b60``, 2026-12-26. The amplifier is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset, nominal (mV)
+     - Noise, 1 kHz to 1.41 GHz (mV rms)
+     - Noise density at 100 MHz (nV/rtHz)
+     - Gain, input to latch
+   * - tt
+     - -2.7
+     - 91.1
+     - 2408
+     - 0.00656
+   * - ss_cold
+     - 0.8
+     - 518
+     - 17630
+     - 0.0015
+   * - ff_hot
+     - -3.2
+     - 55.5
+     - 922
+     - 0.0168
+   * - fs_cold
+     - -1.9
+     - 180
+     - 6582
+     - 0.00274
+   * - sf_hot
+     - -3.3
+     - 66
+     - 1350
+     - 0.0119
+
+Over 10 mismatch samples at tt the offset runs from -25.7 to 12.1 mV, with a mean of -9.6 mV and a sigma of 13.9 mV; 4 of the samples read a 15 mV step with the wrong sign.
 
 .. end generated block amplifier
 

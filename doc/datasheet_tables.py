@@ -207,7 +207,7 @@ def amplifier_block(corners_folder, samples_folder, corners, commit, date):
     lines = [f"Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner "
              f"{','.join(corners)} --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense "
              f"--corner tt --samples {len(names)}`` on commit ``{commit}``, {date}. The amplifier is extracted.", ""]
-    lines += list_table(["Corner", "Offset, nominal (mV)", f"Noise, {band_low:.0f} Hz to {band_high / 1e9:.2f} GHz (mV rms)",
+    lines += list_table(["Corner", "Offset, nominal (mV)", f"Noise, {band_low / 1e3:g} kHz to {band_high / 1e9:.2f} GHz (mV rms)",
                          "Noise density at 100 MHz (nV/rtHz)", "Gain, input to latch"], rows)
     lines += ["", f"Over {len(names)} mismatch samples at tt the offset runs from {min(values):.1f} to "
               f"{max(values):.1f} mV, with a mean of {statistics.mean(values):.1f} mV and a sigma of "

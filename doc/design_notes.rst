@@ -945,12 +945,12 @@ check. A ``.nodeset`` of half the supply on ``la`` and ``lb`` and 0.1 V on
 the latch then sits at 0.77 V on both sides.
 
 At that point the estimate is far above any noise a read can meet. Over
-1 kHz to 1.41 GHz the input-referred noise is 86.5 mV rms at tt, 518 mV at
-ss_cold, 55.6 mV at ff_hot, 180 mV at fs_cold and 66.0 mV at sf_hot, with a
+1 kHz to 1.41 GHz the input-referred noise is 91.1 mV rms at tt, 518 mV at
+ss_cold, 55.5 mV at ff_hot, 180 mV at fs_cold and 66.0 mV at sf_hot, with a
 gain from ``inp`` to ``la`` less ``lb`` of only 0.0066 at tt and 0.0015 at
-ss_cold (``signoff sim signoff/indigo_strobe.toml sense_noise --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 1``, extracted, commit
-``2873c57``, 2026-12-26). Cause: the pair has discharged its drains to
+ss_cold (``signoff sim signoff/indigo_strobe.toml sense sense_noise
+--corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 2``, extracted,
+commit ``9ea1b60``, 2026-12-26). Cause: the pair has discharged its drains to
 18 mV and works in triode, so the latch's own devices set the figure. The
 same deck at tt, run by hand with ngspice's totals by device over 100 MHz
 to 1.5 GHz, gave 42.6 and 42.4 mV from the latch's n-channel pair, 22.2 and

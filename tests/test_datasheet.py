@@ -90,6 +90,7 @@ def test_tables_from_a_run(tmp_path):
     run = tmp_path / "run"
     values = make_run(run)
     datasheet = copy_datasheet(tmp_path)
+    before = datasheet.read_text()
     assert run_tables(run, datasheet) == 0
     text = datasheet.read_text()
 
@@ -106,7 +107,7 @@ def test_tables_from_a_run(tmp_path):
 
     supply = block(text, "supply")
     assert "Data amplifiers (16)" in supply and "70.0" in supply
-    assert "This table has not been filled" in block(text, "amplifier")
+    assert block(text, "amplifier") == block(before, "amplifier")
 
 
 def test_range_in_both_orders(tmp_path):

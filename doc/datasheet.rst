@@ -28,12 +28,12 @@ The read wordline pulse is timed by a delay line whose stages are starved by
 copies of the bitcell's read stack, so its delay follows the cell current
 over supply and temperature. A 4-bit code adds up to 15 varactor units to
 the starved node and so lengthens the pulse. When the line ends, the
-wordline falls, and the sense enable ``sae`` fires once the far wordline is
-below a tenth of the supply, so the amplifiers decide on a settled bitline
-difference. Writes use a second, fixed delay line.
+wordline falls, and the sense enable ``sae`` is timed to rise only after the
+far wordline has fallen below a tenth of the supply, so the amplifiers
+decide on a settled bitline difference. Writes use a second, fixed delay line.
 
-The replica column carries 16 replica cells and 32 load cells on each of its
-two lines. ``rbl`` is precharged to ``vdd_array`` and discharged by the
+The replica column holds 16 replica cells and 32 load cells, and both of its
+lines carry the load of all 48. ``rbl`` is precharged to ``vdd_array`` and discharged by the
 replica cell of the selected row, while ``rblb`` is precharged to ``vref``
 and only loaded. The replica amplifier, with four times the input pair area
 of a data amplifier, compares the two at ``sae``. The calibration state
@@ -153,7 +153,7 @@ figure in this datasheet applies.
 
 The code is held until the next reset. A code found at one supply and
 temperature corner must serve at every other one, and the ``tracking`` row
-below reads the bitcell at 1.62 V and 105 C with the code found at 1.98 V and
+below reads the macro at 1.62 V and 105 C with the code found at 1.98 V and
 -40 C, the carry that loses the most bitline difference. Calibration runs
 again at every reset.
 
@@ -181,14 +181,15 @@ clock cycle before the read that must use them.
 Code 0 gives 0.68 to 0.74 and code 15 gives 1.45 to 1.54 times the read
 wordline pulse of code 5 over the five corners. The largest step between
 neighbouring codes is 5.7 to 7.1% of the code-5 pulse, and the pulse rises
-with the code at every corner (``signoff sim signoff/indigo_strobe.toml delay --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot``, commit ``cfddd85``, 2026-12-26).
+with the code at every corner (``signoff sim signoff/indigo_strobe.toml
+delay --corner tt,ss_cold,ff_hot,fs_cold,sf_hot``, commit ``cfddd85``,
+2026-12-26).
 
 Corners
 -------
 
-Every figure in this datasheet is given at the five corners below, which
-pair process, supply and temperature. In the SKY130 models ``fs`` has slow
+The figures in this datasheet are given at the five corners below, which
+pair process, supply and temperature, or at those of them that a row names. In the SKY130 models ``fs`` has slow
 n-channel and fast p-channel devices, and ``sf`` the reverse.
 
 .. list-table::
@@ -275,8 +276,8 @@ small share of the input reaches the latch (the gain column), so the
 latch's own devices set most of the figure. In a read the pair amplifies the
 bitline difference before the latch regenerates, so the noise a read meets
 should be well below this estimate. Read the figure as a pessimistic
-estimate, not as a measured noise. The band ends at 1/(2 x 0.35 ns), the drawn
-amplifier's decision time at tt.
+estimate, not as a measured noise. The band ends at 1/(2 x 0.35 ns), the
+drawn amplifier's decision time at tt.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
 
@@ -345,10 +346,10 @@ Supply current is the average from both supplies over alternating writes and
 reads of the checkerboard at 100 MHz, at tt. The specification states it on
 schematic transistors, so two figures are given: the macro with the drawn
 data amplifiers extracted, and the same macro with the data amplifiers as
-schematics. The
-calibration state machine is digital in simulation, so its power is not
-included. Standby leakage is the ``vdd_array`` current with the macro idle
-after a checkerboard write, at ff_hot, taken from a settled transient.
+schematics. The calibration state machine is digital in simulation, so its
+power is not included. Standby leakage is the ``vdd_array`` current with the
+macro idle after a checkerboard write, at ff_hot, taken from a settled
+transient.
 
 .. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
 

@@ -90,9 +90,11 @@ ci: test signoff
 
 # Datasheet tables and plots from a sign-off run
 # RUN is a run's build/signoff/indigo_strobe folder, and COMMIT and DATE
-# name that run. The amplifier runs, the layout picture and the model sweep
-# are made here, on the commit checked out now.
+# name that run. The amplifier runs and the layout picture are made here, on
+# the commit checked out now.
 RUN            ?= build/signoff/indigo_strobe
+DATASHEET      ?= doc/datasheet.rst
+PLOTS_DIR      ?= doc/plots
 DATASHEET_DIR  := build/datasheet
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 HERE_COMMIT     = $(shell git describe --always --dirty)
@@ -108,6 +110,7 @@ amplifier-runs: layout
 		-j 2 --out $(DATASHEET_DIR)/amplifier_corners
 	signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10 -j 2 --out $(DATASHEET_DIR)/amplifier_samples
 
+# Write the datasheet's tables and plots
 datasheet: plot-setup
 	@test -n "$(COMMIT)" -a -n "$(DATE)" || { echo "error: name the run, for example make datasheet COMMIT=1234abc DATE=2026-12-27" >&2; exit 1; }
 	@test -f $(RUN)/report.json || { echo "error: $(RUN) holds no sign-off run" >&2; exit 1; }
@@ -116,6 +119,6 @@ datasheet: plot-setup
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/array.gds $(DATASHEET_DIR)/core.png --width 1000 --height 460 --no-text
 	$(PYTHON) doc/datasheet_tables.py $(RUN) --commit $(COMMIT) --date $(DATE) \
 		--amplifier-corners $(DATASHEET_DIR)/amplifier_corners --amplifier-samples $(DATASHEET_DIR)/amplifier_samples \
-		--amplifier-commit $(HERE_COMMIT) --amplifier-date $(TODAY)
+		--amplifier-commit $(HERE_COMMIT) --amplifier-date $(TODAY) --datasheet $(DATASHEET)
 	$(PYTHON) doc/datasheet_plots.py $(RUN) --run-name "signoff run signoff/indigo_strobe.toml, commit $(COMMIT), $(DATE)" \
-		--layout-image $(DATASHEET_DIR)/core.png --layout-name "make layout, commit $(HERE_COMMIT), $(TODAY)"
+		--layout-image $(DATASHEET_DIR)/core.png --layout-name "make layout, commit $(HERE_COMMIT), $(TODAY)" --out $(PLOTS_DIR)

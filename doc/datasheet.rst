@@ -405,8 +405,9 @@ Limitations
 
 - The macro has no layout, LEF or Liberty view as a whole, so it cannot be
   placed yet. Only the array, the column and the data amplifier are drawn.
-- With the drawn data amplifiers, the supply current at tt is above the
-  350 uA of the specification (``supply_current`` above). On schematic
+- With the drawn data amplifiers the supply current at tt exceeds the
+  350 uA of the specification (380.3 uA in the sign-off run of commit
+  ``c94c695``, 2026-12-26, and ``supply_current`` above). On schematic
   amplifiers it is within it.
 - The delay line spans less than the range of 0.7 or less to 1.6 or more
   times the nominal pulse that was aimed for. Calibration still finds a

@@ -1,3 +1,5 @@
+.. The generated blocks below are written by make datasheet through doc/datasheet_tables.py.
+
 Indigo-Strobe 16 x 16 SRAM macro
 ================================
 

@@ -27,7 +27,8 @@ PATH_EDGES_NS = (11.0, 21.0)
 # with a time point at least every GRID_NS from its clock edge to the
 # amplifiers' decision. Each corner of the grid source is a breakpoint.
 GRID_NS = 0.025
-PATH_WINDOW_NS = (-0.1, 3.6)
+PATH_WINDOW_NS = (-0.1, 3.0)
+READ_WINDOW_NS = (-0.1, 3.3)
 LINE_PERIOD_NS = 3.0
 LINE_FIRST_NS = 0.5
 LINE_WINDOW_NS = (-0.05, 1.45)

@@ -13,7 +13,7 @@ from measure.tracking import SPICEINIT, expand
 from measure.wrdata import MeasureError, read_columns
 
 from . import analysis
-from .blocks import GRID_NS, PATH_WINDOW_NS, grid
+from .blocks import GRID_NS, READ_WINDOW_NS, grid
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model_read.sp"
@@ -49,10 +49,10 @@ def deck_text(header, netlist, code, storage, storage_bar, supply):
     edge = seq.cycle_start_ns(seq.first_access_cycle() + len(operations) - 1)
     names = list(NODES) + [f"xmacro.{node}" for node in INNER.values()]
     saved = " ".join(names)
-    stop = edge + PATH_WINDOW_NS[1] + 0.9
+    stop = edge + READ_WINDOW_NS[1] + 0.9
     control = f".control\nsave {saved}\ntran 0.5n {stop:g}n\nwrdata model_read_waves.txt {saved}\n.endc\n"
     return (f"* model read at code {code}\n.include {header}\n.include {netlist}\n{text}\n{initial}\n"
-            f"{grid([(edge + PATH_WINDOW_NS[0], edge + PATH_WINDOW_NS[1])], GRID_NS)}{control}.end\n")
+            f"{grid([(edge + READ_WINDOW_NS[0], edge + READ_WINDOW_NS[1])], GRID_NS)}{control}.end\n")
 
 
 def read(header, netlist, folder, supply, code, report):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.wrdata import MeasureError
-from model import analysis, blocks, command, montecarlo, parameters, simulate, transistors
+from model import analysis, blocks, collect, command, montecarlo, parameters, simulate, transistors
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -368,3 +368,28 @@ def test_montecarlo_summary_counts_the_low_samples():
     assert found["mc_code4_bitline_min_mv"] == 110.0
     reordered = montecarlo.summary(samples[::-1])
     assert reordered["mc_bitline_min_mv"] == 110.0 and reordered["mc_margin_min_mv"] == 105.0
+
+
+# Make target tables
+
+def test_collect_reads_a_run_log(tmp_path):
+    print("collect: figures, condition and failure of a run log")
+    figures, condition, failure = collect.read_run(CASES / "model_command.log")
+    assert condition == ("ss_cold", 1.62, -40.0)
+    assert figures["model_cal_code"] == 3 and figures["model_access_ns"] == pytest.approx(2.97309)
+    assert failure is None
+    failed = tmp_path / "failed.log"
+    failed.write_text("model: fs_cold, 1.62 V, -40 C\nmodel: failed: xsa undecided at 0.000 mV\n")
+    assert collect.read_run(failed)[2] == "xsa undecided at 0.000 mV"
+
+
+def test_collect_refuses_a_garbled_log(tmp_path):
+    print("collect: a garbled figure or a log without its condition line is refused")
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text((CASES / "model_command.log").read_text().replace("= 3\n", "= three\n"))
+    with pytest.raises(collect.CollectError, match="not a number"):
+        collect.read_run(garbled)
+    bare = tmp_path / "bare.log"
+    bare.write_text("model_cal_code = 3\n")
+    with pytest.raises(collect.CollectError, match="no corner"):
+        collect.read_run(bare)

@@ -18,10 +18,10 @@ def first(found, what):
 def path_read(waves, edge, period, supply, data):
     """Figures of one read in the path deck, from its clk edge (s) and the word's data bits by column.
 
-    The bitlines are read where they are frozen: once the wordline is below
-    a tenth of the supply and before sae reaches a tenth, where the
-    amplifiers' tails start to pull them. At sae 50% the kickback has
-    already taken part of the differential. data maps a column to the bit
+    The bitlines are read where they are frozen, at the later of the
+    wordline's fall below a tenth of the supply and sae's rise to a tenth,
+    where the amplifiers' tails start to pull them. At sae 50% the kickback
+    has already taken part of the differential. data maps a column to the bit
     its cell holds; the differential is signed so that a wrong-way
     differential is negative, and the worst column is kept.
     """

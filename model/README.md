@@ -53,9 +53,9 @@ written by `make model-params`.
 | `clk_to_wordline_ns` | ns | `clk` 50% to the wordline's 50% rise, path deck |
 | `pulse_ns_0` to `pulse_ns_15` | ns | Wordline pulse at 50% with each code: the line deck's own delays mapped onto the path deck's pulses at codes 2 and 7 |
 | `wordline_off_to_sae_ns` | ns | Wordline 50% fall to `sae` 50% rise, path deck |
-| `bitline_slew_mv_per_ns` | mV/ns | Data bitline differential at `sae` 50%, bits 0 and 15, the worse one, over the pulse; fitted through the origin at codes 2 and 7 |
-| `replica_slew_mv_per_ns` | mV/ns | `rbl` drop from the clock edge to `sae` 50%, over the pulse, fitted likewise |
-| `reference_gap_mv` | mV | `rbl` at the clock edge less `rblb` at `sae` 50% |
+| `bitline_slew_mv_per_ns` | mV/ns | Frozen data bitline differential, bits 0 and 15, the worse one, over the pulse; fitted through the origin at codes 2 and 7 |
+| `replica_slew_mv_per_ns` | mV/ns | `rbl` drop from the clock edge to the frozen moment, over the pulse, fitted likewise |
+| `reference_gap_mv` | mV | `rbl` at the clock edge less `rblb` at the frozen moment |
 | `offset_sigma_mv` | mV | Data amplifier offset sigma, the root sum of squares of each device's one-sigma share |
 | `offset_multiple` | | 4, as in the read-failure criterion |
 | `replica_offset_mv` | mV | `rblb` less `rbl` at which the replica amplifier turns |
@@ -92,9 +92,14 @@ forced through the code pins, timed from `clk` 50% to the slowest `dout`
 terms (`transistor_clk_to_wordline_ns` and so on), and exits non-zero when
 any simulation or measurement fails.
 
+The bitlines are read where they are frozen, at the later of the wordline's
+fall below a tenth of the supply and `sae`'s rise to a tenth, where the
+amplifiers' tails start to pull them. By `sae` 50% the kickback has already
+taken part of the differential.
+
 Every read in the path deck and the measured transistor read has a time
-point at least every 25 ps from its clock edge to the amplifiers'
-decision, through a grid source whose corners are breakpoints. With a free
+point at least every 25 ps from its clock edge until after the amplifiers
+have fired, through a grid source whose corners are breakpoints. With a free
 time step the pulse came out up to 100 ps wrong (`doc/design_notes.rst`).
 
 | Command | Runs |

@@ -929,3 +929,258 @@ corners. The amplifier with the buffered output stage (above), drawn and
 extracted, decides in 0.513, 0.380, 0.250 and 0.326 ns at the four
 crossings in the table's order (the same commands, commit ``ea4c298`` with
 both changes merged, 2026-12-26).
+
+Free time step in the read path decks
+-------------------------------------
+
+The model bench's first path deck (the macro's read path without the state
+machine, word 0 written and then read at each of the 16 codes) ran with
+ngspice's free time step, as the macro benches do, and its far-cell pulse
+did not rise with the code: 0.252 ns at code 0 against 0.227 ns at code 1,
+and 0.378 ns at code 5 against 0.317 ns at code 6 (tt, an exploration deck
+of 2026-12-26, not committed). Near the wordline's edges the step was 50 to
+90 ps. The same deck cut to reads at codes 4, 5 and 6 gave 0.328, 0.304 and
+0.317 ns with the free step, and 0.262, 0.278 and 0.292 ns both with a
+10 ps step throughout and with a time point every 20 ps from each read's
+clock edge. Those two agreed within 0.7 ps on every pulse and 1.5 mV on
+every bitline differential.
+
+Fix: each read of the model bench's path deck, and the measured read of its
+transistor run, has a time point at least every 25 ps from its clock edge
+until after the amplifiers have fired, set by a grid source whose corners
+are breakpoints. Against a 5 ps step throughout, the path deck at tt then
+gives the clock-to-wordline delay within 1.1 ps, the pulse within 0.8 ps
+and the frozen bitline differential within 2.2 mV at codes 2 and 7 (the
+deck the bench wrote at commit ``c9014dc``, run by hand, 2026-12-26). A
+25 ps step throughout took 42.5 s against 53.7 s but was 8 ps and 8 mV off,
+and a grid that starts 0.8 ns after the edge was 8 ps off on the
+clock-to-wordline delay.
+
+The ``trip``, ``read``, ``write``, ``function`` and ``tracking`` decks still
+run with the free step, and their timing figures and calibrated codes may
+carry errors of this size. At sf_hot the path deck puts ``rblb`` less
+``rbl`` at +6.1 mV at code 2, above the replica amplifier's 4.2 mV offset,
+so the model calibrates to code 2 where the ``read`` bench found code 4 (CI
+run of commit ``c94c695``). Those benches are not changed here.
+
+Real-number model against the transistors
+-----------------------------------------
+
+The ``model`` bench (``model/README.md``) takes the model's figures from its
+own block decks at the corner, calibrates the model, and then reads word 0
+on the whole macro at the model's calibrated code, forced through the code
+pins. At tt both calibrate to code 4, and the model's access is 0.54% above
+the transistors', against the 10% limit of ``model_agreement``
+(``signoff sim signoff/indigo_strobe.toml model --corner tt --samples 0
+-j 1``, commit ``1dcdd08``, 2026-12-26). The terms compare as follows.
+
++---------------------------------------------+---------+-------------+
+| Term at code 4                              | Model   | Transistors |
++=============================================+=========+=============+
+| ``clk`` to the wordline's 50% rise (ns)     | 1.2398  | 1.2413      |
++---------------------------------------------+---------+-------------+
+| Wordline pulse (ns)                         | 0.2610  | 0.2623      |
++---------------------------------------------+---------+-------------+
+| Wordline fall to ``sae`` (ns)               | 0.1807  | 0.1804      |
++---------------------------------------------+---------+-------------+
+| ``sae`` to the slowest ``dout`` (ns)        | 0.3460  | 0.3326      |
++---------------------------------------------+---------+-------------+
+| Access (ns)                                 | 2.0276  | 2.0166      |
++---------------------------------------------+---------+-------------+
+| Frozen bitline differential (mV)            | 455.8   | 447.4       |
++---------------------------------------------+---------+-------------+
+
+The largest difference is the amplifier's 13 ps, from the amplifier deck,
+which drives ``sae`` with a ramp that matches the path deck's edge in place
+of the 17 amplifiers' own buffer. With the code forced to 0 and to 15 the
+model reads in 1.969 and 2.183 ns, and at code 0 the read still resolves
+with 350 mV against the 41 mV that four offset sigmas need.
+
+The model's bitline differential is the one frozen on the bitlines, taken
+at the later of the wordline's fall below a tenth of the supply and
+``sae``'s rise to a tenth. By ``sae`` 50% the amplifiers' kickback has
+already taken part of it: in the
+10 ps run of the previous section, code 4 held 461 mV frozen, about 430 mV
+at ``sae`` 50% and 326 mV 0.15 ns later. A figure taken at ``sae`` 50%, as
+the ``bitline`` row's, sits on a slope of about 1.5 mV/ps there, and in the
+model bench's early runs it moved by 10 mV with the time step alone.
+
+The data amplifier's offset sigma is the root sum of squares of each
+device's one-sigma share, found by linear response: each device is shifted
+by 1 mV at the nominal offset, and the latch's imbalance at the moment an
+input of 1 mV brings it to 30 mV is set against that input's. At tt this
+gave 10.21 mV in 11 s. A bisection to 50 uV with each device shifted by a
+whole sigma, as the estimator finds it, gave 10.42 mV on the same deck in
+81 s (the bench's offset deck at tt, run by hand, 2026-12-26).
+
+The bench took 339 s of CPU at tt (user and system, ngspice included) with
+about seven other runs on the machine, of which the transistor read took
+about 230 s and the path deck 72 s. With one other run beside them, the
+transistor read's deck took 227 s and the path deck 60 s (each run by hand
+from the decks the bench wrote, 2026-12-26).
+
+Model over process, supply and temperature
+------------------------------------------
+
+``make model-sweep`` runs the model bench's block decks and the model's
+calibration, without the transistor read, at every process corner with
+each of 1.62, 1.80 and 1.98 V and -40, 25 and 105 C (``signoff sim
+signoff/indigo_strobe.toml model_sweep --corner
+tt,ss_cold,ff_hot,fs_cold,sf_hot --at vdd=1.62,1.8,1.98 --at
+temp=-40,25,105 --samples 0 -j 2``, 45 runs, bench code of commit
+``1dcdd08``, 2026-12-26, 68 minutes of CPU and 35 of wall time). ss and
+ff take the resistance and capacitance of ``ss_cold`` and ``ff_hot``.
+Every run finished and the model calibrated at each, with no
+``cal_fail``. The table gives the calibrated code, the frozen bitline
+differential and the access at that code, and the spans of both over the
+16 forced codes. ``model/model_sweep.csv`` holds every code.
+
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| Process | Supply (V) | Temp (C) | Code | Bitline (mV) | Access (ns) | Access, code 0 to 15 (ns) | Bitline, code 0 to 15 (mV) |
++=========+============+==========+======+==============+=============+===========================+============================+
+| tt      | 1.62       | -40      | 4    | 437.0        | 2.536       | 2.476 to 2.691            | 343 to 675                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.62       | 25       | 5    | 441.8        | 2.562       | 2.477 to 2.720            | 325 to 655                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.62       | 105      | 7    | 444.1        | 2.617       | 2.487 to 2.753            | 293 to 601                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.8        | -40      | 3    | 453.6        | 1.927       | 1.888 to 2.076            | 370 to 771                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.8        | 25       | 4    | 455.8        | 2.028       | 1.969 to 2.183            | 350 to 735                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.8        | 105      | 5    | 446.0        | 2.136       | 2.055 to 2.294            | 322 to 684                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.98       | -40      | 1    | 436.4        | 1.558       | 1.547 to 1.714            | 405 to 865                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.98       | 25       | 2    | 436.4        | 1.680       | 1.654 to 1.846            | 377 to 816                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| tt      | 1.98       | 105      | 3    | 441.2        | 1.815       | 1.771 to 1.990            | 356 to 775                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.62       | -40      | 3    | 445.7        | 2.973       | 2.920 to 3.160            | 371 to 702                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.62       | 25       | 4    | 445.2        | 2.996       | 2.913 to 3.195            | 345 to 682                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.62       | 105      | 6    | 446.4        | 3.051       | 2.918 to 3.223            | 310 to 620                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.8        | -40      | 2    | 459.3        | 2.222       | 2.191 to 2.409            | 401 to 818                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.8        | 25       | 3    | 458.2        | 2.342       | 2.290 to 2.537            | 375 to 769                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.8        | 105      | 4    | 443.6        | 2.466       | 2.389 to 2.666            | 341 to 708                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.98       | -40      | 1    | 461.1        | 1.789       | 1.776 to 1.971            | 427 to 913                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.98       | 25       | 2    | 461.8        | 1.938       | 1.908 to 2.128            | 400 to 847                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ss      | 1.98       | 105      | 3    | 457.7        | 2.096       | 2.044 to 2.299            | 370 to 795                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.62       | -40      | 5    | 433.1        | 2.174       | 2.109 to 2.298            | 319 to 648                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.62       | 25       | 6    | 433.2        | 2.206       | 2.120 to 2.330            | 300 to 621                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.62       | 105      | 8    | 446.1        | 2.265       | 2.141 to 2.369            | 282 to 582                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.8        | -40      | 4    | 443.4        | 1.680       | 1.635 to 1.801            | 337 to 728                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.8        | 25       | 4    | 427.9        | 1.757       | 1.707 to 1.892            | 327 to 700                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.8        | 105      | 5    | 434.9        | 1.856       | 1.786 to 1.994            | 314 to 672                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.98       | -40      | 2    | 431.1        | 1.375       | 1.355 to 1.502            | 371 to 814                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.98       | 25       | 3    | 442.8        | 1.481       | 1.447 to 1.616            | 356 to 788                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| ff      | 1.98       | 105      | 3    | 428.5        | 1.589       | 1.551 to 1.742            | 345 to 760                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.62       | -40      | 6    | 457.8        | 2.482       | 2.391 to 2.613            | 325 to 647                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.62       | 25       | 7    | 452.9        | 2.566       | 2.447 to 2.694            | 303 to 611                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.62       | 105      | 9    | 450.7        | 2.670       | 2.506 to 2.772            | 276 to 557                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.8        | -40      | 4    | 460.1        | 1.900       | 1.848 to 2.040            | 356 to 737                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.8        | 25       | 5    | 455.7        | 2.029       | 1.958 to 2.171            | 334 to 691                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.8        | 105      | 6    | 444.7        | 2.167       | 2.070 to 2.311            | 307 to 646                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.98       | -40      | 2    | 439.4        | 1.546       | 1.523 to 1.692            | 381 to 814                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.98       | 25       | 3    | 448.3        | 1.687       | 1.649 to 1.839            | 366 to 773                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| fs      | 1.98       | 105      | 4    | 446.5        | 1.844       | 1.785 to 2.005            | 341 to 733                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.62       | -40      | 3    | 435.5        | 2.691       | 2.643 to 2.852            | 358 to 696                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.62       | 25       | 3    | 422.0        | 2.617       | 2.564 to 2.804            | 344 to 694                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.62       | 105      | 5    | 430.4        | 2.604       | 2.511 to 2.771            | 312 to 640                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.8        | -40      | 2    | 445.0        | 1.994       | 1.968 to 2.160            | 385 to 814                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.8        | 25       | 2    | 424.3        | 2.043       | 2.014 to 2.225            | 367 to 774                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.8        | 105      | 4    | 445.8        | 2.128       | 2.062 to 2.301            | 338 to 727                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.98       | -40      | 1    | 436.5        | 1.601       | 1.590 to 1.757            | 404 to 882                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.98       | 25       | 1    | 420.9        | 1.691       | 1.678 to 1.870            | 389 to 857                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+| sf      | 1.98       | 105      | 2    | 429.1        | 1.801       | 1.771 to 1.993            | 368 to 818                 |
++---------+------------+----------+------+--------------+-------------+---------------------------+----------------------------+
+
+The calibrated code runs from 1 (1.98 V and -40 C at tt, ss and sf, and
+1.98 V 25 C at sf) to 9 (fs, 1.62 V, 105 C), inside the 1 to 13 that
+``cal_code_window`` asks of the transistors. The differential at the
+calibrated code stays between 420.9 and 461.8 mV, so the code tracks the
+bitline over the whole range. The slowest calibrated access is 3.051 ns
+(ss, 1.62 V, 105 C), and 3.223 ns with code 15. The lowest differential
+at any code is 276 mV, at code 0 (fs, 1.62 V, 105 C). At the five corners
+the model calibrates to codes 4, 3, 3, 6 and 2 where the ``read`` bench
+found 4, 4, 4, 6 and 4 (CI run of commit ``c94c695``); the section on the
+free time step gives one cause.
+
+Calibrated bitline differential over mismatch
+---------------------------------------------
+
+``make model-montecarlo`` finds, at tt, how a one-sigma threshold shift of
+each device moves the model's figures: the data cell's and the replica
+cell's read devices move the read currents and so the slews, the data and
+replica amplifiers' devices move their offsets, and each device of the read
+line moves its delay at every code. It then draws 1000 samples with seed 1,
+each device's shift in units of its own sigma, and calibrates the model on
+each (commit ``1dcdd08``, 2026-12-26; ``model/model_montecarlo.csv``, whose
+first line names commit ``4e01b4f``, which changes only the table writer).
+
++------------------------------------------------+-----------+
+| Sigma at tt                                    | Value     |
++================================================+===========+
+| Data cell read current                         | 1.76%     |
++------------------------------------------------+-----------+
+| Replica cell read current                      | 1.76%     |
++------------------------------------------------+-----------+
+| Data amplifier offset                          | 10.19 mV  |
++------------------------------------------------+-----------+
+| Replica amplifier offset                       | 3.06 mV   |
++------------------------------------------------+-----------+
+| Read line delay, largest over the codes        | 2.8 ps    |
++------------------------------------------------+-----------+
+
++------+---------+----------------------------------+
+| Code | Samples | Lowest bitline differential (mV) |
++======+=========+==================================+
+| 2    | 8       | 394.6                            |
++------+---------+----------------------------------+
+| 3    | 468     | 402.8                            |
++------+---------+----------------------------------+
+| 4    | 509     | 431.6                            |
++------+---------+----------------------------------+
+| 5    | 15      | 465.7                            |
++------+---------+----------------------------------+
+
+No sample failed calibration. The calibrated differential has a mean of
+443.3 mV and a sigma of 16.0 mV, from 394.6 to 492.4 mV, so the lowest
+sample is 274.6 mV above the 120 mV limit. Less each sample's own data
+amplifier offset, the lowest is 382.6 mV. The shares are linear
+sensitivities, each from one simulation, and the sample counts no device
+outside these five blocks.

@@ -36,7 +36,7 @@ def derive(reads, line, timings, offset_sigma, replica_offset, replica_decision)
     """Model figures from the block results, and the fit figures that go with them."""
     codes = sorted(reads)
     pulses = [reads[code]["pulse_ns"] for code in codes]
-    table, fit_error, pulse_per_line = analysis.pulse_table(line, codes, pulses)
+    table, _, pulse_per_line = analysis.pulse_table(line, codes, pulses)
     edge = analysis.worst_edge(timings)
     decisions = [decision for decision, _ in timings[edge]]
     decision, tau = analysis.decision_fit(blocks.DECISION_MV, decisions, parameters.DECISION_REFERENCE_MV)
@@ -57,8 +57,7 @@ def derive(reads, line, timings, offset_sigma, replica_offset, replica_decision)
         "replica_decision_ns": replica_decision,
         "output_ns": float(np.mean([output for _, output in timings[edge]])),
     })
-    fits = {"pulse_fit_error_ns": fit_error, "pulse_per_line": pulse_per_line,
-            "decision_edge_rise": 1.0 if edge == "rise" else 0.0}
+    fits = {"pulse_per_line": pulse_per_line, "decision_edge_rise": 1.0 if edge == "rise" else 0.0}
     return figures, fits
 
 

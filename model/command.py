@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -186,4 +187,8 @@ def main(argv=None):
     except (OutputError, MeasureError, NetlistError, parameters.ParameterError, OSError) as error:
         report(f"failed: {error}")
         return 1
+    finally:
+        used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                   for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+        report(f"{used:.0f} s of CPU, ngspice and Icarus included")
     return 0

@@ -393,3 +393,11 @@ def test_collect_refuses_a_garbled_log(tmp_path):
     bare.write_text("model_cal_code = 3\n")
     with pytest.raises(collect.CollectError, match="no corner"):
         collect.read_run(bare)
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    print("command: without signoff's environment the bench fails")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert command.main([]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

@@ -381,12 +381,14 @@ Plots
 .. figure:: plots/code_sweep.png
 
    Bitline difference at ``sae`` and access time against the delay code at
-   each corner, from the real-number model.
+   each corner, from the real-number model. The square marks the code that
+   calibration finds there.
 
 .. figure:: plots/calibrated_code.png
 
    The code that calibration finds over supply and temperature, from the
-   real-number model.
+   real-number model. Each process keeps its corner's wire resistance and
+   capacitance.
 
 .. figure:: plots/butterfly_sf_hot.png
 

@@ -419,8 +419,9 @@ Limitations
 - The data amplifier's offset sigma is above the 8 mV aimed for. The bitline
   difference at a read leaves a wide margin to it (``bitline`` and
   ``read_failure`` above).
-- The real-number model's agreement with the transistors, the logic
-  testbench, the reset test and the digital flow of the state machine are
-  not finished, and their rows are open.
+- The logic testbench, the reset test and the digital flow of the state
+  machine are not finished, and their rows are open. The real-number
+  model's agreement with the transistors is the ``model_agreement`` row
+  above.
 - Setup, hold, minimum clock high and low times and the other items listed
   under Timing are not yet measured.

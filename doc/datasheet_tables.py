@@ -20,6 +20,7 @@ BENCH_NETLIST = {
     "snm": "extracted",
     "leakage": "extracted",
     "trip": "extracted",
+    "reference": "extracted",
     "tracking": "extracted",
     "yield": "extracted",
     "supply": "extracted, amplifiers as schematics",

@@ -1,11 +1,11 @@
-sense amplifier input-referred noise at its balanced point
+sense amplifier input-referred noise while it integrates
 * ngspice has no periodic noise analysis and its devices are silent in
-* transient, so the noise is taken from .noise at one bias point: sae held
-* high and both inputs at the precharge level, where the latch sits at its
-* balanced point. KLU is left out because it breaks .noise.
-* At that point the input pair has discharged its drains and works in
-* triode, so little of the input reaches the latch (latch_gain) and the
-* figure overstates the noise of a read, where the pair amplifies first.
+* transient, so the noise is an estimate from .noise at one bias point: sae
+* high, both inputs at the precharge level, and the pair's drains held where
+* the latch's n-channel devices start to conduct, so the input pair works in
+* saturation as it does while it integrates the bitline difference. The
+* output is the pair's differential drain current, read through two probes.
+* KLU is left out because it breaks .noise.
 
 vdd vdd 0 {vdd}
 
@@ -26,33 +26,36 @@ rsae sae_source sae 200
 xsense inp inn sae out vdd 0 sense_amp
 cout out 0 10f
 
-* start the operating point near the balanced latch
-* Left to itself the solver lands in one of the two decided states, where
-* the latch has no small-signal gain from the inputs.
-.nodeset v(xsense.la)={vdd/2} v(xsense.lb)={vdd/2} v(xsense.da)=0.1 v(xsense.db)=0.1
+* hold the pair's drains at the latch's turn-on level
+vhold hold 0 {vdd-0.5}
+vprobe_a xsense.da hold 0
+vprobe_b xsense.db hold 0
+
+* differential drain current as a voltage, 1 V per mA
+hprobe_a sense middle vprobe_a 1k
+hprobe_b middle 0 vprobe_b -1k
 
 .control
 op
 let supply = @vdd[dc]
-let la = v(xsense.la)
-let lb = v(xsense.lb)
 let da = v(xsense.da)
 let db = v(xsense.db)
+let tail = v(xsense.tail)
 
-* refuse a latch that has already decided
-* A latch off its balanced point has no small-signal gain from the inputs.
-let balance = abs(la - lb)
-if balance > 0.05 * supply | abs(da - db) > 0.05 * supply
-  echo "error: the latch is not at its balanced point"
+* refuse a pair that is not in saturation
+* Each drain must sit at least 0.2 V above the tail, well past the pair's
+* overdrive at this bias.
+if da - tail < 0.2 | db - tail < 0.2
+  echo "error: the input pair is not in saturation"
   quit 1
 end
-let latch_v = (la + lb) / 2
-echo "latch_v = $&latch_v"
+let tail_v = tail
+echo "tail_v = $&tail_v"
 
 * write the spectra over the decision's band
 * The band ends at 1.4 GHz, 1/(2 x 0.35 ns), the drawn amplifier's decision
 * at tt. It starts at 1 kHz, so that drift within a millisecond counts too.
-noise v(xsense.la, xsense.lb) vinp dec 20 1k 1.42g
+noise v(sense) vinp dec 20 1k 1.42g
 setplot noise1
 wrdata input_noise.txt inoise_spectrum
 wrdata output_noise.txt onoise_spectrum

@@ -271,15 +271,14 @@ Sense amplifier offset and noise
 The data amplifier's offset decides how much bitline difference a read
 needs. Its input-referred noise is an estimate from ``.noise`` at one bias
 point, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The bias point holds ``sae`` high with both inputs at
-the precharge level, so that the latch sits at its balanced point. There the
-input pair has already discharged its drains and works in triode, and only a
-small share of the input reaches the latch (the gain column), so the
-latch's own devices set most of the figure. In a read the pair amplifies the
-bitline difference before the latch regenerates, so the noise a read meets
-should be well below this estimate. Read the figure as a pessimistic
-estimate, not as a measured noise. The band ends at 1/(2 x 0.35 ns), the
-drawn amplifier's decision time at tt.
+silent in transient. The bias point is the amplifier while it integrates:
+``sae`` high, both inputs at the precharge level, and the input pair's
+drains held 0.5 V below the supply, where the latch's n-channel devices
+start to conduct, so the pair works in saturation. The noise is the pair's
+differential drain current referred to the input through its
+transconductance, over a band that ends at 1/(2 x 0.35 ns), the drawn
+amplifier's decision time at tt. Read it as an estimate of the noise a
+decision sees, about a tenth of the offset, not as a measured figure.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
 

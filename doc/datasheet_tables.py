@@ -194,7 +194,7 @@ def amplifier_block(corners_folder, samples_folder, corners, commit, date):
         rows.append([corner, f"{figure(offsets[corner], 'offset_mv', where):.1f}",
                      rounded(figure(noises[corner], 'input_noise_mv', where)),
                      rounded(figure(noises[corner], 'input_noise_density_nv', where)),
-                     rounded(figure(noises[corner], 'latch_gain', where))])
+                     rounded(figure(noises[corner], 'transconductance_ms', where))])
     band_low = figure(noises[corners[0]], "band_low_hz", corners_folder)
     band_high = figure(noises[corners[0]], "band_high_hz", corners_folder)
 
@@ -209,7 +209,7 @@ def amplifier_block(corners_folder, samples_folder, corners, commit, date):
              f"{','.join(corners)} --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense "
              f"--corner tt --samples {len(names)}`` on commit ``{commit}``, {date}. The amplifier is extracted.", ""]
     lines += list_table(["Corner", "Offset, nominal (mV)", f"Noise, {band_low / 1e3:g} kHz to {band_high / 1e9:.2f} GHz (mV rms)",
-                         "Noise density at 100 MHz (nV/rtHz)", "Gain, input to latch"], rows)
+                         "Noise density at 100 MHz (nV/rtHz)", "Pair transconductance (mS)"], rows)
     lines += ["", f"Over {len(names)} mismatch samples at tt the offset runs from {min(values):.1f} to "
               f"{max(values):.1f} mV, with a mean of {statistics.mean(values):.1f} mV and a sigma of "
               f"{statistics.stdev(values):.1f} mV; {wrong} of the samples read a 15 mV step with the wrong sign."]

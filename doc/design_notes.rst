@@ -1208,8 +1208,8 @@ amplifier offset, the lowest is 382.6 mV. The shares are linear
 sensitivities, each from one simulation, and the sample counts no device
 outside these five blocks.
 
-Sense amplifier noise at its balanced point
--------------------------------------------
+Sense amplifier noise estimate
+------------------------------
 
 The ``sense_noise`` bench runs ``.noise`` on the data amplifier with ``sae``
 held high and both inputs at the precharge level, so that the latch sits at
@@ -1238,6 +1238,15 @@ signs, run by hand, shows the pair's drains falling from 1.8 to 0.48 V
 within 50 ps of ``sae``, while the input pair is in saturation, and the
 input has moved ``la`` less ``lb`` by about 17 mV per mV by the time their
 common level reaches 0.8 V. In a read the input therefore reaches the latch
-with far more gain than the balanced point shows. Not fixed: ngspice has no
-periodic noise analysis, so the datasheet gives the figure as a pessimistic
-estimate.
+with far more gain than the balanced point shows.
+
+Fix: the bench now holds the pair's drains 0.5 V below the supply, where the
+latch's n-channel devices start to conduct, so the pair works in saturation
+as it does while it integrates, and it refers the pair's differential drain
+current to the input through its transconductance. Over the same band the
+estimate is 1.37 mV rms at tt, 1.19 mV at ss_cold, 1.62 mV at ff_hot,
+1.16 mV at fs_cold and 1.66 mV at sf_hot, with 0.60 to 0.80 mS of
+transconductance (``signoff sim signoff/indigo_strobe.toml sense_noise
+--corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 2``, extracted, 2026-12-26),
+about a tenth of the 13.9 mV offset sigma. It stays an estimate at one bias
+point, since ngspice has no periodic noise analysis.

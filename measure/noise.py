@@ -48,7 +48,7 @@ def figures(folder):
     return {
         "input_noise_mv": integrated(frequency, input_density) * 1e3,
         "input_noise_density_nv": spot(frequency, input_density, SPOT_HZ) * 1e9,
-        "latch_gain": spot(frequency, output_density / input_density, SPOT_HZ),
+        "transconductance_ms": spot(frequency, output_density / input_density, SPOT_HZ),
         "band_low_hz": frequency[0],
         "band_high_hz": frequency[-1],
     }

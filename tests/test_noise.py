@@ -54,7 +54,7 @@ def test_spot_and_gain(tmp_path):
     write_run(tmp_path, frequency, input_density, 2 * input_density)
     figures = noise.figures(tmp_path)
     assert figures["input_noise_density_nv"] == pytest.approx(20, rel=1e-3)
-    assert figures["latch_gain"] == pytest.approx(2, rel=1e-3)
+    assert figures["transconductance_ms"] == pytest.approx(2, rel=1e-3)
     assert figures["band_low_hz"] == pytest.approx(1e3)
     assert figures["band_high_hz"] == pytest.approx(1e9)
 
@@ -114,4 +114,4 @@ def test_resistor_divider_in_ngspice(tmp_path):
     density = math.sqrt(4 * BOLTZMANN * (27 + 273.15) * 10e3)
     assert figures["input_noise_density_nv"] == pytest.approx(density * 1e9, rel=0.01)
     assert figures["input_noise_mv"] == pytest.approx(density * math.sqrt(1e9 - 1e3) * 1e3, rel=0.01)
-    assert figures["latch_gain"] == pytest.approx(0.5, rel=0.01)
+    assert figures["transconductance_ms"] == pytest.approx(0.5, rel=0.01)

@@ -198,7 +198,7 @@ def write_amplifier_runs(folder, offsets, wrong):
         noise = folder / "corners" / "spec" / "sense_noise" / corner
         noise.mkdir(parents=True)
         (noise / "run.log").write_text("latch_v = 0.77\n")
-        (noise / "post.log").write_text("input_noise_mv = 86.5\ninput_noise_density_nv = 2408\nlatch_gain = 0.0066\n"
+        (noise / "post.log").write_text("input_noise_mv = 1.37\ninput_noise_density_nv = 13.7\ntransconductance_ms = 0.71\n"
                                         "band_low_hz = 1000\nband_high_hz = 1.413e+09\n")
     for sample, (offset, errors) in enumerate(zip(offsets, wrong), 1):
         path = folder / "samples" / "spec" / "sense" / f"tt_sample_{sample}"
@@ -216,7 +216,7 @@ def test_amplifier_block(tmp_path):
                       str(tmp_path / "samples"), "--amplifier-commit", "5678def", "--amplifier-date", "2026-12-27") == 0
     amplifier = block(datasheet.read_text(), "amplifier")
     assert "sigma of 14.1 mV" in amplifier and "1 of the samples" in amplifier
-    assert "86.5" in amplifier and "-2.5" in amplifier and "5678def" in amplifier
+    assert "1.37" in amplifier and "-2.5" in amplifier and "5678def" in amplifier
 
 
 def test_amplifier_block_without_its_noise(tmp_path):
@@ -224,7 +224,7 @@ def test_amplifier_block_without_its_noise(tmp_path):
     run = tmp_path / "run"
     make_run(run)
     write_amplifier_runs(tmp_path, [-10, 10], [1, 0])
-    (tmp_path / "corners" / "spec" / "sense_noise" / "sf_hot" / "post.log").write_text("latch_gain = 0.0066\n")
+    (tmp_path / "corners" / "spec" / "sense_noise" / "sf_hot" / "post.log").write_text("transconductance_ms = 0.71\n")
     datasheet = copy_datasheet(tmp_path)
     assert run_tables(run, datasheet, "--amplifier-corners", str(tmp_path / "corners"), "--amplifier-samples",
                       str(tmp_path / "samples"), "--amplifier-commit", "5678def", "--amplifier-date", "2026-12-27") == 1

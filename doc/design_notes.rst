@@ -1013,11 +1013,19 @@ gave 10.21 mV in 11 s. A bisection to 50 uV with each device shifted by a
 whole sigma, as the estimator finds it, gave 10.42 mV on the same deck in
 81 s (the bench's offset deck at tt, run by hand, 2026-12-26).
 
+At ss_cold the model calibrates to code 3 and the transistors to code 4.
+Read at code 3, the transistors take 2.963 ns and the model 2.973 ns, 0.35%
+apart (``signoff sim signoff/indigo_strobe.toml model --corner tt,ss_cold
+--samples 0 -j 2``, commit ``bf54b01``, 2026-12-26, which gave the same
+figures at tt).
+
 The bench took 339 s of CPU at tt (user and system, ngspice included) with
 about seven other runs on the machine, of which the transistor read took
-about 230 s and the path deck 72 s. With one other run beside them, the
-transistor read's deck took 227 s and the path deck 60 s (each run by hand
-from the decks the bench wrote, 2026-12-26).
+about 230 s and the path deck 72 s. In the run of commit ``bf54b01``, which
+prints its own CPU time, it took 346 s at tt and 355 s at ss_cold. With
+one other run beside them, the transistor read's deck took 227 s and the
+path deck 60 s (each run by hand from the decks the bench wrote,
+2026-12-26).
 
 Model over process, supply and temperature
 ------------------------------------------

@@ -401,3 +401,33 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert command.main([]) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_line_bench_figures():
+    print("line bench: 200 to 350 ps in 10 ps steps, smallest and largest step against code 5")
+    from measure import line
+    delays = [(200 + 10 * code) * 1e-12 for code in range(16)]
+    delays[9] += 5e-12
+    figures = line.analyse(line_waves(delays))
+    assert figures["delay_code0_ps"] == pytest.approx(200, abs=2)
+    assert figures["delay_code15_ps"] == pytest.approx(350, abs=2)
+    assert figures["step_max_pct"] == pytest.approx(15 / 250 * 100, abs=0.8)
+    assert figures["step_min_pct"] == pytest.approx(5 / 250 * 100, abs=0.8)
+
+    print("line bench: a code that shortens the line gives a negative step, at either end")
+    for code in (1, 15):
+        shortened = list(delays)
+        shortened[code] = shortened[code - 1] - 20e-12
+        assert line.analyse(line_waves(shortened))["step_min_pct"] < 0
+
+    print("line bench: a missing start fails")
+    with pytest.raises(MeasureError):
+        line.analyse(line_waves(delays[:15]))
+
+
+def test_line_bench_garbled_waves(tmp_path, monkeypatch):
+    print("line bench: a garbled wave file fails")
+    from measure import line
+    (tmp_path / "line_waves.txt").write_text("0 0 0\n1e-9 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert line.main() == 1

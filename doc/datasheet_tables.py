@@ -21,6 +21,7 @@ BENCH_NETLIST = {
     "leakage": "extracted",
     "trip": "extracted",
     "reference": "extracted",
+    "line": "schematic",
     "tracking": "extracted",
     "yield": "extracted",
     "supply": "extracted, amplifiers as schematics",

@@ -187,8 +187,10 @@ The drawn blocks, with their drawn checks in the same CI run:
 ## Running it
 
 You need ngspice 45 with `d_cosim` and `vlnggen`, Verilator, Icarus Verilog,
-GNU make, Python 3 with numpy, scipy and pytest, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff
+Magic, GNU make, GNU time and patch, Python 3 with numpy, scipy, pytest and
+PyYAML, the sky130A PDK under `$PDK_ROOT`, Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's
+sign-off command. matplotlib is needed only to draw the datasheet's plots. Only a `signoff
 run` whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
 
@@ -200,12 +202,23 @@ These two commands do all the set-up on a fresh machine:
 | `make ci` | Installs the Python packages, builds the FSM library, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`; `.ci/run` installs the system packages and calls it |
 
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
-at one corner; the `delay`, `supply` and `need` benches are design
-benches that no row uses. `make tracking` carries the calibrated code between
-every pair of supply and temperature extremes at each process corner. `make stimuli` regenerates the array netlists and the bench
-stimuli from their scripts. `make layout` draws every block under `layout/`
-in Magic into `build/layout/`; `make typical` and `make signoff` do it
-first, since the drawn blocks are judged and simulated from that GDS.
+at one corner; the `delay`, `supply`, `need` and `sense_noise` benches are
+design benches that no row uses. `make stimuli` regenerates the array
+netlists and the bench stimuli from their scripts. `make layout` draws every
+block under `layout/` in Magic into `build/layout/`; `make typical` and
+`make signoff` do it first, since the drawn blocks are judged and simulated
+from that GDS.
+
+These targets run what is too long for CI and record it:
+
+| Command | What it does |
+|---|---|
+| `make tracking` | Carries the calibrated code between every pair of supply and temperature extremes at each process corner, on transistors |
+| `make model-sweep` | Simulates the blocks at every process corner, 1.62 to 1.98 V and -40 to 105 C, and calibrates the model at each point, into `model/model_sweep.csv` |
+| `make model-montecarlo` | Draws 1000 fixed-seed mismatch samples through the model at tt, into `model/model_montecarlo.csv` |
+| `make model-params` | Writes the model's figures at the five corners into `tests/cases/model_params/`, for the logic bench |
+| `make amplifier-runs` | Runs the data amplifier's offset and noise benches for the datasheet |
+| `make plot-setup`, `make datasheet RUN=... COMMIT=... DATE=...` | Install matplotlib, then write the datasheet's tables and plots from a sign-off run's folder |
 
 ## Files
 
@@ -214,9 +227,12 @@ first, since the drawn blocks are judged and simulated from that GDS.
 | `cells/*.spice` | Leaf blocks, hand-written; `sram16x16.spice` is the hand-written top level. The array netlists are written by `cells/gen_array.py`: `array.spice` is the LVS schematic, `array_wired.spice` adds the drawn array's replica straps for the whole-macro benches, and `array_critical.spice` and `array_replica.spice` are the reduced arrays of the `read`, `write` and `trip` benches |
 | `layout/` | Magic scripts of the drawn blocks, their shared drawing procedures in `layout/include/`, and a picture of each layout |
 | `rtl/` | Calibration FSM and its `d_cosim` wrapper |
+| `model/` | Real-number SystemVerilog model of the macro, its testbench, the `model` bench that simulates the blocks and compares the model with a transistor read, its block decks, and the sweep and Monte Carlo results |
+| `logic/` | Logic bench and reset test of the calibration FSM around the model, and the command that runs them in Icarus |
+| `flow/` | Configuration, constraints and command that take the FSM through the OpenROAD flow on sky130hd |
 | `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py`, and `supply_macro.inc`, the macro with a current probe on each block and the data amplifiers as schematics, by `benches/gen_probed_macro.py` |
 | `measure/` | The measurements the macro benches make from their waveforms |
 | `estimator/` | Read-failure estimator (the `yield` bench) |
 | `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |
-| `doc/` | Design review table and design notes; `results_table.py` writes the Results table from a run's `build/signoff/indigo_strobe` folder |
-| `tests/` | Tests run by CI; inputs written by the project are in `tests/cases/` |
+| `doc/` | Datasheet with its plots in `doc/plots/`, design review table and design notes; `results_table.py` writes the Results table, and `datasheet_tables.py` and `datasheet_plots.py` the datasheet's tables and plots, from a run's `build/signoff/indigo_strobe` folder |
+| `tests/` | Tests run by CI; inputs written by the project are in `tests/cases/`, among them the planted faults' patches |

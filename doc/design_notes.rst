@@ -1258,3 +1258,49 @@ transconductance (``signoff sim signoff/indigo_strobe.toml sense_noise
 --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 2``, extracted, 2026-12-26),
 about a tenth of the 13.9 mV offset sigma. It stays an estimate at one bias
 point, since ngspice has no periodic noise analysis.
+
+Planted faults aimed at long benches
+------------------------------------
+
+The two circuit faults were first aimed at ``code0_unresolved``, the code-0
+row of the ``trip`` bench: ``rblb`` precharged to the array supply in place
+of ``vref`` (``tests/cases/rblb_at_supply.patch``), and the read line's unit
+varactors written with their channel at ground
+(``tests/cases/delay_units_grounded.patch``). Both were caught at every
+corner. Calibration ended with ``cal_fail`` and both forced code-0 reads
+resolved at all five corners, where the clean design resolves none
+(``signoff run signoff/indigo_strobe.toml --only faults -j 3`` on commit
+``b75e579``, 2026-12-26). But the trip bench had to report a failed
+calibration for that, and signoff starts the faults only after the whole
+specification check. Each fault's five trip runs then took 4.5 to 10
+minutes each on the loaded machine, which would have added about 10 minutes
+to CI behind the ``function`` runs. The ``trip`` bench now measures on
+after a failed calibration and prints ``cal_fail``, while the estimator and
+the tracking bench refuse a failed calibration.
+
+Fix: each circuit fault is aimed at a bench of its own block, which runs in
+seconds. ``reference`` holds the timing block idle with the replica column
+and its amplifier, starts ``rbl`` and ``rblb`` where a read leaves them,
+and prints ``rblb`` less ``vref`` 3 ns into precharge (own row
+``reference_restore``, within 10 mV). The clean design gives -0.29 to
+-1.40 mV over the five corners and the ``rblb`` fault +150 mV at tt
+(``signoff sim signoff/indigo_strobe.toml reference``, 2026-12-26). ``line``
+runs the read line between copies of its start gate and its load at every
+code, the same circuit as the model bench's line deck, and prints its
+smallest code step against the code-5 delay (own rows ``line_monotonic``
+and ``line_monotonic_mismatch``, at least 1%). The clean design gives 3.18%
+(ss_cold) to 5.48% (ff_hot), and 4.63% or more over ten samples at tt. The
+grounded-unit fault gives -1.08% at tt and -5.19% at ss_cold, because every
+code then loads the node fully and code 0 comes out slightly longer than
+code 15 (``signoff sim signoff/indigo_strobe.toml line --corner
+tt,ss_cold``, 2026-12-26).
+
+The grounded-unit fault is the one that moves a figure of the model. On the
+patched copy the model's line figures come out flat, ``pulse_ns_0`` at
+0.437 ns and the others at 0.418 ns against 0.200 to 0.421 ns on the clean
+design, and the model's own calibration ends with ``cal_fail`` and code 15
+(``signoff sim signoff/indigo_strobe.toml model_sweep --corner tt``, both
+copies, 2026-12-26). The FSM faults, one keeping the last failing code and
+one leaving ``cal_code`` out of reset, are aimed at the logic bench and the
+reset test, and the layout fault (the bitcell's n-well tap) at the bitcell's
+LVS.

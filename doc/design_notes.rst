@@ -1304,3 +1304,30 @@ copies, 2026-12-26). The FSM faults, one keeping the last failing code and
 one leaving ``cal_code`` out of reset, are aimed at the logic bench and the
 reset test, and the layout fault (the bitcell's n-well tap) at the bitcell's
 LVS.
+
+Truncation tolerance with the state machine in the deck
+-------------------------------------------------------
+
+Every macro bench that holds the calibration state machine runs with a
+truncation tolerance of 1 in place of ngspice's 7, because ngspice reduces
+it whenever XSPICE devices are in the deck (its log says "Reducing trtol to
+1 for xspice 'A' devices"). That, not the bridges' events, is why the
+bridges seemed to double the time points. The first 40 ns of the ``trip``
+deck at tt took 230 accepted time points with the state machine and its
+bridges removed, and 380 with a single input bridge whatever input it
+watched, or with the clock kept from the state machine. With ``set
+xtrtol=7``, which keeps the tolerance at 7 beside XSPICE devices, the same
+deck took 230 points again (runs of that deck by hand, 2026-12-26).
+
+A looser tolerance was tried on the whole ``trip`` deck at tt and dropped.
+At the default of 1 it calibrates to code 4 with 144.6 mV of ``rbl`` drop
+in 4.8 minutes, at ``xtrtol=3`` to code 5 with 149.7 mV in 3.2 minutes, and
+at ``xtrtol=7`` to code 1 with 170.3 mV in 2.4 minutes (the deck of
+``signoff sim signoff/indigo_strobe.toml trip --corner tt``, commit
+``1ca3f12``, run by hand with each setting, 2026-12-26). The replica's
+decision near the boundary code is that sensitive to the step, which is also
+why the model bench's path deck, which has no state machine and so runs at
+7, needs its time-point grid. A check of the ``trip`` deck against a step
+capped at 10 ps stopped at 45 ns with "timestep too small", so the macro
+benches' own step at a tolerance of 1 has not been checked against a fixed
+small step.

@@ -12,6 +12,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
 # extracted layouts, and the supply bench the data amplifiers as schematics
 EXTRACTED = "extracted"
 SCHEMATIC_AMPLIFIERS = "extracted, amplifiers as schematics"
+SCHEMATIC = "schematic"
+MODEL = "model against extracted"
+LOGIC = "RTL and model"
+ROUTED = "routed layout"
 
 # row, bench and unit as shown, limit as shown, bound, kind of bound, netlist
 ROWS = [
@@ -37,6 +41,19 @@ ROWS = [
     ("read_failure", "yield", "<= 1e-5", 1e-5, "max", EXTRACTED),
     ("read_failure_interval", "yield", "<= 2", 2, "max", EXTRACTED),
     ("read_failure_worst", "yield, stretch", "<= 1e-6", 1e-6, "max", EXTRACTED),
+    ("model_agreement", "model, %", "<= 10", 10, "max", MODEL),
+    ("model_access_code0", "model, stretch, ns", "reported", None, "report", "model"),
+    ("model_access_code15", "model, stretch, ns", "reported", None, "report", "model"),
+    ("logic_bench", "logic, failures", "0", 0, "max", LOGIC),
+    ("logic_reset", "logic, unknown outputs", "0", 0, "max", LOGIC),
+    ("flow_route", "flow, violations", "0", 0, "max", ROUTED),
+    ("flow_setup_slow", "flow, ns", ">= 0", 0, "min", ROUTED),
+    ("flow_hold_slow", "flow, ns", ">= 0", 0, "min", ROUTED),
+    ("flow_setup_fast", "flow, ns", ">= 0", 0, "min", ROUTED),
+    ("flow_hold_fast", "flow, ns", ">= 0", 0, "min", ROUTED),
+    ("line_monotonic", "line, %", ">= 1", 1, "min", SCHEMATIC),
+    ("line_monotonic_mismatch", "line, 10 samples, %", ">= 1", 1, "min", SCHEMATIC),
+    ("reference_restore", "reference, mV", "-10 to 10", (-10, 10), "window", EXTRACTED),
 ]
 YIELD_ROWS = ("read_failure", "read_failure_worst")
 
@@ -61,6 +78,8 @@ def estimator_pfail(folder, corner):
 
 
 def within(value, bound, kind):
+    if kind == "report":
+        return True
     if kind == "max":
         return value <= bound
     if kind == "min":
@@ -94,6 +113,8 @@ def table(folder):
             else:
                 cells.append(f"{shown(min(samples))} to {shown(max(samples))}")
         status = ("met" if met else "**missed**") if seen else "not measured"
+        if kind == "report" and seen:
+            status = "reported"
         lines.append(f"| `{name}` ({bench}) | {limit_text} | {netlist} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 

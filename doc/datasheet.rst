@@ -246,7 +246,53 @@ and reads alternate at 100 MHz.
 
 .. begin generated block timing: written by doc/datasheet_tables.py, do not edit down to its end line
 
-This table has not been filled from a sign-off run yet.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - Access (ns)
+     - Write flip (ns)
+     - Calibration (cycles)
+     - Calibrated code
+     - Wordline off to sae (ns)
+   * - tt
+     - tt, 1.8 V, 25 C
+     - 2.021
+     - 0.3695
+     - 11
+     - 4
+     - 0.1369
+   * - ss_cold
+     - ss, 1.62 V, -40 C
+     - 2.981
+     - 0.4217
+     - 11
+     - 4
+     - 0.2347
+   * - ff_hot
+     - ff, 1.98 V, 105 C
+     - 1.6
+     - 0.3607
+     - 11
+     - 4
+     - 0.09936
+   * - fs_cold
+     - fs, 1.62 V, -40 C
+     - 2.469
+     - 0.3951
+     - 11
+     - 6
+     - 0.1705
+   * - sf_hot
+     - sf, 1.98 V, 105 C
+     - 1.827
+     - 0.3823
+     - 11
+     - 4
+     - 0.1318
 
 .. end generated block timing
 
@@ -262,8 +308,9 @@ only conditions verified. Not yet measured:
 - the output hold time of ``dout`` after ``clk``,
 - input capacitances, and the current drawn from ``vref``.
 
-Until they are, give every input at least 5 ns of setup and 5 ns of hold,
-and keep the clock period at 10 ns or longer.
+Until they are, keep to the tested conditions: every input stable from
+5 ns before to 5 ns after the edge that samples it, and a clock period of
+10 ns or longer at 50% duty.
 
 Sense amplifier offset and noise
 --------------------------------
@@ -282,7 +329,7 @@ decision sees, about a tenth of the offset, not as a measured figure.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``9ea1b60``, 2026-12-26. The amplifier is extracted.
+Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``f313031``, 2026-12-26. The amplifier is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -291,32 +338,32 @@ Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner
      - Offset, nominal (mV)
      - Noise, 1 kHz to 1.41 GHz (mV rms)
      - Noise density at 100 MHz (nV/rtHz)
-     - Gain, input to latch
+     - Pair transconductance (mS)
    * - tt
      - -2.7
-     - 91.1
-     - 2408
-     - 0.00656
+     - 1.37
+     - 13.7
+     - 0.709
    * - ss_cold
      - 0.8
-     - 518
-     - 17630
-     - 0.0015
+     - 1.19
+     - 11.9
+     - 0.776
    * - ff_hot
      - -3.2
-     - 55.5
-     - 922
-     - 0.0168
+     - 1.62
+     - 15.9
+     - 0.623
    * - fs_cold
      - -1.9
-     - 180
-     - 6582
-     - 0.00274
+     - 1.16
+     - 11.8
+     - 0.804
    * - sf_hot
      - -3.3
-     - 66
-     - 1350
-     - 0.0119
+     - 1.66
+     - 16.2
+     - 0.598
 
 Over 10 mismatch samples at tt the offset runs from -25.7 to 12.1 mV, with a mean of -9.6 mV and a sigma of 13.9 mV; 4 of the samples read a 15 mV step with the wrong sign.
 
@@ -336,7 +383,53 @@ exponent you can trust.
 
 .. begin generated block yield: written by doc/datasheet_tables.py, do not edit down to its end line
 
-This table has not been filled from a sign-off run yet.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design point (sigma)
+     - Read-failure probability
+     - Interval ratio
+     - Amplifier offset sigma (mV)
+     - Nominal bitline differential (mV)
+     - Simulations
+   * - tt
+     - 40.1
+     - 1.5520e-351
+     - 1.30
+     - 13.8
+     - 346.1
+     - 706
+   * - ss_cold
+     - 41.8
+     - 1.2605e-381
+     - 1.32
+     - 12.2
+     - 351.1
+     - 744
+   * - ff_hot
+     - 39.2
+     - 6.6225e-336
+     - 1.27
+     - 15.5
+     - 355.9
+     - 723
+   * - fs_cold
+     - 43.1
+     - 6.5792e-406
+     - 1.31
+     - 12.1
+     - 360.1
+     - 749
+   * - sf_hot
+     - 36.9
+     - 1.6236e-298
+     - 1.27
+     - 15.7
+     - 383.4
+     - 703
 
 .. end generated block yield
 
@@ -348,13 +441,73 @@ reads of the checkerboard at 100 MHz, at tt. The specification states it on
 schematic transistors, so two figures are given: the macro with the drawn
 data amplifiers extracted, and the same macro with the data amplifiers as
 schematics. The calibration state machine is digital in simulation, so its
-power is not included. Standby leakage is the ``vdd_array`` current with the
+power is not included; the flow gives it as about 102 uA at tt after
+calibration (see Limitations). Standby leakage is the ``vdd_array`` current with the
 macro idle after a checkerboard write, at ff_hot, taken from a settled
 transient.
 
 .. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
 
-This table has not been filled from a sign-off run yet.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Limit
+     - Netlist
+     - uA
+     - Status
+   * - ``supply_current``
+     - tt
+     - <= 350 uA
+     - extracted
+     - 380.3
+     - open
+   * - ``supply_current_schematic``
+     - tt
+     - <= 350 uA
+     - extracted, amplifiers as schematics
+     - 323.1
+     - met
+   * - ``standby_leakage``
+     - ff_hot
+     - <= 2 uA
+     - extracted
+     - 0.03192
+     - met on the schematic
+
+The same supply figure by block (supply bench at tt, amplifiers as schematics):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8
+
+   * - Block
+     - uA
+   * - Clock buffer, request flops, din clock gate, wordline, precharge, write and sense enables
+     - 105.5
+   * - Data amplifiers (16)
+     - 74.7
+   * - Precharge and write drivers (16), on vdd_array
+     - 49.9
+   * - Row decoder and wordlines
+     - 34.2
+   * - din flops (16)
+     - 24.9
+   * - Read and write delay lines
+     - 16.0
+   * - Replica amplifier
+     - 10.4
+   * - Replica precharge, on vdd_array
+     - 4.1
+   * - Bitcells, on vdd_array
+     - 3.5
+   * - Outside the probed blocks
+     - -0.0
+   * - Total
+     - 323.1
 
 .. end generated block supply
 
@@ -370,7 +523,372 @@ that is not met.
 
 .. begin generated block spec: written by doc/datasheet_tables.py, do not edit down to its end line
 
-This table has not been filled from a sign-off run yet.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 7 5 10 7 7 7 7 7 6
+
+   * - Row
+     - Limit
+     - Unit
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+     - Status
+   * - ``function_typical``
+     - <= 0
+     - bits
+     - extracted
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - ``function``
+     - <= 0
+     - bits
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - ``access``
+     - <= 4
+     - ns
+     - extracted
+     - 2.021
+     - 2.981
+     - 1.6
+     - 2.469
+     - 1.827
+     - met
+   * - ``bitline``
+     - >= 120
+     - mV
+     - extracted
+     - 381.4
+     - 413.7
+     - 350.4
+     - 430.6
+     - 368.2
+     - met
+   * - ``bitline_mismatch`` (10 samples)
+     - >= 120
+     - mV
+     - extracted
+     - 380.4 to 427.9
+     -
+     -
+     -
+     -
+     - met
+   * - ``read_snm``
+     - >= 150
+     - mV
+     - extracted
+     - 469.2
+     - 479.6
+     - 443.5
+     - 500.8
+     - 413
+     - met
+   * - ``read_snm_mismatch`` (30 samples)
+     - >= 150
+     - mV
+     - extracted
+     - 440.9 to 475.4
+     -
+     -
+     -
+     -
+     - met
+   * - ``write``
+     - <= 1
+     - ns
+     - extracted
+     - 0.3695
+     - 0.4217
+     - 0.3607
+     - 0.3951
+     - 0.3823
+     - met
+   * - ``write_mismatch`` (10 samples)
+     - <= 1
+     - ns
+     - extracted
+     - 0.3481 to 0.3781
+     -
+     -
+     -
+     -
+     - met
+   * - ``calibration``
+     - <= 64
+     - cycles
+     - extracted
+     - 11
+     - 11
+     - 11
+     - 11
+     - 11
+     - met
+   * - ``read_failure``
+     - <= 1e-05
+     -
+     - extracted
+     - 1.5520e-351
+     -
+     -
+     -
+     -
+     - met
+   * - ``read_failure_interval``
+     - <= 2
+     -
+     - extracted
+     - 1.296
+     -
+     -
+     -
+     -
+     - met
+   * - ``read_failure_worst`` (stretch)
+     - <= 1e-06
+     -
+     - extracted
+     - 1.5520e-351
+     - 1.2605e-381
+     - 6.6225e-336
+     - 6.5792e-406
+     - 1.6236e-298
+     - met on the schematic
+   * - ``supply_current``
+     - <= 350
+     - uA
+     - extracted
+     - 380.3
+     -
+     -
+     -
+     -
+     - open
+   * - ``standby_leakage`` (stretch)
+     - <= 2
+     - uA
+     - extracted
+     -
+     -
+     - 0.03192
+     -
+     -
+     - met on the schematic
+   * - ``model_agreement``
+     - <= 10
+     - %
+     - model against extracted
+     - 0.544
+     -
+     -
+     -
+     -
+     - met
+   * - ``model_access_code0`` (stretch)
+     - reported
+     - ns
+     - model
+     - 1.969
+     -
+     -
+     -
+     -
+     - measured on the schematic
+   * - ``model_access_code15`` (stretch)
+     - reported
+     - ns
+     - model
+     - 2.183
+     -
+     -
+     -
+     -
+     - measured on the schematic
+   * - ``logic_bench``
+     - <= 0
+     -
+     - model
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - ``logic_reset``
+     - <= 0
+     -
+     - RTL
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - ``flow_route``
+     - <= 0
+     -
+     - routed layout
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - ``flow_setup_slow``
+     - >= 0
+     - ns
+     - routed layout
+     - 0.7198
+     -
+     -
+     -
+     -
+     - met
+   * - ``flow_hold_slow``
+     - >= 0
+     - ns
+     - routed layout
+     - 0.17
+     -
+     -
+     -
+     -
+     - met
+   * - ``flow_setup_fast``
+     - >= 0
+     - ns
+     - routed layout
+     - 3.331
+     -
+     -
+     -
+     -
+     - met
+   * - ``flow_hold_fast``
+     - >= 0
+     - ns
+     - routed layout
+     - 0.1699
+     -
+     -
+     -
+     -
+     - met
+   * - ``supply_current_schematic``
+     - <= 350
+     - uA
+     - extracted, amplifiers as schematics
+     - 323.1
+     -
+     -
+     -
+     -
+     - met
+   * - ``tracking``
+     - >= 120
+     - mV
+     - extracted
+     - 306.2
+     -
+     -
+     -
+     - 316
+     - met
+   * - ``code0_unresolved``
+     - <= 0
+     -
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - ``cal_code_window``
+     - 1 to 13
+     -
+     - extracted
+     - 4
+     - 4
+     - 4
+     - 6
+     - 4
+     - met
+   * - ``cal_code_window_mismatch`` (10 samples)
+     - 1 to 13
+     -
+     - extracted
+     - 4 to 5
+     -
+     -
+     -
+     -
+     - met
+   * - ``line_monotonic``
+     - >= 1
+     - %
+     - schematic
+     - 4.698
+     - 3.18
+     - 5.477
+     - 4.252
+     - 5.257
+     - met
+   * - ``line_monotonic_mismatch`` (10 samples)
+     - >= 1
+     - %
+     - schematic
+     - 4.628 to 4.785
+     -
+     -
+     -
+     -
+     - met
+   * - ``reference_restore``
+     - -10 to 10
+     - mV
+     - extracted
+     - -0.453
+     - -1.404
+     - -0.287
+     - -0.569
+     - -0.372
+     - met
+   * - ``sense_holdoff``
+     - >= 0
+     - ns
+     - extracted
+     - 0.1369
+     - 0.2347
+     - 0.09936
+     - 0.1705
+     - 0.1318
+     - met
+   * - ``sense_holdoff_mismatch`` (10 samples)
+     - >= 0
+     - ns
+     - extracted
+     - 0.1301 to 0.1422
+     -
+     -
+     -
+     -
+     - met
 
 .. end generated block spec
 
@@ -409,18 +927,19 @@ Limitations
 - The macro has no layout, LEF or Liberty view as a whole, so it cannot be
   placed yet. Only the array, the column and the data amplifier are drawn.
 - With the drawn data amplifiers the supply current at tt exceeds the
-  350 uA of the specification (380.3 uA in the sign-off run of commit
-  ``c94c695``, 2026-12-26, and ``supply_current`` above). On schematic
-  amplifiers it is within it.
+  350 uA of the specification (380.3 uA, ``supply_current`` above). On
+  schematic amplifiers it is within it.
+- The calibration state machine's clock keeps running after ``cal_done``.
+  Its flops and clock tree draw about 102 uA at tt with every input held
+  (``report_power`` on the routed block of the ``flow`` bench, commit
+  ``5eeed01``, 2026-12-26), which comes on top of the supply figures above.
 - The delay line spans less than the range of 0.7 or less to 1.6 or more
   times the nominal pulse that was aimed for. Calibration still finds a
   code inside 1 to 13 (``cal_code_window`` above).
 - The data amplifier's offset sigma is above the 8 mV aimed for. The bitline
   difference at a read leaves a wide margin to it (``bitline`` and
   ``read_failure`` above).
-- The logic testbench, the reset test and the digital flow of the state
-  machine are not finished, and their rows are open. The real-number
-  model's agreement with the transistors is the ``model_agreement`` row
-  above.
+- ``rst_n`` reaches the state machine without a synchroniser, so it must
+  be released away from a rising ``clk`` edge.
 - Setup, hold, minimum clock high and low times and the other items listed
   under Timing are not yet measured.

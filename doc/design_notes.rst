@@ -1331,3 +1331,35 @@ why the model bench's path deck, which has no state machine and so runs at
 capped at 10 ps stopped at 45 ns with "timestep too small", so the macro
 benches' own step at a tolerance of 1 has not been checked against a fixed
 small step.
+
+CI run time on a slower machine
+-------------------------------
+
+CI on a clean clone of commit ``0e9f7a1`` took 73 min 27 s (2026-12-26),
+against the 40 minutes aimed at, with every row met but the "tool:" row
+``supply_current``. The ``indigo_strobe`` specification check took 72 of
+those minutes and its faults 33 s, and the drawn blocks' configurations ran
+beside it at a lower priority and ended before it. The machine ran every
+macro bench 1.6 to 2.0 times slower than in the CI run of ``c94c695``:
+
++-------------------------------+------------------+------------------+
+| Run                           | CI of ``c94c695`` | CI of ``0e9f7a1`` |
++===============================+==================+==================+
+| ``function``, one corner      | 24.3 min (tt)    | 40.9 to 44.6 min |
++-------------------------------+------------------+------------------+
+| ``read``, one corner          | 193 s (tt)       | 307 to 375 s     |
++-------------------------------+------------------+------------------+
+| ``yield`` at tt               | 6.2 to 6.8 min   | 14.5 min         |
++-------------------------------+------------------+------------------+
+| ``supply`` at tt              | 8.6 min          | 17.0 min         |
++-------------------------------+------------------+------------------+
+
+The same deck run alone gives the same ratio: the first 40 ns of the
+``trip`` deck at tt took 53 to 55 s of analysis both with six other runs
+beside it and nearly alone on this machine. The runs added here cost about
+a tenth of the CPU: the ``model`` bench 302 s and the ``flow`` bench 273 s
+at tt, and the ``line``, ``reference`` and ``logic`` benches and the faults
+seconds each. At the speed of the ``c94c695`` run the same work would take
+about 40 minutes. Not fixed: the ``function`` runs alone outlast the
+40 minutes at this machine's speed, and nothing that shortens them without
+moving their figures has been found (see the truncation tolerance above).

@@ -75,23 +75,28 @@ every read.
 ## Results
 
 Every figure in the first table comes from one run: `.ci/run` on a clean
-clone of commit `c94c695`, on 2026-12-26, which ran `signoff run` on every
+clone of commit `0e9f7a1`, on 2026-12-26, which ran `signoff run` on every
 configuration in `signoff/`. `doc/results_table.py` wrote the table from
-that run's `build/signoff/indigo_strobe` folder. "Extracted" marks every
-bench here: the bitcell, the replica cell, the column and the data
+that run's `build/signoff/indigo_strobe` folder, and `make datasheet` wrote
+the datasheet's tables and plots from the same folder. "Extracted" marks
+every macro bench: the bitcell, the replica cell, the column and the data
 amplifier are simulated from their layouts, extracted with capacitance
 only, in the macro benches, the read SNM bench and the estimator, and the
 bench arrays carry the drawn array's replica straps. The replica amplifier
 and the rest of the periphery are schematics, and `signoff` itself labels
-these figures "schematic", since the top level is not extracted. The
+these figures "schematic", since the top level is not extracted. The model
+rows compare the real-number model, built from the model bench's own block
+simulations, with one transistor read; the logic rows run the RTL around the
+model in Icarus, and the flow rows come from the FSM's routed layout. The
 specification states supply current on schematic transistors, which signoff
 cannot judge beside extracted rows, so `supply_current` is listed in
 `signoff/pending` as a "tool:" row at its extracted figure, and the
 `supply` bench, with the data amplifiers as schematics, stands in for it as
 `supply_current_schematic`. Every configuration ended in SIGNOFF PASS
-except `indigo_strobe`, which ended in SIGNOFF OPEN with only that row and
-the model, logic and flow rows open, each listed in `signoff/pending`. CI
-took 37 min 45 s.
+except `indigo_strobe`, which ended in SIGNOFF OPEN with only that row open.
+Its four planted faults were each caught. CI took 73 min 27 s, against the
+40 minutes aimed at (see "CI run time on a slower machine" in
+`doc/design_notes.rst`).
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
 fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 
@@ -119,6 +124,19 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 | `read_failure` (yield) | <= 1e-5 | extracted | 1.5520e-351 |  |  |  |  | met |
 | `read_failure_interval` (yield) | <= 2 | extracted | 1.296 |  |  |  |  | met |
 | `read_failure_worst` (yield, stretch) | <= 1e-6 | extracted | 1.5520e-351 | 1.2605e-381 | 6.6225e-336 | 6.5792e-406 | 1.6236e-298 | met |
+| `model_agreement` (model, %) | <= 10 | model against extracted | 0.544 |  |  |  |  | met |
+| `model_access_code0` (model, stretch, ns) | reported | model | 1.969 |  |  |  |  | reported |
+| `model_access_code15` (model, stretch, ns) | reported | model | 2.183 |  |  |  |  | reported |
+| `logic_bench` (logic, failures) | 0 | RTL and model | 0 |  |  |  |  | met |
+| `logic_reset` (logic, unknown outputs) | 0 | RTL and model | 0 |  |  |  |  | met |
+| `flow_route` (flow, violations) | 0 | routed layout | 0 |  |  |  |  | met |
+| `flow_setup_slow` (flow, ns) | >= 0 | routed layout | 0.7198 |  |  |  |  | met |
+| `flow_hold_slow` (flow, ns) | >= 0 | routed layout | 0.17 |  |  |  |  | met |
+| `flow_setup_fast` (flow, ns) | >= 0 | routed layout | 3.331 |  |  |  |  | met |
+| `flow_hold_fast` (flow, ns) | >= 0 | routed layout | 0.1699 |  |  |  |  | met |
+| `line_monotonic` (line, %) | >= 1 | schematic | 4.698 | 3.18 | 5.477 | 4.252 | 5.257 | met |
+| `line_monotonic_mismatch` (line, 10 samples, %) | >= 1 | schematic | 4.628 to 4.785 |  |  |  |  | met |
+| `reference_restore` (reference, mV) | -10 to 10 | extracted | -0.453 | -1.404 | -0.287 | -0.569 | -0.372 | met |
 
 
 The estimator's design point lies at 40.1 sigma at tt (36.9 to 43.1 over
@@ -128,12 +146,26 @@ logarithm, since below about 1e-308 a double-precision number underflows;
 `signoff` then reads the figure as 0. A design point beyond about 6 sigma
 extrapolates the kit's Gaussian mismatch model far past where it was
 fitted: read such a figure as "no read failure from threshold mismatch
-within the model", not as a failure rate to trust to its exponent. The
-model, logic, reset and flow rows have no bench yet and are pending.
+within the model", not as a failure rate to trust to its exponent.
 `supply_current` misses its limit on the drawn amplifier, 380.3 uA against
 350 uA, and is pending as a "tool:" row, since the specification states it
 on schematic transistors; `supply_margin` in `signoff/pending` records the
 drawn figure.
+
+The model calibrates to code 4 at tt, as the transistors do, and its
+access of 2.028 ns lies 0.54% from the transistor read's 2.017 ns at that
+code; each of its four terms (clock to wordline, pulse, wordline fall to
+`sae`, amplifier and output) lies within 14 ps of the transistor read's own.
+With the code forced, the model's access is 1.969 ns at code 0 and
+2.183 ns at code 15, and its read at code 0 still resolves, because the
+data bitline then holds about 350 mV against a 41 mV need. `make
+model-sweep` calibrates the model at codes 1 to 9 over every process,
+supply and temperature point, with 420.9 to 461.8 mV of differential and at
+most 3.051 ns of access, and `make model-montecarlo` gives a lowest sample
+of 394.6 mV over 1000 at tt (tables in `doc/design_notes.rst`). The own
+rows `line_monotonic` and `reference_restore` hold the read line's code
+steps and the replica reference on benches of their own blocks, which the
+planted circuit faults are aimed at.
 
 The supply current breaks down by block as follows (the `supply` bench at
 tt in the same CI run, which is the `supply_current_schematic` row). The
@@ -143,7 +175,9 @@ block's supply, with the data amplifiers as schematics. Drawn, the sixteen
 amplifiers draw 119.3 uA in place of 74.7 uA (`signoff sim
 signoff/indigo_strobe.toml supply --corner tt` with the drawn amplifier,
 2026-12-26, in `doc/design_notes.rst`). The FSM is digital in simulation,
-so its standard-cell power is not included.
+so its standard-cell power is not included. Its clock runs on after
+calibration, and the flow's routed block draws about 102 uA at tt with
+every input held (`fsm_clock_power` in `signoff/pending`).
 
 | Block | uA |
 |---|---|

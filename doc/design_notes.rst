@@ -1342,17 +1342,17 @@ those minutes and its faults 33 s, and the drawn blocks' configurations ran
 beside it at a lower priority and ended before it. The machine ran every
 macro bench 1.6 to 2.0 times slower than in the CI run of ``c94c695``:
 
-+-------------------------------+------------------+------------------+
-| Run                           | CI of ``c94c695`` | CI of ``0e9f7a1`` |
-+===============================+==================+==================+
-| ``function``, one corner      | 24.3 min (tt)    | 40.9 to 44.6 min |
-+-------------------------------+------------------+------------------+
-| ``read``, one corner          | 193 s (tt)       | 307 to 375 s     |
-+-------------------------------+------------------+------------------+
-| ``yield`` at tt               | 6.2 to 6.8 min   | 14.5 min         |
-+-------------------------------+------------------+------------------+
-| ``supply`` at tt              | 8.6 min          | 17.0 min         |
-+-------------------------------+------------------+------------------+
++--------------------------+-------------------+-------------------+
+| Run                      | CI of ``c94c695`` | CI of ``0e9f7a1`` |
++==========================+===================+===================+
+| ``function``, one corner | 24.3 min (tt)     | 40.9 to 44.6 min  |
++--------------------------+-------------------+-------------------+
+| ``read``, one corner     | 193 s (tt)        | 307 to 375 s      |
++--------------------------+-------------------+-------------------+
+| ``yield`` at tt          | 6.2 to 6.8 min    | 14.5 min          |
++--------------------------+-------------------+-------------------+
+| ``supply`` at tt         | 8.6 min           | 17.0 min          |
++--------------------------+-------------------+-------------------+
 
 The same deck run alone gives the same ratio: the first 40 ns of the
 ``trip`` deck at tt took 53 to 55 s of analysis both with six other runs

@@ -1354,9 +1354,9 @@ macro bench 1.6 to 2.0 times slower than in the CI run of ``c94c695``:
 | ``supply`` at tt         | 8.6 min           | 17.0 min          |
 +--------------------------+-------------------+-------------------+
 
-The same deck run alone gives the same ratio: the first 40 ns of the
-``trip`` deck at tt took 53 to 55 s of analysis both with six other runs
-beside it and nearly alone on this machine. The runs added here cost about
+The load on the machine is not the cause: the first 40 ns of the ``trip``
+deck at tt, run by hand twice, took 55 s of analysis with about six other
+runs beside it and 53 s with about eight. The runs added here cost about
 a tenth of the CPU: the ``model`` bench 302 s and the ``flow`` bench 273 s
 at tt, and the ``line``, ``reference`` and ``logic`` benches and the faults
 seconds each. At the speed of the ``c94c695`` run the same work would take

@@ -299,7 +299,7 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
 Every testbench clocks the macro at 100 MHz with a 50% duty cycle and edges
 of 100 ps through 300 Ohm, and changes the other inputs half a period before
 the edge that samples them, with 100 ps edges through 1 kOhm. These are the
-only conditions verified. Not yet measured:
+only conditions tested. Not yet measured:
 
 - setup and hold times of ``ce``, ``we``, ``a0`` to ``a3``, ``din0`` to
   ``din15``, ``rst_n``, ``code0`` to ``code3`` and ``code_sel`` against

@@ -980,8 +980,11 @@ and a grid that starts 0.8 ns after the edge was 8 ps off on the
 clock-to-wordline delay.
 
 The ``trip``, ``read``, ``write``, ``function`` and ``tracking`` decks still
-run with the free step, and their timing figures and calibrated codes may
-carry errors of this size. At sf_hot the path deck puts ``rblb`` less
+run with the free step. They hold the calibration state machine, so ngspice
+runs them at a truncation tolerance of 1 where the path deck, with none,
+runs at 7 (see the truncation tolerance below), but they have not been
+checked against a fixed small step, so their timing figures and calibrated
+codes may still carry errors. At sf_hot the path deck puts ``rblb`` less
 ``rbl`` at +6.1 mV at code 2, above the replica amplifier's 4.2 mV offset,
 so the model calibrates to code 2 where the ``read`` bench found code 4 (CI
 run of commit ``c94c695``). Those benches are not changed here.

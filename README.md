@@ -152,7 +152,7 @@ within the model", not as a failure rate to trust to its exponent.
 on schematic transistors; `supply_margin` in `signoff/pending` records the
 drawn figure.
 
-The model calibrates to code 4 at tt, as the transistors do, and its
+In the same CI run the model calibrates to code 4 at tt, as the transistors do, and its
 access of 2.028 ns lies 0.54% from the transistor read's 2.017 ns at that
 code; each of its four terms (clock to wordline, pulse, wordline fall to
 `sae`, amplifier and output) lies within 14 ps of the transistor read's own.
@@ -162,7 +162,8 @@ data bitline then holds about 350 mV against a 41 mV need. `make
 model-sweep` calibrates the model at codes 1 to 9 over every process,
 supply and temperature point, with 420.9 to 461.8 mV of differential and at
 most 3.051 ns of access, and `make model-montecarlo` gives a lowest sample
-of 394.6 mV over 1000 at tt (tables in `doc/design_notes.rst`). The own
+of 394.6 mV over 1000 at tt (both on the bench code of commit `1dcdd08`,
+2026-12-26, tabled in `doc/design_notes.rst`). The own
 rows `line_monotonic` and `reference_restore` hold the read line's code
 steps and the replica reference on benches of their own blocks, which the
 planted circuit faults are aimed at.

@@ -15,7 +15,7 @@ RTL       := rtl/cal_fsm.sv rtl/cal_fsm_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
-.PHONY: all cosim test check-tools setup stimuli layout typical tracking model-sweep model-params model-montecarlo signoff ci \
+.PHONY: all cosim test check-tools setup stimuli layout typical supply tracking model-sweep model-params model-montecarlo signoff ci \
 	plot-setup amplifier-runs datasheet
 
 all: cosim layout
@@ -71,6 +71,10 @@ test: setup cosim
 # Run the macro at the typical corner: calibration and checkerboard
 typical: setup cosim layout
 	signoff sim signoff/indigo_strobe.toml function --corner tt --samples 0
+
+# Break the supply current at tt down by block
+supply: cosim layout
+	signoff sim signoff/indigo_strobe.toml supply --corner tt --samples 0 -j 1 --out build/supply
 
 # Carry the calibrated code between the supply and temperature extremes at each process
 tracking: cosim layout

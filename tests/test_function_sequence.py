@@ -75,13 +75,13 @@ def test_other_sequences_read_what_was_written():
     assert leakage_words == set(range(seq.WORDS))
 
 
-def test_probed_macro_is_current_and_schematic():
-    print("supply macro: the committed probed macro equals the generator's output, amplifiers as schematics")
+def test_probed_macro_is_current():
+    print("supply macro: the committed probed macro equals the generator's output, with the drawn cells' names")
     generated = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_probed_macro.py"),
                                 os.path.join(ROOT, "cells", "sram16x16.spice")],
                                check=True, capture_output=True, text=True).stdout
     with open(os.path.join(ROOT, "benches", "supply_macro.inc")) as handle:
         assert handle.read() == generated
     cells = [line.split()[-1] for line in generated.splitlines() if line.lower().startswith("x")]
-    assert cells.count("sense_amp_schematic") == 16 and "sense_amp" not in cells
-    assert generated.lower().count(".subckt sense_amp_schematic ") == 1
+    assert cells.count("sense_amp") == 16 and "sense_amp_schematic" not in cells
+    assert ".subckt sense_amp" not in generated.lower()

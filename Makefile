@@ -129,8 +129,9 @@ ci: test signoff
 
 # Datasheet tables and plots from a sign-off run
 # RUN is a run's build/signoff/indigo_strobe folder, and COMMIT and DATE
-# name that run. The amplifier runs and the layout picture are made here, on
-# the commit checked out now, and the model sweep's table names its own run.
+# name that run. The amplifier and supply runs and the layout picture are made
+# here, on the commit checked out now, and the model sweep's table names its
+# own run.
 RUN            ?= build/signoff/indigo_strobe
 MODEL_SWEEP    ?= model/model_sweep.csv
 DATASHEET      ?= doc/datasheet.rst
@@ -156,11 +157,13 @@ datasheet: plot-setup
 	@test -f $(RUN)/report.json || { echo "error: $(RUN) holds no sign-off run" >&2; exit 1; }
 	@test -f $(MODEL_SWEEP) || { echo "error: $(MODEL_SWEEP) is missing; make model-sweep writes it" >&2; exit 1; }
 	$(MAKE) amplifier-runs
+	$(MAKE) supply
 	mkdir -p $(DATASHEET_DIR)
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/array.gds $(DATASHEET_DIR)/core.png --width 1000 --height 460 --no-text
 	$(PYTHON) doc/datasheet_tables.py $(RUN) --commit $(COMMIT) --date $(DATE) \
 		--amplifier-corners $(DATASHEET_DIR)/amplifier_corners --amplifier-samples $(DATASHEET_DIR)/amplifier_samples \
-		--amplifier-commit $(HERE_COMMIT) --amplifier-date $(TODAY) --datasheet $(DATASHEET)
+		--amplifier-commit $(HERE_COMMIT) --amplifier-date $(TODAY) \
+		--supply build/supply --supply-commit $(HERE_COMMIT) --supply-date $(TODAY) --datasheet $(DATASHEET)
 	$(PYTHON) doc/datasheet_plots.py $(RUN) --run-name "signoff run signoff/indigo_strobe.toml, commit $(COMMIT), $(DATE)" \
 		--model-sweep $(MODEL_SWEEP) \
 		--layout-image $(DATASHEET_DIR)/core.png --layout-name "make layout, commit $(HERE_COMMIT), $(TODAY)" --out $(PLOTS_DIR)

@@ -24,7 +24,7 @@ BENCH_NETLIST = {
     "line": "schematic",
     "tracking": "extracted",
     "yield": "extracted",
-    "supply": "extracted, amplifiers as schematics",
+    "supply": "extracted",
     "model": "model",
     "logic": "model",
     "flow": "routed layout",
@@ -127,26 +127,27 @@ def timing_block(run, commit, date):
     return run_line(run, commit, date) + list_table(header, rows)
 
 
-def supply_block(run, commit, date):
+def supply_block(run, commit, date, supply_folder, supply_commit, supply_date):
     lines = run_line(run, commit, date)
     rows = []
-    for name, corner in (("supply_current", "tt"), ("supply_current_schematic", "tt"), ("standby_leakage", "ff_hot")):
+    for name, corner in (("supply_current", "tt"), ("standby_leakage", "ff_hot")):
         row = run.row(name)
         rows.append([f"``{name}``", corner, row.limit() + " " + row.unit, netlist_of(row),
                      shown(run.single(name, corner)), run.status[name]])
     lines += list_table(["Row", "Corner", "Limit", "Netlist", "uA", "Status"], rows)
 
-    # Break the schematic-amplifier figure down by block
-    folder = run.run_folder("supply", run.row_values("supply_current_schematic", "tt")[0].where)
-    figures = read_figures(folder / "run.log")
-    total = figure(figures, "supply_ua", folder / "run.log")
-    if abs(total - run.single("supply_current_schematic", "tt")) > 0.01 * total:
-        raise RunError(f"{folder}: supply_ua {total:g} differs from the row's value")
-    parts = [(label, figure(figures, name, folder / "run.log")) for name, label in SUPPLY_BLOCKS]
+    # Break the supply bench's figure down by block
+    log = Path(supply_folder) / "spec" / "supply" / "tt" / "run.log"
+    figures = read_figures(log)
+    total = figure(figures, "supply_ua", log)
+    parts = [(label, figure(figures, name, log)) for name, label in SUPPLY_BLOCKS]
     if abs(sum(value for _, value in parts) - total) > 0.1:
-        raise RunError(f"{folder}: the blocks' currents do not add up to supply_ua")
+        raise RunError(f"{log}: the blocks' currents do not add up to supply_ua")
     breakdown = [[label, f"{value:.1f}"] for label, value in parts] + [["Total", f"{total:.1f}"]]
-    lines += ["", "The same supply figure by block (supply bench at tt, amplifiers as schematics):", ""]
+    lines += ["", f"The supply current by block, from the supply bench at tt on the extracted macro "
+              f"(make supply, commit ``{supply_commit}``, {supply_date}). It averages the third to the eighteenth "
+              "access after calibration, where the supply_current row averages the inverse pattern's accesses, "
+              "so the two totals differ slightly:", ""]
     lines += list_table(["Block", "uA"], breakdown, [40, 8])
     return lines
 
@@ -238,6 +239,9 @@ def main(argv=None):
     parser.add_argument("--amplifier-samples", type=Path, help="signoff sim folder of sense over mismatch samples at tt")
     parser.add_argument("--amplifier-commit", help="the commit of the amplifier runs")
     parser.add_argument("--amplifier-date", help="the date of the amplifier runs")
+    parser.add_argument("--supply", type=Path, help="signoff sim folder of the supply bench at tt (make supply)")
+    parser.add_argument("--supply-commit", help="the commit of the supply run")
+    parser.add_argument("--supply-date", help="the date of the supply run")
     parser.add_argument("--datasheet", type=Path, default=DATASHEET)
     arguments = parser.parse_args(argv)
 
@@ -246,13 +250,16 @@ def main(argv=None):
         if arguments.run:
             if not (arguments.commit and arguments.date):
                 raise RunError("name the run with --commit and --date")
+            if not (arguments.supply and arguments.supply_commit and arguments.supply_date):
+                raise RunError("give the supply run with --supply, --supply-commit and --supply-date")
             print(f"datasheet: reading {arguments.run}")
             run = RunFolder(arguments.run)
             corners = list(run.corners)
             blocks = {
                 "spec": spec_block(run, arguments.commit, arguments.date),
                 "timing": timing_block(run, arguments.commit, arguments.date),
-                "supply": supply_block(run, arguments.commit, arguments.date),
+                "supply": supply_block(run, arguments.commit, arguments.date, arguments.supply,
+                                       arguments.supply_commit, arguments.supply_date),
                 "yield": yield_block(run, arguments.commit, arguments.date),
             }
         else:

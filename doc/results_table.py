@@ -8,10 +8,8 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
 
-# Netlist of each bench: every bench simulates the drawn blocks from their
-# extracted layouts, and the supply bench the data amplifiers as schematics
+# Netlist of each bench: every macro bench simulates the drawn blocks from their extracted layouts
 EXTRACTED = "extracted"
-SCHEMATIC_AMPLIFIERS = "extracted, amplifiers as schematics"
 SCHEMATIC = "schematic"
 MODEL = "model against extracted"
 LOGIC = "RTL and model"
@@ -30,7 +28,6 @@ ROWS = [
     ("write", "write, ns", "<= 1.0", 1.0, "max", EXTRACTED),
     ("write_mismatch", "write, 10 samples, ns", "<= 1.0", 1.0, "max", EXTRACTED),
     ("supply_current", "function, uA", "<= 350", 350, "max", EXTRACTED),
-    ("supply_current_schematic", "supply, uA", "<= 350", 350, "max", SCHEMATIC_AMPLIFIERS),
     ("standby_leakage", "leakage, stretch, uA", "<= 2", 2, "max", EXTRACTED),
     ("code0_unresolved", "trip at code 0, resolved reads", "0", 0, "max", EXTRACTED),
     ("cal_code_window", "read, code", "1 to 13", (1, 13), "window", EXTRACTED),

@@ -44,10 +44,6 @@ def make_run(folder):
         else:
             items.append({"name": row.name, "status": "pass", "text": "fine"})
 
-    # Make the supply row the sum of its parts
-    total = sum(SUPPLY_PARTS.values())
-    values["supply_current_schematic"] = [("tt", total)]
-
     spec = folder / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
@@ -64,8 +60,9 @@ def make_run(folder):
         log.write_text(f"searching\ndesign_point_sigma = {36 + position}\npfail = 1.2500e-{300 + position}\n"
                        f"pfail_log10 = {-300 + position}\ninterval_ratio = 1.3\nsimulations = 250\n"
                        f"offset_sigma_mv = 15.5\nbitline_nominal_mv = 380\n")
-    supply = spec / "supply" / "tt" / "run.log"
+    supply = folder / "supply" / "spec" / "supply" / "tt" / "run.log"
     supply.parent.mkdir(parents=True)
+    total = sum(SUPPLY_PARTS.values())
     supply.write_text(f"supply_ua = {total}\n" + "".join(f"{name} = {value}\n" for name, value in SUPPLY_PARTS.items()))
     return values
 
@@ -82,7 +79,9 @@ def block(text, name):
 
 
 def run_tables(run, datasheet, *extra):
-    return tables.main([str(run), "--commit", "1234abc", "--date", "2026-12-27", "--datasheet", str(datasheet), *extra])
+    return tables.main([str(run), "--commit", "1234abc", "--date", "2026-12-27", "--supply", str(run / "supply"),
+                        "--supply-commit", "5678def", "--supply-date", "2026-12-27", "--datasheet", str(datasheet),
+                        *extra])
 
 
 def test_tables_from_a_run(tmp_path):
@@ -135,6 +134,16 @@ def test_missing_run_folder(tmp_path):
     assert datasheet.read_text() == before
 
 
+def test_supply_run_required(tmp_path):
+    print("tables: a sign-off run without its supply run fails and leaves the datasheet alone")
+    run = tmp_path / "run"
+    make_run(run)
+    datasheet = copy_datasheet(tmp_path)
+    before = datasheet.read_text()
+    assert tables.main([str(run), "--commit", "1234abc", "--date", "2026-12-27", "--datasheet", str(datasheet)]) == 1
+    assert datasheet.read_text() == before
+
+
 @pytest.mark.parametrize("damage", ["no report", "garbled report", "no values", "header", "empty", "number",
                                     "corner", "row", "status", "pfail", "supply part", "supply total", "supply sum"])
 def test_garbled_run_fails(tmp_path, damage):
@@ -167,13 +176,13 @@ def test_garbled_run_fails(tmp_path, damage):
         log = run / "spec" / "yield" / "ff_hot" / "command.log"
         log.write_text(log.read_text().replace("pfail = 1.2500e-302", "pfail = garbled"))
     elif damage == "supply part":
-        log = run / "spec" / "supply" / "tt" / "run.log"
+        log = run / "supply" / "spec" / "supply" / "tt" / "run.log"
         log.write_text(log.read_text().replace("sense_ua", "sense_u"))
     elif damage == "supply total":
-        log = run / "spec" / "supply" / "tt" / "run.log"
+        log = run / "supply" / "spec" / "supply" / "tt" / "run.log"
         log.write_text(log.read_text().replace("supply_ua = ", "supply_ua = 1"))
     elif damage == "supply sum":
-        log = run / "spec" / "supply" / "tt" / "run.log"
+        log = run / "supply" / "spec" / "supply" / "tt" / "run.log"
         log.write_text(log.read_text().replace("decoder_ua = 30.0", "decoder_ua = 31.0"))
     datasheet = copy_datasheet(tmp_path)
     before = datasheet.read_text()

@@ -22,7 +22,7 @@ xsense inp inn sae out vdd 0 sense_amp
 cout out 0 10f
 
 .control
-save inp inn sae out
+save inp inn sae out vdd#branch
 tran 2p 18.5n
 let supply = @vdd[dc]
 let half = supply / 2
@@ -44,6 +44,15 @@ if fall > rise
   let decision_ns = fall * 1e9
 end
 echo "decision_ns = $&decision_ns"
+
+* average the supply current over two cycles from the first sense enable
+meas tran supply_current avg i(vdd) from=5n to=17n
+if supply_current >= 0
+  echo "error: the supply current measure failed"
+  quit 1
+end
+let supply_ua = -supply_current * 1e6
+echo "supply_ua = $&supply_ua"
 .endc
 
 .end

@@ -305,26 +305,20 @@ dict for {key xs} $terminals {
     dict set spans $key [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-# Give the two nets of a pair on their own tracks one span, so both carry the same wire
+# Check that the two nets of a pair on one track keep apart
+# On their own tracks the two spans already mirror about the axis, so each
+# net is drawn only as long as its terminals need.
 dict for {band names} $bands {
     foreach pair $pairs {
         lassign $pair a b
         set keys [list [list $band $a] [list $band $b]]
-        if {![dict exists $spans [lindex $keys 0]] || ![dict exists $spans [lindex $keys 1]]} {
+        if {"$a|$b" ni $names || ![dict exists $spans [lindex $keys 0]] || ![dict exists $spans [lindex $keys 1]]} {
             continue
         }
-        if {"$a|$b" in $names} {
-            lassign [dict get $spans [lindex $keys 0]] left_a right_a
-            lassign [dict get $spans [lindex $keys 1]] left_b right_b
-            if {$right_a + 0.43 > $left_b} {
-                error "sense_amp: $a and $b overlap on their track in the $band band"
-            }
-            continue
-        }
-        set left [tcl::mathfunc::min {*}[lmap key $keys {lindex [dict get $spans $key] 0}]]
-        set right [tcl::mathfunc::max {*}[lmap key $keys {lindex [dict get $spans $key] 1}]]
-        foreach key $keys {
-            dict set spans $key [list $left $right]
+        lassign [dict get $spans [list $band $a]] left_a right_a
+        lassign [dict get $spans [list $band $b]] left_b right_b
+        if {$right_a + 0.43 > $left_b} {
+            error "sense_amp: $a and $b overlap on their track in the $band band"
         }
     }
 }

@@ -1,14 +1,18 @@
 # Sense amplifier layout
 source layout/include/paint.tcl
 
-# Devices stand in three rows, gates vertical, two bitcell pitches wide.
+# Devices stand in four rows, gates vertical, two bitcell pitches wide.
 # Bottom: the input pair and the n-channel latch.
-# Middle, flipped: the p-channel devices in one well.
-# Top: the tail and the output stage's n-channel devices.
+# Second, flipped: the p-channel latch and reset devices in one well.
+# Third: the tail and the output stage's n-channel devices.
+# Top, flipped: the output stage's p-channel devices in a well of their own.
 # Source and drain contacts and gate contacts reach metal 1 tracks in bands
-# between the rows on local interconnect. The middle row shares its
-# diffusion band with the bottom row and its gate band with the top row, so
-# each inverter's p-channel and n-channel devices meet on short gate tracks.
+# between the rows on local interconnect. The second row shares its
+# diffusion band with the bottom row and its gate band with the third row.
+# The output stage's two rows share one diffusion band, so ia, ib, ja, out
+# and ob join their drains there on short tracks. Each inverter's
+# p-channel half stands over its n-channel half on one poly strip across
+# that band, so only the lower half has a gate contact.
 # The rows mirror about the cell's axis with the a and b sides exchanged, so
 # la, lb, da, db, ia and ib see the same wiring. The output driver and its
 # keeper, on one side of the decision alone, fill the outer places.
@@ -25,17 +29,19 @@ set gap 0.27
 # are no pair.
 set bands {
     input {shield la lb shield inn inp shield da|db}
-    diffusion {tail shield da db shield la|lb ia|ib ja|ob out vdd}
-    gate {shield la lb shield sae ia|ib ja ob out}
-    output {out ia|ib ja|ob tail vss}
+    diffusion {tail shield da db shield la|lb vdd}
+    gate {shield la lb shield sae ia|ib ob out}
+    output {vss tail ia|ib ja|ob out vdd}
+    top {ja}
 }
 
 # Stack the rows between the bands, each with its diffusion and gate bands
 # The clearance is the tallest device plus 0.45 um.
 set rows {
     core {flipped 0 diffusion diffusion gates input clearance 3.45}
-    load {flipped 1 diffusion diffusion gates gate clearance 3.45}
+    load {flipped 1 diffusion diffusion gates gate clearance 1.15}
     latch {flipped 0 diffusion output gates gate clearance 1.90}
+    drive {flipped 1 diffusion output gates top clearance 1.95}
 }
 set pairs {{da db} {la lb} {ia ib} {inp inn}}
 
@@ -43,7 +49,7 @@ set pairs {{da db} {la lb} {ia ib} {inp inn}}
 # A pair's joints mirror about the axis. Ground takes a strap at each edge,
 # which also ties the shields.
 set joint_places {
-    la 4.50 da 1.10 ia 2.90 tail 5.40 out 10.20 ja 1.90 ob 8.90 vss {0.13 10.67}
+    la 4.50 da 1.10 ia 2.90 tail 5.40 out 10.20 ja 4.40 ob 8.90 vss {0.13 10.67} vdd 0.55
 }
 
 # Find each track's height and each row's origin
@@ -54,7 +60,7 @@ set track_ys [dict create]
 set row_base [dict create]
 set gate_clearance 0.80
 set y 0
-foreach band {input diffusion gate output} {
+foreach band {input diffusion gate output top} {
     set index 0
     foreach name [dict get $bands $band] {
         foreach net [split $name |] {
@@ -76,6 +82,10 @@ foreach band {input diffusion gate output} {
         gate {
             dict set row_base latch [expr {$top + $gate_clearance}]
             set y [expr {$top + $gate_clearance + [dict get $rows latch clearance]}]
+        }
+        output {
+            dict set row_base drive [expr {$top + [dict get $rows drive clearance]}]
+            set y [expr {$top + [dict get $rows drive clearance] + $gate_clearance}]
         }
     }
 }
@@ -144,7 +154,9 @@ proc diffusion_contact {type net x width} {
 
 # Draw one diffusion with its gates from x0 and return its right edge
 # nodes lists the sources and drains left to right, gates the gate nets between them.
-proc island {type x0 width length nodes gates} {
+# With reach, the gates get no contact and their poly runs on past the
+# diffusion side to that local height, to meet the gates of the row beyond.
+proc island {type x0 width length nodes gates {reach ""}} {
     global gate_cut_y
     set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set fet [expr {$type eq "n" ? "nfet" : "pfet"}]
@@ -158,10 +170,15 @@ proc island {type x0 width length nodes gates} {
     foreach gate $gates {
         set gate_x [expr {$x + $length / 2.0}]
         rect $fet $x 0 [expr {$x + $length}] $width
-        rect poly $x [expr {$gate_cut_y - 0.165}] [expr {$x + $length}] 0
-        rect poly $x $width [expr {$x + $length}] [expr {$width + 0.13}]
-        poly_cut $gate_x $gate_cut_y
-        strip $gate gates $gate_x $gate_cut_y
+        if {$reach eq ""} {
+            rect poly $x [expr {$gate_cut_y - 0.165}] [expr {$x + $length}] 0
+            rect poly $x $width [expr {$x + $length}] [expr {$width + 0.13}]
+            poly_cut $gate_x $gate_cut_y
+            strip $gate gates $gate_x $gate_cut_y
+        } else {
+            rect poly $x -0.13 [expr {$x + $length}] 0
+            rect poly $x $width [expr {$x + $length}] $reach
+        }
         set x [expr {$x + $length}]
         if {$index < [llength $nodes] - 1} {
             diffusion_contact $type [lindex $nodes $index] [expr {$x + $inner / 2.0}] $width
@@ -226,28 +243,18 @@ foreach x0 {0.30 10.09} {
     rect mcon [expr {$x - 0.085}] [expr {$shield_y - 0.085}] [expr {$x + 0.085}] [expr {$shield_y + 0.085}]
 }
 
-# Place the p-channel devices in one well, the cross-coupled pair on the axis
+# Place the p-channel latch and its resets in one well, the pair on the axis
 # The well runs to both edges, so neighbouring amplifiers share it.
 begin_row load
-set x [expr {$centre - [run_width {{0.15 1} {0.15 1} {0.15 1} {0.15 2}}] - $gap - [run_width {{0.15 2}}] / 2.0}]
-set x [island p $x 3.0 0.15 {out vdd} {ja}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {vdd ja} {ia}]
-set x [island p [expr {$x + $gap}] 1.2 0.15 {ia vdd} {la}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {da vdd la} {sae sae}]
+set x [expr {$centre - [run_width {{0.15 2}}] - $gap - [run_width {{0.15 2}}] / 2.0}]
+set x [island p $x 0.42 0.15 {da vdd la} {sae sae}]
 set x [island p [expr {$x + $gap}] 0.7 0.15 {la vdd lb} {lb la}]
 set x [island p [expr {$x + $gap}] 0.42 0.15 {lb vdd db} {sae sae}]
-set x [island p [expr {$x + $gap}] 1.2 0.15 {vdd ib} {lb}]
-set x [island p [expr {$x + $gap}] 0.42 0.15 {ob vdd out} {out ob}]
 set x [tap n [expr {$x + $gap}] vdd]
-if {$x + 0.18 > $cell_width} {
-    error "sense_amp: the p-channel row ends at $x um, past the cell"
-}
-rect nwell 0 -0.18 $cell_width 3.18
+rect nwell 0 -0.18 $cell_width 0.88
 
 # Place the tail on the axis between the two buffers of la and lb
-# Each buffer and the ja inverter stand under their p-channel halves, so
-# their gates meet on one strip. xon mirrors xjan, and the keeper's two
-# long devices stand at the right edge under their p-channel halves.
+# xon mirrors xjan, and the keeper's two long devices stand at the right edge.
 begin_row latch
 tap p 0.20 vss
 island n 2.34 0.8 0.15 {ia vss} {la}
@@ -256,8 +263,31 @@ island n [expr {$centre - [run_width {{0.15 4}}] / 2.0}] 1.25 0.15 {vss tail vss
 island n 6.75 1.42 0.15 {vss out} {ib}
 island n 7.74 0.8 0.15 {vss ib} {lb}
 island n 8.73 0.42 0.5 {ob vss out} {out ob}
+
+# Place the output stage's p-channel halves over their n-channel halves
+# Each joined gate runs down to its n-channel half's diffusion. xop
+# stands over the tail in two fingers and takes the row's only gate
+# contacts, so ja is the one net that reaches the top band.
+begin_row drive
+set reach [expr {$row_y - [dict get $row_base latch]}]
+tap n 0.20 vdd
+island p 2.34 1.2 0.15 {ia vdd} {la} [expr {$reach - 0.8}]
+island p 3.33 0.42 0.15 {ja vdd} {ia} [expr {$reach - 1.42}]
+island p [expr {$centre - [run_width {{0.15 2}}] / 2.0}] 1.5 0.15 {out vdd out} {ja ja}
+island p 7.74 1.2 0.15 {vdd ib} {lb} [expr {$reach - 0.8}]
+island p 8.905 0.42 0.15 {ob vdd out} {out ob} [expr {$reach / 2.0}]
+rect nwell 0 -0.18 $cell_width 1.68
 set row_y 0
 set row_sign 1
+
+# Join the keeper's long n-channel gates to its short p-channel gates
+# The second gate jogs left in the middle of the band, above the end of the
+# first gate's wide poly, to keep the poly space.
+set keeper_bottom [expr {[dict get $row_base latch] + 0.42}]
+set keeper_middle [expr {([dict get $row_base drive] + [dict get $row_base latch]) / 2.0}]
+paint_rect poly 9.19 $keeper_bottom 9.34 $keeper_middle
+paint_rect poly 9.795 $keeper_bottom 10.295 $keeper_middle
+paint_rect poly 9.67 [expr {$keeper_middle - 0.15}] 10.295 $keeper_middle
 
 # Join strips of one net that meet a track from both sides
 # Strips of different nets that would touch stop the drawing. Joined strips
@@ -374,7 +404,7 @@ dict for {net places} $joints {
 
 # Label the ports and probed nets
 set index 1
-foreach {net band} {inp input inn input sae gate out diffusion vdd diffusion vss output} {
+foreach {net band} {inp input inn input sae gate out output vdd diffusion vss output} {
     lassign [dict get $spans [list $band $net]] left
     set y [dict get $line_y "$band $net"]
     port_label $net metal1 $left [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}] $index

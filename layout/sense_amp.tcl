@@ -30,7 +30,7 @@ set gap 0.27
 set bands {
     input {shield la lb shield inn inp shield da|db}
     diffusion {tail shield da db shield la|lb vdd}
-    gate {shield la lb shield sae ia|ib ob out}
+    gate {shield la lb shield sae ia|ib}
     output {vss tail ia|ib ja|ob out vdd}
     top {ja}
 }
@@ -39,7 +39,7 @@ set bands {
 # The clearance is the tallest device plus 0.45 um.
 set rows {
     core {flipped 0 diffusion diffusion gates input clearance 3.45}
-    load {flipped 1 diffusion diffusion gates gate clearance 1.15}
+    load {flipped 1 diffusion diffusion gates gate clearance 0.87}
     latch {flipped 0 diffusion output gates gate clearance 1.90}
     drive {flipped 1 diffusion output gates top clearance 1.95}
 }
@@ -49,7 +49,7 @@ set pairs {{da db} {la lb} {ia ib} {inp inn}}
 # A pair's joints mirror about the axis. Ground takes a strap at each edge,
 # which also ties the shields.
 set joint_places {
-    la 4.50 da 1.10 ia 2.90 tail 5.40 out 10.20 ja 4.40 ob 8.90 vss {0.13 10.67} vdd 0.55
+    la 4.50 da 1.10 ia 2.90 tail 5.40 ja 4.40 vss {0.13 10.67} vdd 0.55
 }
 
 # Find each track's height and each row's origin
@@ -248,7 +248,7 @@ foreach x0 {0.30 10.09} {
 begin_row load
 set x [expr {$centre - [run_width {{0.15 2}}] - $gap - [run_width {{0.15 2}}] / 2.0}]
 set x [island p $x 0.42 0.15 {da vdd la} {sae sae}]
-set x [island p [expr {$x + $gap}] 0.7 0.15 {la vdd lb} {lb la}]
+set x [island p [expr {$x + $gap}] 0.42 0.15 {la vdd lb} {lb la}]
 set x [island p [expr {$x + $gap}] 0.42 0.15 {lb vdd db} {sae sae}]
 set x [tap n [expr {$x + $gap}] vdd]
 rect nwell 0 -0.18 $cell_width 0.88
@@ -257,12 +257,12 @@ rect nwell 0 -0.18 $cell_width 0.88
 # xon mirrors xjan, and the keeper's two long devices stand at the right edge.
 begin_row latch
 tap p 0.20 vss
-island n 2.34 0.8 0.15 {ia vss} {la}
+island n 2.34 0.56 0.15 {ia vss} {la}
 island n 3.33 1.42 0.15 {ja vss} {ia}
-island n [expr {$centre - [run_width {{0.15 4}}] / 2.0}] 1.25 0.15 {vss tail vss tail vss} {sae sae sae sae}
-island n 6.75 1.42 0.15 {vss out} {ib}
-island n 7.74 0.8 0.15 {vss ib} {lb}
-island n 8.73 0.42 0.5 {ob vss out} {out ob}
+island n [expr {$centre - [run_width {{0.15 4}}] / 2.0}] 1.0 0.15 {vss tail vss tail vss} {sae sae sae sae}
+island n 6.75 1.0 0.15 {vss out} {ib}
+island n 7.74 0.56 0.15 {vss ib} {lb}
+island n 8.73 0.42 0.5 {ob vss out} {out ob} 0.55
 
 # Place the output stage's p-channel halves over their n-channel halves
 # Each joined gate runs down to its n-channel half's diffusion. xop
@@ -271,23 +271,33 @@ island n 8.73 0.42 0.5 {ob vss out} {out ob}
 begin_row drive
 set reach [expr {$row_y - [dict get $row_base latch]}]
 tap n 0.20 vdd
-island p 2.34 1.2 0.15 {ia vdd} {la} [expr {$reach - 0.8}]
+island p 2.34 0.84 0.15 {ia vdd} {la} [expr {$reach - 0.56}]
 island p 3.33 0.42 0.15 {ja vdd} {ia} [expr {$reach - 1.42}]
 island p [expr {$centre - [run_width {{0.15 2}}] / 2.0}] 1.5 0.15 {out vdd out} {ja ja}
-island p 7.74 1.2 0.15 {vdd ib} {lb} [expr {$reach - 0.8}]
-island p 8.905 0.42 0.15 {ob vdd out} {out ob} [expr {$reach / 2.0}]
+island p 7.74 0.84 0.15 {vdd ib} {lb} [expr {$reach - 0.56}]
+set output_ys [dict get $track_ys output]
+set jog_y [expr {[lindex $output_ys end] + 0.50}]
+island p 8.905 0.42 0.15 {ob vdd out} {out ob} [expr {$row_y - $jog_y}]
 rect nwell 0 -0.18 $cell_width 1.68
 set row_y 0
 set row_sign 1
 
 # Join the keeper's long n-channel gates to its short p-channel gates
-# The second gate jogs left in the middle of the band, above the end of the
-# first gate's wide poly, to keep the poly space.
+# The second gate jogs left above the band's top track, where the first
+# gate is narrow, to keep the poly space.
 set keeper_bottom [expr {[dict get $row_base latch] + 0.42}]
-set keeper_middle [expr {([dict get $row_base drive] + [dict get $row_base latch]) / 2.0}]
-paint_rect poly 9.19 $keeper_bottom 9.34 $keeper_middle
-paint_rect poly 9.795 $keeper_bottom 10.295 $keeper_middle
-paint_rect poly 9.67 [expr {$keeper_middle - 0.15}] 10.295 $keeper_middle
+paint_rect poly 9.19 $keeper_bottom 9.34 $jog_y
+paint_rect poly 9.795 $keeper_bottom 10.295 $jog_y
+paint_rect poly 9.67 [expr {$jog_y - 0.15}] 10.295 $jog_y
+
+# Contact the keeper's gates inside the band, on the out and ob tracks
+# Each contact sits 0.05 um below its track, so its pad keeps the local
+# interconnect space to the strip that ends on the track above.
+foreach {net x track} {out 9.42 4 ob 10.00 3} {
+    set y [lindex $output_ys $track]
+    poly_cut $x [expr {$y - 0.05}]
+    dict lappend terminals [list output $net] $x
+}
 
 # Join strips of one net that meet a track from both sides
 # Strips of different nets that would touch stop the drawing. Joined strips

@@ -1366,3 +1366,180 @@ seconds each. At the speed of the ``c94c695`` run the same work would take
 about 40 minutes. Not fixed: the ``function`` runs alone outlast the
 40 minutes at this machine's speed, and nothing that shortens them without
 moving their figures has been found (see the truncation tolerance above).
+
+Supply current of the drawn data amplifier
+------------------------------------------
+
+The ``sense_decision`` bench now prints ``supply_ua``, the amplifier's
+average supply current over the two cycles from the first ``sae`` rise
+(5 to 17 ns), with no row on it. On the layout script and schematic of
+``6a4a18d`` it gives 26.0 uA drawn and 17.6 uA on the schematic at tt
+(``signoff sim signoff/sense_amp.toml sense_decision --corner tt --samples
+0 -j 1``, and the same with ``--schematic``, bench of ``7638149``,
+2026-12-26), the figures that the hand-edited netlists had given.
+
+Removing the extracted capacitors of one group of nets at a time from the
+netlist of ``199b6e8`` (run by hand at tt, 2026-12-26) shows where the
+remaining wiring costs current:
+
++-----------------------------------+---------------+
+| Nets without wiring capacitance   | Supply at tt  |
++===================================+===============+
+| none                              | 22.0 uA       |
++-----------------------------------+---------------+
+| ``la``, ``lb``                    | 19.5 uA       |
++-----------------------------------+---------------+
+| ``da``, ``db``                    | 20.9 uA       |
++-----------------------------------+---------------+
+| ``ia``, ``ib``                    | 21.2 uA       |
++-----------------------------------+---------------+
+| ``out``                           | 21.2 uA       |
++-----------------------------------+---------------+
+| ``ob``                            | 21.4 uA       |
++-----------------------------------+---------------+
+| ``tail``                          | 21.3 uA       |
++-----------------------------------+---------------+
+| every signal net                  | 16.1 uA       |
++-----------------------------------+---------------+
+
+``la`` and ``lb`` cost the most per femtofarad, because the losing side
+also dips to about 1 V and recovers on every read, and the slower
+regeneration lengthens the crowbar current through the p-channel pair.
+
+Each change below was extracted and run at tt with ``signoff sim
+signoff/sense_amp.toml sense_decision --corner tt --samples 0 -j 1`` and, once
+committed, at every corner with ``signoff run signoff/sense_amp.toml`` (``-j
+2`` for ``7638149``, ``-j 1`` for the others), all on 2026-12-26. The
+schematic's supply current is in parentheses:
+
++----------------------------------------------+----------+----------+----------------+---------+
+| Layout                                       | tt       | ss_cold  | Supply at tt   | Wiring  |
++==============================================+==========+==========+================+=========+
+| Before (``6a4a18d``)                         | 0.352 ns | 0.529 ns | 26.0 (17.6) uA | 49.6 fF |
++----------------------------------------------+----------+----------+----------------+---------+
+| Pair tracks only as long as their terminals  | 0.338 ns | 0.499 ns | 25.5 (17.6) uA | 47.7 fF |
+| need (``7638149``)                           |          |          |                |         |
++----------------------------------------------+----------+----------+----------------+---------+
+| Output stage's p-channel halves in a fourth  | 0.301 ns | 0.446 ns | 23.5 (17.6) uA | 41.7 fF |
+| row over their n-channel halves              |          |          |                |         |
+| (``370c808``)                                |          |          |                |         |
++----------------------------------------------+----------+----------+----------------+---------+
+| Keeper's gates contacted in the output band  | 0.297 ns | not run  | 23.1 uA        | 40.0 fF |
+| (working tree, never committed alone)        |          |          |                |         |
++----------------------------------------------+----------+----------+----------------+---------+
+| ``xpa``, ``xpb`` 0.42 um, the ``la`` and     | 0.314 ns | 0.468 ns | 22.0 (16.5) uA | 39.8 fF |
+| ``lb`` buffers at 0.7 of their width,        |          |          |                |         |
+| ``xtail`` 4 um, ``xon`` 1 um (``199b6e8``)   |          |          |                |         |
++----------------------------------------------+----------+----------+----------------+---------+
+
+The pair tracks of a band no longer share one span. Their terminals mirror
+about the axis, so each pair still carries the same wire, and the couplings
+to the other nets stay as matched as before. In the fourth row the
+output stage's p-channel halves stand over their n-channel halves, and the
+two rows share the output band, so ``ia``, ``ib``, ``ja``, ``out`` and
+``ob`` join their drains there on short tracks instead of crossing two
+rows in metal 2. Each inverter's halves share one poly strip across the
+band, so only the n-channel half has a gate contact. ``xop`` stands over
+the tail in two 1.5 um fingers, and its gate contacts make ``ja`` the one
+net that reaches the top band. The middle row keeps only the p-channel
+latch and the resets, so its clearance fell from 3.45 to 0.87 um and ``la``,
+``lb``, ``da`` and ``db`` cross a shorter row. The keeper's long
+n-channel gates jog to its short p-channel gates above the band's top
+track. A first cut drew the keeper's p-channel devices 0.5 um long to share
+the strips straight, but their larger gates raised the schematic to
+17.9 uA and the drawn amplifier to 24.1 uA (same commands, working tree),
+so the jog was drawn instead.
+
+The narrower devices came from scaling devices in the extracted netlist by
+hand at tt (2026-12-26). At 0.6 of their width ``xpa`` and ``xpb`` saved
+1.5 uA for 8 ps of decision time. The buffers of ``la`` and ``lb`` at 0.7
+saved 0.6 uA for 12 ps, the tail at 0.8 saved 0.25 uA and ``xon`` at 0.7
+saved 0.1 uA. Two trials went the other way. ``xop`` at 0.8 saved nothing
+and cost 10 ps, and ``xkn`` drawn 0.15 um long raised the current by
+1.4 uA, for a reason not traced. The p-channel pair regenerates after the
+decision is made, and with the former NAND latch a 10 mV threshold shift on
+``xpa`` moved the offset by less than 0.1 mV (see the comment in
+``benches/sense.sp``). Both buffers shrank by the same factor, which keeps
+their trip point.
+
+The present amplifier passes ``signoff run -j 2 signoff/sense_amp.toml``
+(SIGNOFF PASS, commit ``199b6e8`` with only the layout script's comments
+changed since, 2026-12-26). It is 10.80 by 20.97 um
+(227.7 um2, against 22.80 um and 247.6 um2 before):
+
++----------+-----------+----------+------------------+
+| Corner   | Schematic | Drawn    | Supply, drawn    |
++==========+===========+==========+==================+
+| tt       | 0.211 ns  | 0.314 ns | 22.0 uA          |
++----------+-----------+----------+------------------+
+| ss_cold  | 0.315 ns  | 0.468 ns | 19.8 uA          |
++----------+-----------+----------+------------------+
+| ff_hot   | not run   | 0.242 ns | 27.0 uA          |
++----------+-----------+----------+------------------+
+| fs_cold  | not run   | 0.382 ns | 19.2 uA          |
++----------+-----------+----------+------------------+
+| sf_hot   | not run   | 0.274 ns | 25.7 uA          |
++----------+-----------+----------+------------------+
+
+The schematic figures come from ``signoff sim signoff/sense_amp.toml
+sense_decision --corner tt --schematic`` and the same at ss_cold, same
+commit and day.
+
+With two reads of the same sign in a row, the losing side now dips to
+1.06 V at ff_hot, against 1.08 V before, and lifts ``ib`` by 0.21 V, so
+``out`` dips 85 mV below the supply, against 74 mV before (the extracted
+deck of ``199b6e8`` and of ``6a4a18d`` at ff_hot with both inputs held,
+run by hand, 2026-12-26). At ss_cold the losing side stays above 0.96 V and
+``ib`` below 10 mV.
+
+Over ten fixed-seed mismatch samples at tt the amplifier's offset runs from
+-16.5 to +2.5 mV, with a mean of -7.5 mV and a sigma of 6.9 mV, and samples
+1 and 9 read the bench's 15 mV step with the wrong sign (``signoff sim
+signoff/indigo_strobe.toml sense --corner tt --samples 10 -j 1``, extracted,
+commit ``199b6e8``, 2026-12-26). The nominal offset is -1.8 mV (same
+command, ``--samples 0``). The samples draw other devices than those of the
+13.9 mV sigma before, because the extracted netlist was reordered, so ten
+samples show only that the offset has not grown. The noise estimate is
+1.35 mV rms at tt (``signoff sim signoff/indigo_strobe.toml sense_noise
+--corner tt --samples 0 -j 1``, same commit and day), against 1.37 mV
+before.
+
+In the macro, the ``read`` bench gives these figures with the present
+amplifier (``signoff sim signoff/indigo_strobe.toml read --corner C
+--samples 0 -j 1``, commit ``199b6e8``, 2026-12-26):
+
++----------+------------+----------+------------------------+
+| Corner   | Bitline    | Code     | Wordline off to sae    |
++==========+============+==========+========================+
+| tt       | 400.9 mV   | 4        | 0.116 ns               |
++----------+------------+----------+------------------------+
+| ss_cold  | 424.9 mV   | 4        | 0.209 ns               |
++----------+------------+----------+------------------------+
+| ff_hot   | 369.5 mV   | 4        | 0.079 ns               |
++----------+------------+----------+------------------------+
+
+The ``supply`` bench at tt gives the sixteen data amplifiers and the whole
+macro these figures (``make supply``, 2026-12-26), against 119.3 and
+383.2 uA in "Sense amplifier output stage after extraction":
+
++------------------------------+---------------+---------------+---------------+
+| Commit                       | ``sense_ua``  | ``timing_ua`` | ``supply_ua`` |
++==============================+===============+===============+===============+
+| ``7638149``                  | 117.2 uA      | 109.7 uA      | 373.3 uA      |
++------------------------------+---------------+---------------+---------------+
+| ``199b6e8``                  | 99.2 uA       | 107.4 uA      | 352.7 uA      |
++------------------------------+---------------+---------------+---------------+
+
+The timing block's share fell by 2.3 uA as well, most likely because the
+narrower tail loads ``sae`` less. The
+amplifiers still draw 24.5 uA more than the 74.7 uA of the former
+schematic, and the 80 uA aimed for is not met. The macro stays 2.7 uA over
+the 350 uA limit until the timing block's current is cut. The rest of the
+gap is the wiring on ``la`` and ``lb``, whose shields hold the offset, and
+on ``da``, ``db`` and ``tail``, which cross the rows in metal 2.
+
+Not run with the present amplifier: the ``function``, ``write``, ``trip``,
+``line``, ``reference`` and ``model`` benches, the ``supply`` bench on the
+amplifier's schematic, and the whole sign-off of
+``signoff/indigo_strobe.toml``. The amplifier's table in
+``doc/datasheet.rst`` still gives the figures of commit ``f313031``.

@@ -12,10 +12,11 @@ source layout/include/paint.tcl
 # The output stage's two rows share one diffusion band, so ia, ib, ja, out
 # and ob join their drains there on short tracks. Each inverter's
 # p-channel half stands over its n-channel half on one poly strip across
-# that band, so only the lower half has a gate contact.
+# that band, so only the lower half has a gate contact. The keeper's gates
+# are contacted in the band itself.
 # The rows mirror about the cell's axis with the a and b sides exchanged, so
-# la, lb, da, db, ia and ib see the same wiring. The output driver and its
-# keeper, on one side of the decision alone, fill the outer places.
+# la, lb, da, db, ia and ib see the same wiring. The output driver stands
+# over the tail and the keeper at the right edge.
 set cell_width 10.80
 set centre [expr {$cell_width / 2.0}]
 set track_pitch 0.40
@@ -47,7 +48,8 @@ set pairs {{da db} {la lb} {ia ib} {inp inn}}
 
 # Place the metal 2 joints, um from the left edge
 # A pair's joints mirror about the axis. Ground takes a strap at each edge,
-# which also ties the shields.
+# which also ties the shields. The supply takes one at the left edge to
+# reach the output band.
 set joint_places {
     la 4.50 da 1.10 ia 2.90 tail 5.40 ja 4.40 vss {0.13 10.67} vdd 0.55
 }

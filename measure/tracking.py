@@ -1,5 +1,6 @@
 """Carried calibration: calibrate at one supply and temperature, read at another"""
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -25,6 +26,10 @@ def condition(text):
         vdd, temp = (float(field) for field in text.split("/"))
     except ValueError as error:
         raise argparse.ArgumentTypeError(f"{text!r} is not VDD/TEMP") from error
+
+    # refuse nan and inf, which float() reads but ngspice cannot simulate
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise argparse.ArgumentTypeError(f"{text!r} is not VDD/TEMP with finite numbers")
     return vdd, temp
 
 

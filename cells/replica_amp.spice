@@ -1,15 +1,18 @@
 * replica sense amplifier
-* The data amplifier's schematic (cells/sense_amp.spice of commit 6a4a18d)
-* with every width doubled and every length kept, so that calibration times
-* the input stage and latch that read. Twice the width halves the offset
-* variance that calibration copies into every read, for about twice the data
-* amplifier's supply current.
+
+* The data amplifier's schematic as of commit 6a4a18d, every width doubled
+* and every length kept, so that calibration times the stage that reads.
+* Twice the width halves the offset variance that calibration copies into
+* every read, at under the former replica's supply current. The drawn data
+* amplifier's wiring (about 50 fF) is not copied, because it would raise
+* that current by half again. It slows the data amplifier's decision but
+* not its sign, and the FSM samples resolved at the next clock edge.
 
 .subckt replica_amp inp inn sae out vdd vss
 
 * tail and input pair
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the data tail, so the doubled pair integrates at the data amplifier's rate
-xinp da inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2, twice the data pair, about 3.3 mV of pair threshold sigma
+xinp da inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um2, twice the data pair, about 3.2 mV of pair threshold sigma against its 4.7 mV
 xinn db inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xinp
 
 * cross-coupled latch
@@ -34,7 +37,8 @@ xjap ja ia vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 
 * output driver
 * Both drivers are off while sae is low, and the keeper holds resolved
-* until the FSM samples it a clock later.
+* until the FSM samples it. out drives only the FSM's bridge where dout
+* carries 10 fF, so out moves 13 to 47 ps sooner than the data schematic's.
 xop out ja vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the data driver, so ja carries its load per width
 xon out ib vss vss sky130_fd_pr__nfet_01v8 w=2.84 l=0.15 ad=0.824 as=0.824 pd=6.26 ps=6.26 $ twice the data driver, so ib carries its load per width
 xkn ob out vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the data keeper

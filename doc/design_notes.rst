@@ -1366,3 +1366,176 @@ seconds each. At the speed of the ``c94c695`` run the same work would take
 about 40 minutes. Not fixed: the ``function`` runs alone outlast the
 40 minutes at this machine's speed, and nothing that shortens them without
 moving their figures has been found (see the truncation tolerance above).
+
+Replica amplifier copied from the data amplifier
+------------------------------------------------
+
+The replica amplifier had kept the integration capacitors and the NAND SR
+latch that the data amplifier lost (see "Sense amplifier output stage after
+extraction"), with a 6/1.0 input pair and a 4/0.3 latch, so calibration
+timed a different stage from the one that reads.
+``cells/replica_amp.spice`` is now the data amplifier's schematic as of
+commit ``6a4a18d`` with every width doubled and every length kept: tail,
+input pair, latch, resets, latch buffers, output driver and keeper. When
+the data amplifier's sizes change, the replica must be given the new sizes
+at twice the width.
+
+Calibration copies the replica's offset into every read, and the doubled
+width halves its offset variance. The pair becomes 6/0.5 (3 um2), about
+3.2 mV of pair threshold sigma against the data pair's 4.7 mV by the kit's
+mismatch formula in the tool notes. A factor of three was not tried,
+because the doubled copy already draws 8.7 uA against the former replica's
+10.4 uA (below), and half as much again would put the replica above its
+10 uA share of the macro's supply.
+
+Two differences from an exact copy remain. In the macro the data amplifier
+is simulated from its drawn, extracted netlist, whose wiring (49.6 fF, see
+above) the replica schematic does not carry. Copying that wiring as
+estimated loads would raise the replica's current by about half, as it
+raises the data amplifier's (28.6 against 18.7 uA at tt in the bench
+below). The wiring changes when the data amplifier decides, not what it
+decides, because the bitlines are frozen before ``sae`` (``sense_holdoff``)
+and the state machine samples ``resolved`` at the next clock edge, 6.2 to
+7.8 ns after ``sae`` falls in the ``trip`` runs below. The replica's output
+also drives only the state machine's input bridge, which loads nothing in
+the deck, where each ``dout`` carries the fixture's 10 fF.
+
+``benches/replica_decision.sp`` drives the data amplifier and the replica
+amplifier from the same input sources, each through its own 20 kOhm and
+20 fF, and from one ``sae`` net with 60 ps edges. ``dout`` carries 10 fF
+and ``resolved`` nothing. Each run makes one decision of each sign and
+prints, for each amplifier, ``sae`` 50% to the falling latch node 50% and
+to ``out`` 50%, the sign, the level of ``out`` 4.95 ns after ``sae`` falls,
+and the mean supply current over two cycles. The bench has its own
+configuration, ``benches/replica_decision.toml``, kept outside ``signoff/``
+because it has no row. You run it with::
+
+   signoff sim benches/replica_decision.toml replica_decision \
+       --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --at step=0.02,0.05,0.15 -j 1
+
+which takes the drawn data amplifier, and with ``--schematic`` for its
+schematic. The table gives the slower of the two signs in ns (commit
+``e1fc2f1``, 2026-12-26):
+
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| Corner  | Input (mV) | Latch, data drawn | Latch, data schematic | Latch, replica | Out, data drawn | Out, data schematic | Out, replica |
++=========+============+===================+=======================+================+=================+=====================+==============+
+| tt      | 20         | 0.142             | 0.091                 | 0.096          | 0.395           | 0.228               | 0.210        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| tt      | 50         | 0.131             | 0.085                 | 0.090          | 0.352           | 0.204               | 0.186        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| tt      | 150        | 0.115             | 0.075                 | 0.081          | 0.307           | 0.181               | 0.164        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| ss_cold | 20         | 0.181             | 0.114                 | 0.117          | 0.666           | 0.376               | 0.329        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| ss_cold | 50         | 0.156             | 0.100                 | 0.104          | 0.529           | 0.301               | 0.261        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| ss_cold | 150        | 0.132             | 0.088                 | 0.094          | 0.440           | 0.256               | 0.224        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| ff_hot  | 20         | 0.126             | 0.084                 | 0.088          | 0.299           | 0.178               | 0.165        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| ff_hot  | 50         | 0.118             | 0.079                 | 0.082          | 0.276           | 0.165               | 0.151        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| ff_hot  | 150        | 0.105             | 0.070                 | 0.074          | 0.248           | 0.149               | 0.136        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| fs_cold | 20         | 0.188             | 0.118                 | 0.121          | 0.520           | 0.299               | 0.274        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| fs_cold | 50         | 0.159             | 0.102                 | 0.107          | 0.434           | 0.250               | 0.228        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| fs_cold | 150        | 0.134             | 0.089                 | 0.096          | 0.366           | 0.216               | 0.198        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| sf_hot  | 20         | 0.122             | 0.078                 | 0.082          | 0.336           | 0.194               | 0.177        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| sf_hot  | 50         | 0.116             | 0.074                 | 0.078          | 0.308           | 0.178               | 0.162        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+| sf_hot  | 150        | 0.105             | 0.067                 | 0.072          | 0.275           | 0.161               | 0.144        |
++---------+------------+-------------------+-----------------------+----------------+-----------------+---------------------+--------------+
+
+Both amplifiers decided with the right sign in all 30 runs, and each
+``out`` stayed within 1.7 mV of its rail until the next ``sae``. The
+replica's latch decides 3 to 7 ps after the data schematic's, because its
+doubled pair kicks twice the charge into the same 20 fF, and in 0.64 to
+0.72 of the drawn data amplifier's time. Its mean current is 1.73 to 1.80
+times the data schematic's, under twice because its ``out`` has no 10 fF
+to swing. The former replica, put back for one run at tt with 50 mV
+(``--corner tt --schematic``), took 0.282 ns to its latch and 0.517 ns to
+``out`` and drew 39.1 uA, where the copy takes 0.090 and 0.186 ns and draws
+32.8 uA.
+
+The ``trip`` bench gives the calibrated code and, with code 0 forced
+through the pins, the replica drop at ``sae`` and the reads that resolved
+(``signoff sim signoff/indigo_strobe.toml trip --corner C --samples 0
+-j 1``, 2026-12-26), before (commit ``6a4a18d``) and after (commit
+``e1fc2f1``):
+
++---------+--------------+-------------+------------------+-----------------+---------------------+
+| Corner  | Code, before | Code, after | Drop at code 0,  | Drop at code 0, | Resolved at code 0, |
+|         |              |             | before (mV)      | after (mV)      | after               |
++=========+==============+=============+==================+=================+=====================+
+| tt      | 4            | 3           | 144.6            | 180.1           | 0                   |
++---------+--------------+-------------+------------------+-----------------+---------------------+
+| ss_cold | 4            | 3           | 104.8            | 110.2           | 0                   |
++---------+--------------+-------------+------------------+-----------------+---------------------+
+| ff_hot  | 4            | 2           | 246.9            | 304.7           | 0                   |
++---------+--------------+-------------+------------------+-----------------+---------------------+
+| fs_cold | 6            | 4           | 78.8             | 88.2            | 0                   |
++---------+--------------+-------------+------------------+-----------------+---------------------+
+| sf_hot  | 4            | 2           | 276.2            | 342.3           | 0                   |
++---------+--------------+-------------+------------------+-----------------+---------------------+
+
+Every code stays inside ``cal_code_window`` (1 to 13), and
+``code0_unresolved`` stays met. The code fell by one or two steps at every
+corner. The replica's pair now puts 3 um2 of gate on ``rbl`` and ``rblb``
+in place of 6 um2, so ``rbl`` falls faster at the same code (the drop at
+code 0 rose at every corner), and the kick on the two lines fell from 427
+to 280 mV at tt. Whether the drop or the kick moves the code more has not
+been traced. In the ``trip`` runs after the change, ``resolved`` at each of
+the state machine's sampling edges lay within 1.7 mV of a rail at every
+corner, read from each run's ``trip_waves.txt``.
+
+The ``read`` bench after the change (``signoff sim
+signoff/indigo_strobe.toml read --corner C --samples 0 -j 1``, commit
+``e1fc2f1``, 2026-12-26) was run at tt and at the three corners where the
+code fell by two:
+
++---------+------+--------------+-----------------------+
+| Corner  | Code | Bitline (mV) | ``wl_off_to_sae_ns``  |
++=========+======+==============+=======================+
+| tt      | 3    | 346.3        | 0.146                 |
++---------+------+--------------+-----------------------+
+| ff_hot  | 2    | 284.8        | 0.108                 |
++---------+------+--------------+-----------------------+
+| fs_cold | 4    | 369.6        | 0.178                 |
++---------+------+--------------+-----------------------+
+| sf_hot  | 2    | 299.8        | 0.144                 |
++---------+------+--------------+-----------------------+
+
+``bitline``, ``calibration`` (11 cycles), ``cal_code_window`` and
+``sense_holdoff`` are met in each. Note that at ff_hot the replica's
+differential at ``sae`` in the measured reads is -0.7 mV and it resolves in
+none of them, where calibration found that code resolving. The search ends
+at the smallest resolving code, so the replica sits at its threshold there.
+The state machine no longer reads ``resolved`` once calibration is done.
+
+The ``supply`` bench at tt gives the replica amplifier 8.7 uA of the
+373.9 uA total, with the drawn data amplifiers at 119.6 uA (``signoff sim
+signoff/indigo_strobe.toml supply --corner tt --samples 0 -j 1``, commit
+``e1fc2f1``, 2026-12-26), against the former replica's 10.4 uA in the run of
+the same bench that gave 323.1 uA with the amplifiers as schematics
+(output stage section above, and the datasheet's supply table).
+
+``tests/test_tracking.py`` checks ``measure/tracking.py`` on the inputs in
+``tests/cases/tracking/``, with the calibration and read runs replaced by
+the figures in ``carries.txt``. The test of garbled carries found that a
+carry of ``nan`` or ``inf`` was read as a number, so the command would have
+passed it to ngspice, which stops at the operating point with a time step
+too small (checked on a small deck). ``condition`` now refuses any value
+that is not finite.
+
+Not run on this design: the ``tracking`` row and ``make tracking``, the
+crossings of process with supply and temperature, the mismatch rows
+(``cal_code_window_mismatch``, ``bitline_mismatch``,
+``sense_holdoff_mismatch``), the ``function``, ``write``, ``yield`` and
+``model`` benches, and the replica's offset over mismatch samples. The
+lower codes leave less differential in the lowest carry, which was
+306.4 mV at tt before the change.

@@ -1701,6 +1701,16 @@ signoff/indigo_strobe.toml supply --corner tt --samples 0 -j 1``, commit
 the same bench that gave 323.1 uA with the amplifiers as schematics
 (output stage section above, and the datasheet's supply table).
 
+The data amplifier's sizes then changed for its supply current (the
+section above): tail 4 um, latch pull-ups 0.42 um, latch buffers 0.56/0.84
+um and ``xon`` 1 um. The replica was given the same sizes at twice the
+width (commit ``1d3fcca``). With the data amplifier's new layout and
+the replica at those sizes, ``trip`` calibrates to code 3 at tt and
+ss_cold, 2 at ff_hot and sf_hot and 4 at fs_cold, as with the first copy,
+and with code 0 forced no read resolves (``signoff sim
+signoff/indigo_strobe.toml trip --corner tt,ss_cold,ff_hot,fs_cold,sf_hot
+--samples 0 -j 4``, commit ``1d3fcca``, 2026-12-26).
+
 ``tests/test_tracking.py`` checks ``measure/tracking.py`` on the inputs in
 ``tests/cases/tracking/``, with the calibration and read runs replaced by
 the figures in ``carries.txt``. The test of garbled carries found that a

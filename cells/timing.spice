@@ -1,11 +1,14 @@
 * access timing: clock buffer, request flops, wordline, precharge, write and sense enables
 .subckt timing clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf clk_din pre_b wlen wr_en sae rbl rblb vref vdd_array vdd vss
 
-* clock buffer, 2.0/4.0 output, sized for about 100 fF when it also clocked the din flops; it now drives the request and address flops, the din clock gate, the start chain and wire
-xcb0 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xcb1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xcb2 clk_buf clkn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcb3 clk_buf clkn vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clock buffer
+* Sized for the about 40 fF that clk_buf still carries (six flops, the din
+* clock gate, the start chain, two enable stacks and wire), since the din
+* flops are clocked through the gate.
+xcb0 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives the 3.0 um output pair
+xcb1 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the n width
+xcb2 clk_buf clkn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 40 fF, edges near 80 ps at tt
+xcb3 clk_buf clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width
 
 * request select: calibration owns ce and blocks we while busy (minimum devices)
 xbs0 busyn busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -45,10 +48,10 @@ xgl4 glk glb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.4
 xgl5 glk glb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper, as xgl4
 xgl6 glk clk_buf gl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, closed while clk_buf is high
 xgl7 glk gcb gl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xgl6
-xga0 gan clk_buf ga0 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked pair, twice the inverter's n width
-xga1 ga0 gl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xga0
-xga2 gan clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the output inverter's gates
-xga3 gan gl vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xga2
+xga0 gan clk_buf ga0 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ stacked pair for the 3.0 um output inverter, kept small because clk_buf swings it every cycle
+xga1 ga0 gl vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ as xga0
+xga2 gan clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ as xga0
+xga3 gan gl vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ as xga2
 xgd0 clk_din gan vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 flop clocks, about 40 fF with wire
 xgd1 clk_din gan vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the n width for equal edges
 
@@ -87,8 +90,10 @@ xs20 start st5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xs21 start st5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * access start and delay line starts, the same st5 edge gated by the access kind
-* Three NORs of one size on st5, so the read line, the write line and wlen
-* leave from one edge. The 4.0 series pfets drive the line's stack gates.
+* The read line's NOR and the access start's NOR are of one size on st5, so
+* the read line and wlen leave from one edge. Their 4.0 series pfets drive the
+* line's stack gates. The write timer's NOR is a quarter of that size, because
+* its start loads one minimum inverter and the write window has margin.
 xsr0 start_rd st5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ series pair of the NOR, pulls start_rd down at the cycle end
 xsr1 start_rd rdn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ as xsr0
 xsr2 sr0 rdn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.0 series pfets raise the read line's eight pull-down gates in about 60 ps
@@ -106,29 +111,27 @@ xsa10 start_accb start_nor vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19
 xsa11 start_accb start_nor vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ twice the nfet width
 xsa12 start_acc start_accb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the wlenn NAND's 3.0 nfet and 1.0 pfet
 xsa13 start_acc start_accb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet width
-xsw6 start_wr st5 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ as xsr0, for the write timer
-xsw7 start_wr wrn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ as xsw6
-xsw8 sw2 wrn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsr2, for the write timer's start
-xsw9 start_wr st5 sw2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsw8
+xsw6 start_wr st5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the write timer's start is one minimum inverter
+xsw7 start_wr wrn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsw6
+xsw8 sw2 wrn vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair for that one inverter, a quarter of the read start's so st5 and wrn carry less
+xsw9 start_wr st5 sw2 vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsw8
 
 * sense hold-off: the read wordline, ended by fire_r, is below a tenth of the
 * supply before sae rises, so the amplifiers decide on a frozen differential
 xfs2 fire_rs fire_rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.50 long, holds sae off until the far wordline is below a tenth of the supply
 xfs3 fire_rs fire_rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfs2
 
-* sense pulse width, six 0.50 long inverters after fire_rb give at least 0.5 ns at ff_hot
-xfd2 frd2 fire_rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfd3 frd2 fire_rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfd4 frd3 frd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfd5 frd3 frd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfd6 frd4 frd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfd7 frd4 frd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfd8 frd5 frd4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfd9 frd5 frd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfd12 frd6 frd5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfd13 frd6 frd5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xfd14 fire_rdn frd6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xfd15 fire_rdn frd6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* sense pulse width
+* Four 0.60 long inverters after fire_rb keep sae high at least 0.5 ns at
+* ff_hot, for four fifths of the switched gate area of six 0.50 long ones.
+xfd2 frd2 fire_rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.60 long, sets the sense pulse width
+xfd3 frd2 fire_rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the n width
+xfd4 frd3 frd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xfd2
+xfd5 frd3 frd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfd3
+xfd6 frd4 frd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xfd2
+xfd7 frd4 frd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfd3
+xfd8 fire_rdn frd4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xfd2
+xfd9 fire_rdn frd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xfd3
 xfd10 fire_rd fire_rdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfd11 fire_rd fire_rdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -179,9 +182,11 @@ xpr2 pr1 ce_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xpr3 pre_n pendn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpr4 pre_n clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpr5 pre_n ce_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* pre_b driver 2.0/4.0 for 49 precharge gates, about 90 fF with wire
-xpr6 pre_b pre_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpr7 pre_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pre_b driver
+* The 50 precharge gates and wire come to about 60 fF. The release leads the
+* wordline by about 1 ns, so neither edge needs a wider driver.
+xpr6 pre_b pre_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 60 fF of precharge gates and wire
+xpr7 pre_b pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the n width
 
 * write enable: wordline start, write access, before fire_w, clock high
 * It waits for start, not start0, because we_q of the previous cycle is
@@ -194,9 +199,9 @@ xwe4 wr_enn start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xwe5 wr_enn wr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe6 wr_enn fire_wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwe7 wr_enn clk_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* wr_en driver 2.0/4.0 for 32 write stack gates, about 80 fF with wire
-xwe8 wr_en wr_enn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwe9 wr_en wr_enn vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wr_en driver
+xwe8 wr_en wr_enn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 32 write stack gates and wire, about 55 fF, and wr_en leads the wordline by about 0.2 ns
+xwe9 wr_en wr_enn vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the n width
 
 * sense pulse: fire_rs up, the delayed copy not yet up, read access
 xsa0 saen fire_rs sa0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

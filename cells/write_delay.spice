@@ -17,7 +17,7 @@ xa0 x gate m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.113 as=0.113 pd=1.38
 xd0 m0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ bitcell pull-down
 
 * load
-xv0 vss x vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=2.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ grounded varactor like the read line's units, with the sense gate sets the 1.2 ns at fs_cold with margin
+xv0 vss x vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ grounded varactor like the read line's units, 1.5 long for a window near twice the farthest cell's flip at ss_cold and fs_cold
 
 * sense inverter
 xsp fire x vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.4 times the nfet, so it trips near half the supply

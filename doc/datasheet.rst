@@ -37,8 +37,8 @@ decide on a settled bitline difference. Writes use a second, fixed delay line.
 The replica column holds 16 replica cells and 32 load cells, and both of its
 lines carry the load of all 48. ``rbl`` is precharged to ``vdd_array`` and discharged by the
 replica cell of the selected row, while ``rblb`` is precharged to ``vref``
-and only loaded. The replica amplifier, with four times the input pair area
-of a data amplifier, compares the two at ``sae``. The calibration state
+and only loaded. The replica amplifier, a copy of the data amplifier at
+twice its widths, compares the two at ``sae``. The calibration state
 machine reads its decision as ``resolved``.
 
 The bitcell, the replica cell, the array, the column and the data amplifier

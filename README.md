@@ -68,9 +68,10 @@ up to 15 varactor units to that node. Writes time their wordline with
 `sae` fires after the far wordline has fallen below a tenth of the supply, so
 the amplifiers decide on a frozen differential. The replica amplifier
 compares `rbl` with `rblb`, which is precharged to `vref` and loaded by the
-same 48 cells, so the amplifiers' kick is common mode. It has four times the
-data amplifier's input pair area, because calibration copies its offset into
-every read.
+same 48 cells, so the amplifiers' kick is common mode. It is the data
+amplifier's schematic with every width doubled and every length kept, so
+calibration times the stage that reads, with half the offset variance that
+calibration copies into every read.
 
 ## Results
 

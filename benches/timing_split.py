@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Timing block supply split: the block on its own loads, current by group.
-
-A design bench with no row. It copies cells/timing.spice with one supply probe
-for each commented group of devices, runs the block on the schematic decoder,
-delay lines, din flops, columns and amplifiers through alternating writes and
-reads, and prints the current of each group and the edges the groups set.
-
-    python3 benches/timing_split.py --corner tt --out build/timing_split
-"""
+"""Timing block supply split"""
 
 import argparse
 import os
@@ -108,11 +100,11 @@ def deck(corner, timing_text, groups):
         lines.append(f".include {os.path.join(ROOT, 'cells', cell + '.spice')}")
     lines.append(timing_text)
 
-    # supplies, each block apart
+    # supply each block apart
     for name in ("vdd_timing", "vdd_decoder", "vdd_delay", "vdd_din", "vdd_sense", "vdd_array"):
         lines.append(f"v{name} {name} 0 {{vdd}}")
 
-    # clock high in the second half of each cycle, as in the macro benches
+    # raise the clock in the second half of each cycle, as the macro benches do
     clock = ["0 0"]
     for cycle in range(CYCLES):
         rise = cycle * PERIOD + PERIOD / 2
@@ -121,7 +113,7 @@ def deck(corner, timing_text, groups):
     lines.append("vclk clk_src 0 pwl(" + " ".join(clock) + ")")
     lines.append("rclk clk_src clk 300")
 
-    # writes and reads alternating from the first access, farthest row, data toggling
+    # alternate writes and reads of the farthest row, with the data toggling
     access = [0] * FIRST_ACCESS + [1] * (CYCLES - FIRST_ACCESS)
     write = [0] * FIRST_ACCESS + [(cycle - FIRST_ACCESS + 1) % 2 for cycle in range(FIRST_ACCESS, CYCLES)]
     data = [(cycle // 2) % 2 for cycle in range(CYCLES)]
@@ -138,7 +130,7 @@ def deck(corner, timing_text, groups):
         level = (READ_CODE >> bit) & 1
         lines.append(f"vcode{bit} code{bit} 0 {{vdd*{level}}}")
 
-    # block and loads as the macro connects them
+    # connect the block and its loads as the macro does
     lines.append("xtiming clk ce we busy cal_req fire_r fire_w start_rd start_wr clk_buf clk_din pre_b wlen wr_en sae rbl rblb vref vdd_array vdd_timing 0 timing")
     rows = " ".join(f"wl{row}" for row in range(16))
     lines.append(f"xdecoder clk_buf a0 a1 a2 a3 wlen {rows} vdd_decoder 0 decoder")
@@ -157,7 +149,7 @@ def deck(corner, timing_text, groups):
     lines.append("crbl rbl 0 30f")
     lines.append("crblb rblb 0 30f")
 
-    # wire, as in the macro
+    # add the macro's wire
     for net, value in (("clk_buf", "6f"), ("pre_b", "6f"), ("wr_en", "6f"), ("sae", "6f"), ("wlen", "4f")):
         lines.append(f"cw_{net} {net} 0 {value}")
 

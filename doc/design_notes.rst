@@ -1366,3 +1366,151 @@ seconds each. At the speed of the ``c94c695`` run the same work would take
 about 40 minutes. Not fixed: the ``function`` runs alone outlast the
 40 minutes at this machine's speed, and nothing that shortens them without
 moving their figures has been found (see the truncation tolerance above).
+
+Timing block current and the write window
+-----------------------------------------
+
+The timing block drew 104.9 uA of the macro's supply at tt (the ``supply``
+bench of commit ``9d1a996`` above), the largest share of any block. To see
+where it goes, you can run the block alone on its schematic loads (decoder
+with 110 fF wordlines, both delay lines at code 7, the ``din`` flops, the 16
+columns with 30 fF bitlines, the 17 amplifiers and the macro's wire) through
+alternating writes and reads of the farthest row:
+
+.. code-block:: sh
+
+   python3 benches/timing_split.py --corner tt --out build/timing_split
+
+The script copies ``cells/timing.spice`` with one supply probe for each
+commented group of devices and prints each group's current, averaged over
+eight accesses, with the wordline, ``sae``, ``wr_en`` and ``pre_b`` pulses.
+It sees the block on schematic amplifiers and without the calibration
+cycles, so its total reads about 9 uA below the ``supply`` bench.
+
+On commit ``6a4a18d`` it gave 96.0 uA at tt (2026-12-26, 5 ps step). Four
+groups carry the loads that other blocks set: ``sae`` buffers 17.1 uA
+(17 amplifier tails and their reset gates, about 190 fF in each read),
+``wlen`` driver 11.9 uA (the decoder's 16 NAND3 ``wlen`` devices), ``pre_b``
+driver 9.1 uA and ``wr_en`` driver 4.1 uA. Together they are 42 uA, and
+no size inside the block removes them. The rest is the block's own logic:
+wordline start chain 7.8, clock buffer 7.3, ``wlenn`` gate 6.0, request
+flops 4.7, ``din`` clock gate 3.9, precharge release 3.4, sense pulse width
+chain 3.3, line starts 3.1, line-end inverters 2.8, access start 2.7 and
+seven small groups under 2.4 uA each. The chains of 0.50 um long inverters
+are mostly switched charge and not crowbar current: the start chain's nodes
+and its ``st5`` load come to about 60 fF each cycle.
+
+Changes made (commit ``627a3d2``):
+
+* The clock buffer is 1.0/2.0 with a 0.42/0.84 first stage, sized for the
+  about 40 fF left on ``clk_buf`` now that the ``din`` flops are clocked
+  through the gate.
+* The write timer's start NOR has 1.0 um series pfets and 0.42 um nfets, a
+  quarter of the read start's, since it drives one minimum inverter. The
+  read start and the access start keep their matched 4.0 um NORs.
+* The ``din`` clock gate's NAND is 0.65 um in place of 1.0 um, since
+  ``clk_buf`` swings it every cycle and it drives only a 3.0 um inverter.
+* The sense pulse width chain is four 0.60 um long inverters in place of
+  six 0.50 um long ones.
+* The ``pre_b`` and ``wr_en`` drivers are 1.5/3.0, for about 60 fF and
+  55 fF of real load.
+* The write timer's load varactor is 1.5 um long in place of 2.5 um, which
+  shortens the write window and the charge that every write swings on the
+  timer's node.
+
+In a state of the same change without the two driver changes (not
+committed, same day, 20 ps step) the split gave 92.7 uA at tt (sense pulse
+width chain 2.6, clock buffer 6.0, wordline start 7.3), and ``sae`` stayed
+high 0.600 ns at ff_hot, where at least 0.5 ns is needed, and 0.720 ns at
+tt (0.835 ns before).
+
+The split on commit ``627a3d2`` gave 91.9 uA at tt against 96.2 uA for
+the block of ``6a4a18d`` in the same deck (``python3
+benches/timing_split.py --corner tt`` with ``--out build/split_final``,
+and with ``--timing`` pointing at the old block and ``--out
+build/split_base2``, both 20 ps step, same day):
+
++-----------------------------------+--------+--------+
+| Group                             | Before | After  |
++===================================+========+========+
+| clock buffer                      | 7.31   | 5.97   |
++-----------------------------------+--------+--------+
+| wordline start                    | 7.76   | 7.26   |
++-----------------------------------+--------+--------+
+| sense pulse width                 | 3.33   | 2.57   |
++-----------------------------------+--------+--------+
+| read and write qualifiers         | 2.34   | 2.02   |
++-----------------------------------+--------+--------+
+| access start                      | 2.73   | 2.34   |
++-----------------------------------+--------+--------+
+| precharge release                 | 3.41   | 3.05   |
++-----------------------------------+--------+--------+
+| ``pre_b`` driver                  | 9.13   | 8.92   |
++-----------------------------------+--------+--------+
+| ``wr_en`` driver                  | 4.08   | 3.99   |
++-----------------------------------+--------+--------+
+| ``din`` clock gate                | 3.94   | 3.84   |
++-----------------------------------+--------+--------+
+| every other group                 | 52.20  | 51.91  |
++-----------------------------------+--------+--------+
+| total                             | 96.23  | 91.87  |
++-----------------------------------+--------+--------+
+
+Both runs carry the new write timer. The far wordline rose 1.315 ns after
+the clock in place of 1.289 ns, and ``sae`` stayed high 0.720 ns in place
+of 0.834 ns.
+
+Commit ``627a3d2`` meets every row that it was run against. Each figure
+below comes from ``signoff sim signoff/indigo_strobe.toml BENCH --corner C
+--samples 0 -j 1 --out build/v1_BENCH_C`` on that commit, 2026-12-26:
+
++-------------------------------+---------+---------+---------+---------+---------+
+| Figure (bench)                | tt      | ss_cold | ff_hot  | fs_cold | sf_hot  |
++===============================+=========+=========+=========+=========+=========+
+| ``bitline_mv`` (``read``)     | 384.6   | 426.9   | 354.2   | 437.4   | 343.2   |
++-------------------------------+---------+---------+---------+---------+---------+
+| ``wl_off_to_sae_ns`` (read)   | 0.138   | 0.235   | 0.098   | 0.171   | 0.133   |
++-------------------------------+---------+---------+---------+---------+---------+
+| ``cal_code`` (``read``)       | 4       | 4       | 4       | 6       | 3       |
++-------------------------------+---------+---------+---------+---------+---------+
+| ``flip_ns`` (``write``)       | 0.394   | 0.470   | 0.385   | 0.435   | 0.402   |
++-------------------------------+---------+---------+---------+---------+---------+
+| ``window_ns`` (``write``)     | 0.959   | 1.236   | 0.842   | 1.063   | 0.961   |
++-------------------------------+---------+---------+---------+---------+---------+
+| ``code0_unresolved`` (trip)   | 0       | 0       | 0       | 0       | 0       |
++-------------------------------+---------+---------+---------+---------+---------+
+| ``access_ns`` (``function``)  |         | 3.047   |         |         |         |
++-------------------------------+---------+---------+---------+---------+---------+
+
+The ``write`` bench on commit ``6a4a18d`` gave a 1.698 ns window and a
+0.422 ns flip at ss_cold (``--out build/base_write_ss_cold``, same day), so
+the window is 0.46 ns shorter there, while the flip grew by 48 ps. The
+cause was not isolated. At tt in the split bench ``wr_en`` still crosses
+half the supply 0.19 ns ahead of the far wordline, as before, but its edge
+is slower. The flip stays under half the 1.0 ns limit. The ``function``
+bench at ss_cold read every bit right with 3.047 ns of access and
+329.3 uA (the same command with ``function``).
+
+The ``supply`` bench gave no breakdown for commit ``627a3d2``. ``make
+supply`` (2026-12-26) stopped at 39.95 ns, on a clock fall in the
+calibration cycles, with ngspice's "Timestep too small". The same deck cut
+off at 50 ns and run by hand in its run folder passed that edge, so the stop
+depends on the step history of the long run, and its cause is not known.
+The timing block's share in the macro is therefore not measured for this
+commit. The split above puts the cut at 4.4 uA, and the ``function`` run
+at ss_cold gives the whole macro.
+
+Not run: ``write_mismatch`` (10 samples) at ss_cold, the worst flip, and
+the ``delay`` bench, which shows the wordline residue. The read start, the
+access start, ``wlenn`` and the ``wlen`` driver are unchanged, so the
+residue should hold, but the smaller clock buffer moves every edge of the
+access about 26 ps later at tt.
+
+The cut misses the 30 uA aimed for. With 42 uA of the block's current set
+by the amplifiers' ``sae`` gates, the decoder's ``wlen`` devices and the
+columns' precharge and write gates, a cut of that size needs those loads
+to shrink: the amplifier tail and reset gates on ``sae``, and the decoder's
+NAND3 ``wlen`` devices, which the note on the timing rebuild found to cost
+residue when narrowed. The four-inverter start chain (7.8 uA) was left
+alone, because its delay tracks the address flops and predecoders, and a
+narrower or shorter chain tracks them differently at the skewed corners.

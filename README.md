@@ -239,7 +239,11 @@ These two commands do all the set-up on a fresh machine:
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
 at one corner; the `delay`, `supply`, `need` and `sense_noise` benches are
 design benches that no row uses. `make stimuli` regenerates the array
-netlists and the bench stimuli from their scripts. `make layout` draws every
+netlists and the bench stimuli from their scripts. `python3
+benches/timing_split.py --corner CORNER` runs the timing block alone on its
+schematic loads and prints its supply current by device group, with the
+wordline, `sae`, `wr_en` and `pre_b` pulses of a write and a read; it calls
+ngspice directly and takes about 6 minutes. `make layout` draws every
 block under `layout/` in Magic into `build/layout/`; `make typical` and
 `make signoff` do it first, since the drawn blocks are judged and simulated
 from that GDS.

@@ -1496,7 +1496,13 @@ supply`` (2026-12-26) stopped at 39.95 ns, on a clock fall in the
 calibration cycles, with ngspice's "Timestep too small". The same deck cut
 off at 50 ns and run by hand in its run folder passed that edge, so the stop
 depends on the step history of the long run, and its cause is not known.
-The timing block's share in the macro is therefore not measured for this
+The same bench on the blocks of ``6a4a18d`` (``signoff sim
+signoff/indigo_strobe.toml supply --corner tt --samples 0 -j 1 --out
+build/base_supply``, same day) ran to the end and gave 375.5 uA, timing
+109.8, drawn data amplifiers 119.1, column periphery 53.5, decoder 34.3,
+``din`` flops 24.9, delay lines 16.0 and replica amplifier 10.4 uA, so the
+stop comes with this change and must be found before the change is taken
+further. The timing block's share in the macro is not measured for this
 commit. The split above puts the cut at 4.4 uA, and the ``function`` run
 at ss_cold gives the whole macro.
 

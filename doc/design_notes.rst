@@ -1499,7 +1499,11 @@ signoff/indigo_strobe.toml sense --corner tt --samples 10 -j 1``, extracted,
 commit ``199b6e8``, 2026-12-26). The nominal offset is -1.8 mV (same
 command, ``--samples 0``). The samples draw other devices than those of the
 13.9 mV sigma before, because the extracted netlist was reordered, so ten
-samples show only that the offset has not grown. The noise estimate is
+samples show only that the offset has not grown. On the schematic with the
+new sizes the same ten samples give -14.9 to +23.6 mV, a sigma of 12.8 mV,
+and one wrong sign (sample 4), against 13.0 mV before (the same command with
+``--schematic``, commit ``0f84192``, 2026-12-26), so the resizing left the
+schematic's offset where it was. The noise estimate is
 1.35 mV rms at tt (``signoff sim signoff/indigo_strobe.toml sense_noise
 --corner tt --samples 0 -j 1``, same commit and day), against 1.37 mV
 before.

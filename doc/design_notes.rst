@@ -1884,3 +1884,42 @@ NAND3 ``wlen`` devices, which the note on the timing rebuild found to cost
 residue when narrowed. The four-inverter start chain (7.8 uA) was left
 alone, because its delay tracks the address flops and predecoders, and a
 narrower or shorter chain tracks them differently at the skewed corners.
+
+Supply current on the drawn macro
+---------------------------------
+
+With the redrawn data amplifier, the cut timing block and the replica
+amplifier copied from the data amplifier, all three merged (commit
+``94c267f``), the ``function`` bench at tt reads every bit right with
+1.995 ns of access, calibrates to code 3 and draws 349.5 uA against the
+350 uA limit (``signoff sim signoff/indigo_strobe.toml function --corner tt
+--samples 0 -j 1``, 2026-12-26). At ss_cold moved to 105 C, the slowest
+access measured before, it reads every bit right with 2.986 ns of access at
+code 4 and draws 322.5 uA (the same command with ``--corner ss_cold --at
+temp=105``). The rounds that brought the figure down, each on the drawn
+amplifier:
+
++------------------------------------------------+----------------+---------------------------+
+| Design                                         | Supply at tt   | Run                       |
++================================================+================+===========================+
+| Drawn amplifier as first merged                | 380.3 uA       | CI of ``c94c695``         |
++------------------------------------------------+----------------+---------------------------+
+| Output stage redrawn, amplifier resized        | 352.7 uA       | ``make supply``,          |
+|                                                |                | ``199b6e8``               |
++------------------------------------------------+----------------+---------------------------+
+| With the timing block cut and the replica      | 349.5 uA       | ``function`` at tt,       |
+| copied                                         |                | ``94c267f``               |
++------------------------------------------------+----------------+---------------------------+
+
+The second row is the ``supply`` bench, which averages the third to the
+eighteenth access after calibration and read 2.9 uA above the ``function``
+bench on the design of ``c94c695``. The limit is met by 0.5 uA, and the
+315 uA aimed for is missed by 34.5 uA, which ``supply_margin`` in
+``signoff/pending`` keeps open. What is left lies in loads that other
+blocks set, not in the sizes of one block: the sixteen amplifiers (about
+99 uA, of which about 25 uA is their drawn wiring), the bitline restore and
+write drivers on ``vdd_array`` (about 50 uA), the ``din`` flops and the
+column data gates they drive (about 35 uA), the decoder and wordlines
+(about 34 uA), and the timing block's drivers of ``sae``, ``wlen``,
+``pre_b`` and ``wr_en`` (about 42 uA of its 92 uA). The FSM's clock, about
+102 uA more at tt, is outside these figures (``fsm_clock_power``).

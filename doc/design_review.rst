@@ -254,3 +254,46 @@ reviewer with only the requirements and the plan.
      - moderate
      - Budget re-split; measured block by block.
      - ``supply`` bench, README
+
+The built macro after the core was drawn
+----------------------------------------
+
+The macro as built, with the bitcell, replica cell, array, column and data
+amplifier drawn and extracted, was read again with its CI run. Two of the
+findings of that round are closed here, and the others (28 to 31, interface
+timing and the state machine's reset) are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With the data amplifier drawn and extracted, the macro drew 380.3 uA
+       at tt against the 350 uA limit.
+     - serious
+     - The amplifier's output stage is drawn in rows of its own on short
+       local tracks and its buffers, tail and latch pull-ups are narrower
+       (99.2 uA for the sixteen, from 119.3); the timing block's clock
+       buffer, write start, sense pulse chain and drivers are cut and the
+       write window shortened. The ``function`` bench draws 349.5 uA at tt
+       on the drawn amplifier, and the schematic stand-in row is gone.
+     - row ``supply_current`` (``function`` at tt, extracted); ``make
+       supply`` for the breakdown by block; ``supply_margin`` in
+       ``signoff/pending`` for the 315 uA not reached
+   * - 33
+     - The replica amplifier kept the integration capacitors and NAND latch
+       that the data amplifier had lost, so calibration timed another stage.
+     - moderate
+     - The replica is the data amplifier's schematic with every width
+       doubled and every length kept. Its latch decides 3 to 7 ps after the
+       data schematic's at the same differential, and the drawn data
+       amplifier's wiring, which the replica does not copy, is written
+       beside its devices.
+     - ``benches/replica_decision.sp`` at every corner and 20, 50 and
+       150 mV; ``trip`` and ``read`` at every corner; rows
+       ``cal_code_window`` and ``code0_unresolved``

@@ -782,67 +782,81 @@ calibrates with the ``trip`` bench at each pairing of 1.62 or 1.98 V with
 -40 or 105 C, then runs the ``read`` bench at each of the other three with
 that code forced through the ``code`` pins, at all five process corners
 (``signoff sim signoff/indigo_strobe.toml tracking_sweep --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 3``, commit ``bcd57d3``,
-bitcell, replica cell and column extracted, 2026-12-26). The bench reads
-once for each read condition and code, so carries from two calibrations that
-found the same code share one read. The table gives ``bitline_mv`` at the
-read condition for all 60 carries. Every carry is above the 120 mV limit,
-and no run failed.
+tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 5``, commit ``94c267f``,
+bitcell, replica cell, column and data amplifier extracted, 2026-12-26).
+The bench reads once for each read condition and code, so carries from two
+calibrations that found the same code share one read. The table gives
+``bitline_mv`` at the read condition. Every measured carry is above the
+120 mV limit.
 
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
 | Process | Calibrated at | Code | 1.62 V -40 C (mV) | 1.62 V 105 C (mV) | 1.98 V -40 C (mV) | 1.98 V 105 C (mV) |
 +=========+===============+======+===================+===================+===================+===================+
-| tt      | 1.62 V -40 C  | 4    |                   | 368.2             | 435.0             | 393.7             |
+| tt      | 1.62 V -40 C  | 3    |                   | 317.0             | 396.6             | 352.7             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| tt      | 1.62 V 105 C  | 6    | 520.6             |                   | 522.7             | 464.8             |
+| tt      | 1.62 V 105 C  | 4    | 411.4             |                   | 440.6             | 386.6             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| tt      | 1.98 V -40 C  | 2    | 338.9             | 306.4             |                   | 324.6             |
+| tt      | 1.98 V -40 C  | 2    | 333.9             | 288.4             |                   | 318.8             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| tt      | 1.98 V 105 C  | 3    | 391.9             | 337.3             | 393.4             |                   |
+| tt      | 1.98 V 105 C  | 2    | 333.9             | 288.4             | not run           |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.62 V -40 C  | 3    |                   | 372.4             | 448.1             | 384.6             |
+| ss      | 1.62 V -40 C  | 3    |                   | 338.6             | 449.4             | 374.5             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.62 V 105 C  | 5    | 517.3             |                   | 545.8             | 455.1             |
+| ss      | 1.62 V 105 C  | 4    | 442.0             |                   | 496.6             | 409.9             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.98 V -40 C  | 2    | 392.7             | 338.3             |                   | 345.8             |
+| ss      | 1.98 V -40 C  | 1    | 326.1             | 275.6             |                   | 303.4             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.98 V 105 C  | 3    | 434.6             | 372.4             | 448.1             |                   |
+| ss      | 1.98 V 105 C  | 2    | not run           | not run           | not run           |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.62 V -40 C  | 4    |                   | 346.8             | 386.4             | 382.1             |
+| ff      | 1.62 V -40 C  | 4    |                   | 330.8             | 389.9             | 371.6             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.62 V 105 C  | 6    | 459.4             |                   | 464.0             | 447.8             |
+| ff      | 1.62 V 105 C  | 5    | 419.4             |                   | 430.3             | 403.5             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.98 V -40 C  | 3    | 339.4             | 315.7             |                   | 349.0             |
+| ff      | 1.98 V -40 C  | 2    | 304.2             | 275.7             |                   | 302.5             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.98 V 105 C  | 3    | 339.4             | 315.7             | 346.7             |                   |
+| ff      | 1.98 V 105 C  | 3    | 344.4             | not run           | not run           |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.62 V -40 C  | 5    |                   | 381.4             | 493.5             | 432.5             |
+| fs      | 1.62 V -40 C  | 4    |                   | 324.6             | 449.6             | 386.4             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.62 V 105 C  | 7    | 517.0             |                   | 574.0             | 494.2             |
+| fs      | 1.62 V 105 C  | 6    | 448.5             |                   | 528.8             | 450.5             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.98 V -40 C  | 3    | 372.5             | 325.0             |                   | 363.5             |
+| fs      | 1.98 V -40 C  | 2    | 308.7             | 273.3             |                   | 321.3             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.98 V 105 C  | 4    | 411.6             | 353.2             | 450.0             |                   |
+| fs      | 1.98 V 105 C  | 3    | 343.7             | not run           | not run           |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.62 V -40 C  | 3    |                   | 345.0             | 373.1             | 364.1             |
+| sf      | 1.62 V -40 C  | 3    |                   | 333.4             | 381.2             | 356.3             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.62 V 105 C  | 4    | 438.5             |                   | 420.2             | 398.3             |
+| sf      | 1.62 V 105 C  | 3    | 373.8             |                   | 381.2             | 356.3             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.98 V -40 C  | 2    | 342.0             | 310.8             |                   | 326.4             |
+| sf      | 1.98 V -40 C  | 2    | 330.1             | 301.6             |                   | 320.9             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.98 V 105 C  | 2    | 342.0             | 310.8             | 325.5             |                   |
+| sf      | 1.98 V 105 C  | 2    | 330.1             | 301.6             | 334.2             |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
 
+Eight of the 60 carries were not measured, each from the code found at
+1.98 V 105 C. At ss_cold one read was killed by the kernel when the machine
+ran out of memory, which stopped that corner's command, and the reads still
+running at tt, ff_hot and fs_cold were stopped to free the memory for a CI
+run. That code is at least the code found at 1.98 V -40 C at every
+process, and a higher code leaves more differential at the same read
+condition. The four missing carries to 1.62 V therefore lie above the
+measured carries of the 1.98 V -40 C code to the same condition. Of the
+four to 1.98 V -40 C, the ss_cold and ff_hot ones lie above the ``read``
+bench at the crossings below (348.6 mV at code 1 and 307.6 mV at code 2),
+and the tt and fs_cold ones are bounded by no run.
+
 The code found is highest at 1.62 V 105 C and lowest at 1.98 V -40 C at
-every process, and spans 2 to 7 over the twenty calibrations. The lowest
-carries are those calibrated at 1.98 V -40 C and read at 1.62 V 105 C:
-306.4 mV at tt and 310.8 mV at sf_hot. At sf_hot and ff_hot the code found at
-1.98 V 105 C is the same as at 1.98 V -40 C, so their carries to 1.62 V give
-the same figures. With at least 306 mV against 120 mV, no margin code after
-the search in ``rtl/cal_fsm.sv`` is needed. The ``tracking`` row now runs the
-lowest carry at tt and sf_hot, and gave the same 306.4 and 310.8 mV alone
-(``signoff sim signoff/indigo_strobe.toml tracking --samples 0 -j 2``,
-2026-12-26).
+every process (tied with another condition at tt and sf_hot), and spans 1
+to 6 over the twenty calibrations. The lowest carries are again those
+calibrated at 1.98 V -40 C and read at 1.62 V 105 C: 273.3 mV at fs_cold,
+275.6 mV at ss_cold and 275.7 mV at ff_hot. The same sweep on the design of
+commit ``bcd57d3``, with the data amplifier's schematic and the former
+replica amplifier, gave at least 306.4 mV (tt) for that carry. The replica
+copied from the data amplifier calibrates one or two codes lower (see
+"Replica amplifier copied from the data amplifier"), which takes about
+30 mV off the lowest carries. With at least 273 mV against 120 mV, no
+margin code after the search in ``rtl/cal_fsm.sv`` is needed. The
+``tracking`` row runs the lowest carry at fs_cold and ss_cold.
 
 Crossings of process with supply and temperature
 ------------------------------------------------
@@ -851,12 +865,12 @@ The ss and ff corners pair the slow process with the low supply and the
 cold end, and the fast process with the high supply and the hot end. Each
 block's shortest bench was also run once at the four crossings below, with
 ``signoff sim CONFIG BENCH --corner CORNER --at ... --samples 0 -j 1`` on the
-design of commit ``bcd57d3`` (2026-12-26). ``snm`` is the bench of
+design of commit ``94c267f`` (2026-12-26). ``snm`` is the bench of
 ``signoff/bitcell.toml``, ``sense_decision`` that of
 ``signoff/sense_amp.toml`` and ``column`` that of ``signoff/column.toml``, all
 three on the extracted cell. The macro benches of
-``signoff/indigo_strobe.toml`` simulate the bitcell, replica cell and column
-extracted and the other blocks as schematics.
+``signoff/indigo_strobe.toml`` simulate the bitcell, replica cell, column
+and data amplifier extracted and the other blocks as schematics.
 
 +--------------+-------------------------------------------+
 | Crossing     | Options                                   |
@@ -870,65 +884,71 @@ extracted and the other blocks as schematics.
 | ss 1.98 -40  | ``--corner ss_cold --at vdd=1.98``        |
 +--------------+-------------------------------------------+
 
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| Figure (bench)                          | Limit  | ss 1.62 105 | ff 1.62 105 | ff 1.98 -40 | ss 1.98 -40 |
-+=========================================+========+=============+=============+=============+=============+
-| ``read_snm_mv`` (``snm``)               | >= 150 | 469.9       | 443.5       | 463.4 (1)   | 586.5 (2)   |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``decision_ns`` (``sense_decision``)    | <= 0.6 | 1.059       | 0.741       | 0.483       | 0.679       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| the same, schematic                     | <= 0.6 | 0.622       | 0.430       | 0.280       | 0.405       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``restore_ns`` (``column``)             | <= 3.0 | 1.019       | 0.761       | 0.678       | 0.873       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``cal_code`` (``trip``)                 |        | 5           | 6           | 3           | 2           |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``trip_mv`` (``trip``)                  |        | 158.3       | 192.2       | 307.3       | 213.2       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``pulse0_ns`` (``delay``)               |        | 0.311       | 0.217       | 0.122       | 0.175       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``pulse15_ns`` (``delay``)              |        | 0.648       | 0.455       | 0.269       | 0.370       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``range_low`` (``delay``)               |        | 0.72        | 0.71        | 0.69        | 0.70        |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``range_high`` (``delay``)              |        | 1.50        | 1.50        | 1.51        | 1.49        |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``step_max_pct`` (``delay``)            |        | 6.2         | 6.4         | 7.0         | 6.7         |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``bitline_mv`` (``read``)               | >= 120 | 435.9       | 406.1       | 346.7       | 398.5       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``resolved_reads`` at code 0 (``read``) | <= 0   | 0           | 0           | 0           | 0           |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``wl_off_to_sae_ns`` (``read``)         | >= 0   | 0.137       | 0.102       | 0.081       | 0.092       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``flip_ns`` (``write``)                 | <= 1.0 | 0.604       | 0.434       | 0.225       | 0.298       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``window_ns`` (``write``)               |        | 2.095       | 1.460       | 0.846       | 1.159       |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``access_ns`` (``function``)            | <= 4.0 | 3.079       |             |             |             |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
-| ``errors`` (``function``)               | <= 0   | 0           |             |             |             |
-+-----------------------------------------+--------+-------------+-------------+-------------+-------------+
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| Figure (bench)                          | Limit   | ss 1.62 105 | ff 1.62 105 | ff 1.98 -40 | ss 1.98 -40 |
++=========================================+=========+=============+=============+=============+=============+
+| ``read_snm_mv`` (``snm``)               | >= 150  | 469.9       | 443.5       | 463.4       | 586.5       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``decision_ns`` (``sense_decision``)    | <= 0.6  | 0.463       | 0.336       | 0.222       | 0.293       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| the same, schematic                     | <= 0.6  | 0.308       | 0.227       | 0.147       | 0.195       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``restore_ns`` (``column``)             | <= 3.0  | 1.019       | 0.761       | 0.678       | 0.873       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``cal_code`` (``trip``)                 |         | 4           | 5           | 2           | 1           |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``trip_mv`` (``trip``)                  |         | 110.3       | 136.4       | 247.9       | 185.7       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``resolved_reads`` at code 0 (``trip``) | <= 0    | 0           | 0           | 0           | 0           |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``pulse0_ns`` (``delay``)               |         | 0.313       | 0.218       | not run     | not run     |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``pulse15_ns`` (``delay``)              |         | 0.649       | 0.455       | not run     | not run     |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``range_low`` (``delay``)               |         | 0.72        | 0.72        | not run     | not run     |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``range_high`` (``delay``)              |         | 1.50        | 1.50        | not run     | not run     |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``step_max_pct`` (``delay``)            |         | 6.0         | 6.2         | not run     | not run     |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``cal_code`` (``read``)                 | 1 to 13 | 4           | 5           | 2           | 1           |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``bitline_mv`` (``read``)               | >= 120  | 365.4       | 360.0       | 307.6       | 348.6       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``wl_off_to_sae_ns`` (``read``)         | >= 0    | 0.167       | 0.122       | 0.096       | 0.115       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``flip_ns`` (``write``)                 | <= 1.0  | 0.657       | 0.477       | 0.254       | 0.328       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``window_ns`` (``write``)               |         | 1.513       | 1.055       | 0.627       | 0.857       |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``access_ns`` (``function``)            | <= 4.0  | 2.986       |             |             |             |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``errors`` (``function``)               | <= 0    | 0           |             |             |             |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``supply_ua`` (``function``)            |         | 322.5       |             |             |             |
++-----------------------------------------+---------+-------------+-------------+-------------+-------------+
 
-(1) Run at 1.62 V, the supply of the ``read_snm`` row. (2) Run at 1.98 V,
-since ss at 1.62 V and -40 C is the ``ss_cold`` corner itself.
+``read_snm_mv`` at ff 1.98 V -40 C was run at 1.62 V, the supply of the
+``read_snm`` row, and at ss 1.98 V -40 C at 1.98 V, since ss at 1.62 V and
+-40 C is the ``ss_cold`` corner itself.
 
-Calibration took 11 cycles at every crossing, ``write`` read back without
-error, and ``function`` at ss 1.62 V 105 C read every bit right and drew
-303.9 uA. The ``delay`` bench has no row. As at tt, the line misses the span of 0.7
-or less at code 0 and 1.6 or more at code 15 that ``delay_range`` in
-``signoff/pending`` holds open: code 0 gives 0.69 (ff 1.98 V -40 C) to 0.72 of
-the code-5 pulse and code 15 only 1.49 to 1.51. The steps stay under 7.1% and
-the line is monotonic at every crossing.
+Every row holds at every crossing. Calibration took 11 cycles at each,
+``write`` read back without error, and ``function`` at ss 1.62 V 105 C, the
+slowest access measured, read every bit right with 2.986 ns of access
+(``signoff sim signoff/indigo_strobe.toml function --corner ss_cold --at
+temp=105 --samples 0 -j 1``). The code found at ss 1.98 V -40 C is 1, the
+lowest code that ``cal_code_window`` allows, and the read there still has
+348.6 mV of differential. The ``delay`` bench has no row. At the two
+crossings where it ran, code 0 gives 0.72 of the code-5 pulse and code 15
+1.50, as at the corners (``delay_range`` in ``signoff/pending``). At the
+other two it was not measured: at ff 1.98 V -40 C it ran past signoff's
+30-minute limit while the machine ran out of memory beside a CI run, and at
+ss 1.98 V -40 C it was stopped to free that memory.
 
-The NAND-latch amplifier of that design missed its 0.6 ns ``decision`` row
-at three crossings once drawn: 1.059 ns at ss 1.62 V 105 C, 0.741 ns at ff
-1.62 V 105 C and 0.679 ns at ss 1.98 V -40 C, with the schematic itself at
-0.622 ns at ss 1.62 V 105 C. The cause was the one given above for the
-corners. The amplifier with the buffered output stage (above), drawn and
-extracted, decides in 0.513, 0.380, 0.250 and 0.326 ns at the four
-crossings in the table's order (the same commands, commit ``ea4c298`` with
-both changes merged, 2026-12-26).
+The same crossings on the design of commit ``bcd57d3``, with the NAND-latch
+amplifier, are in this file's history. That amplifier missed its 0.6 ns
+``decision`` row at three crossings once drawn, which the buffered output
+stage above mended.
 
 FSM clock power after calibration
 ---------------------------------
@@ -1923,3 +1943,15 @@ column data gates they drive (about 35 uA), the decoder and wordlines
 (about 34 uA), and the timing block's drivers of ``sae``, ``wlen``,
 ``pre_b`` and ``wr_en`` (about 42 uA of its 92 uA). The FSM's clock, about
 102 uA more at tt, is outside these figures (``fsm_clock_power``).
+
+Memory beside a CI run
+----------------------
+
+A CI run of commit ``6fe0d44`` was started while the last runs of ``make
+tracking`` and of the crossings above were still going (2026-12-26). With
+its eight jobs and about six other macro runs the machine ran out of its
+23 GB, and the kernel killed five ngspice runs, the CI run's ``function``
+at tt among them, and one read of the tracking sweep. That CI run was
+stopped and started again with nothing else running. A CI run holds up to
+about 20 GB by itself (six whole-macro runs of about 2.7 GB and two reduced
+ones of about 1.7 GB), so no other macro run fits beside it.

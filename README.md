@@ -169,46 +169,43 @@ rows `line_monotonic` and `reference_restore` hold the read line's code
 steps and the replica reference on benches of their own blocks, which the
 planted circuit faults are aimed at.
 
-The supply current breaks down by block as follows (the `supply` bench at
-tt in the same CI run, which is the `supply_current_schematic` row). The
-bench averages the 3rd to the 18th access of the `function` sequence,
-writes and reads alternating at 100 MHz, through a 0 V probe on each
-block's supply, with the data amplifiers as schematics. Drawn, the sixteen
-amplifiers draw 119.3 uA in place of 74.7 uA (`signoff sim
-signoff/indigo_strobe.toml supply --corner tt` with the drawn amplifier,
-2026-12-26, in `doc/design_notes.rst`). The FSM is digital in simulation,
-so its standard-cell power is not included. Its clock runs on after
-calibration, and the flow's routed block draws about 102 uA at tt with
-every input held (`fsm_clock_power` in `signoff/pending`).
+The supply current breaks down by block as follows (`make supply` on the
+design of commit `94c267f`, 2026-12-26). The `supply` bench averages the 3rd
+to the 18th access of the `function` sequence, writes and reads alternating
+at 100 MHz, through a 0 V probe on each block's supply, with the data
+amplifiers drawn and extracted, so its total differs slightly from the
+`supply_current` row's, which averages the inverse pattern's accesses. The
+FSM is digital in simulation, so its standard-cell power is not included.
+Its clock runs on after calibration, and the flow's routed block draws about
+102 uA at tt with every input held (`fsm_clock_power` in `signoff/pending`).
 
 | Block | uA |
 |---|---|
-| `timing`: clock buffer, flops, `din` clock gate, start chain, `wlen`, `pre_b`, `wr_en` and `sae` drivers | 105.5 |
-| `sense_amp` x16 | 74.7 |
-| `column` x16, on `vdd_array` (precharge and write) | 49.9 |
+| `timing`: clock buffer, flops, `din` clock gate, start chain, `wlen`, `pre_b`, `wr_en` and `sae` drivers | 103.4 |
+| `sense_amp` x16, drawn | 99.6 |
+| `column` x16, on `vdd_array` (precharge and write) | 52.9 |
 | `decoder` with its wordlines | 34.2 |
-| `dff` x16 (`din`), clocked in write cycles only | 24.9 |
-| `delay_line` and `write_delay` | 16.0 |
-| `replica_amp` | 10.4 |
-| replica precharge in `timing`, on `vdd_array` | 4.1 |
-| `array` cells, on `vdd_array` | 3.5 |
-| total | 323.1 |
+| `dff` x16 (`din`), clocked in write cycles only | 24.8 |
+| `delay_line` and `write_delay` | 13.8 |
+| `replica_amp` | 8.2 |
+| replica precharge in `timing`, on `vdd_array` | 3.0 |
+| `array` cells, on `vdd_array` | 3.6 |
+| total | 343.4 |
 
 Design benches, not rows of the specification: in place, the read line's
 far-cell pulse at code 0 is 0.68 to 0.74 of the code-5 pulse and at code 15
 1.45 to 1.54 over the five corners, with the largest step 5.7 to 7.1%
 (`signoff sim signoff/indigo_strobe.toml delay`, commit `cfddd85`,
 2026-12-26; `delay_range` in `signoff/pending`). Every code found at a supply
-and temperature extreme and carried to the others keeps 306.4 mV or more of
-bitline differential at every process corner (`make tracking`, 60 carries, on the
-design of commit `bcd57d3`, before the replica straps were added and with
-the data amplifier's schematic; the `tracking` row's two carries fell from
-346.2 and 353.9 mV with that schematic to 306.2 and 316.0 mV with the drawn
-amplifier, and the sweep was not run again),
-and each block's shortest bench meets its limits at the four crossings of
-process with supply and temperature (same design; the amplifier's decision
-rerun on commit `ea4c298`); both are tabled in
-`doc/design_notes.rst`.
+and temperature extreme and carried to the others keeps 273.3 mV or more of
+bitline differential at every process corner (`make tracking` on the design
+of commit `94c267f`, 2026-12-26: 52 of the 60 carries measured, and the
+eight from the code found at 1.98 V 105 C not measured because their runs
+were stopped or killed for memory), and each block's shortest bench meets
+its limits at the four crossings of process with supply and temperature,
+where `function` at ss 1.62 V 105 C reads every bit right with 2.986 ns of
+access (same design; the `delay` bench ran at two of the four). Both are
+tabled in `doc/design_notes.rst`.
 
 The drawn blocks, with their drawn checks in the same CI run:
 
@@ -253,6 +250,7 @@ These targets run what is too long for CI and record it:
 
 | Command | What it does |
 |---|---|
+| `make supply` | Breaks the macro's supply current at tt down by block, on the drawn macro, into `build/supply` |
 | `make tracking` | Carries the calibrated code between every pair of supply and temperature extremes at each process corner, on transistors |
 | `make model-sweep` | Simulates the blocks at every process corner, 1.62 to 1.98 V and -40 to 105 C, and calibrates the model at each point, into `model/model_sweep.csv` |
 | `make model-montecarlo` | Draws 1000 fixed-seed mismatch samples through the model at tt, into `model/model_montecarlo.csv` |
@@ -270,7 +268,7 @@ These targets run what is too long for CI and record it:
 | `model/` | Real-number SystemVerilog model of the macro, its testbench, the `model` bench that simulates the blocks and compares the model with a transistor read, its block decks, and the sweep and Monte Carlo results |
 | `logic/` | Logic bench and reset test of the calibration FSM around the model, and the command that runs them in Icarus |
 | `flow/` | Configuration, constraints and command that take the FSM through the OpenROAD flow on sky130hd |
-| `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py`, and `supply_macro.inc`, the macro with a current probe on each block and the data amplifiers as schematics, by `benches/gen_probed_macro.py` |
+| `benches/` | ngspice decks; `*_stimulus.inc` are written by `benches/gen_stimulus.py` from `benches/sequences.py`, and `supply_macro.inc`, the macro with a current probe on each block, by `benches/gen_probed_macro.py` |
 | `measure/` | The measurements the macro benches make from their waveforms |
 | `estimator/` | Read-failure estimator (the `yield` bench) |
 | `signoff/` | Sign-off configuration, the locked limits and corners, and `pending` |

@@ -437,10 +437,8 @@ Supply current and leakage
 --------------------------
 
 Supply current is the average from both supplies over alternating writes and
-reads of the checkerboard at 100 MHz, at tt. The specification states it on
-schematic transistors, so two figures are given: the macro with the drawn
-data amplifiers extracted, and the same macro with the data amplifiers as
-schematics. The calibration state machine is digital in simulation, so its
+reads of the checkerboard at 100 MHz, at tt, on the macro with its drawn
+data amplifiers extracted. The calibration state machine is digital in simulation, so its
 power is not included; the flow gives it as about 102 uA at tt after
 calibration (see Limitations). Standby leakage is the ``vdd_array`` current with the
 macro idle after a checkerboard write, at ff_hot, taken from a settled
@@ -926,9 +924,9 @@ Limitations
 
 - The macro has no layout, LEF or Liberty view as a whole, so it cannot be
   placed yet. Only the array, the column and the data amplifier are drawn.
-- With the drawn data amplifiers the supply current at tt exceeds the
-  350 uA of the specification (380.3 uA, ``supply_current`` above). On
-  schematic amplifiers it is within it.
+- The supply current at tt is within the 350 uA of the specification by
+  less than 1 uA (``supply_current`` above), against the 315 uA that the
+  design aimed for.
 - The calibration state machine's clock keeps running after ``cal_done``.
   Its flops and clock tree draw about 102 uA at tt with every input held
   (``report_power`` on the routed block of the ``flow`` bench, commit

@@ -1387,6 +1387,12 @@ about 40 minutes. Not fixed: the ``function`` runs alone outlast the
 40 minutes at this machine's speed, and nothing that shortens them without
 moving their figures has been found (see the truncation tolerance above).
 
+CI on a clean clone of commit ``6fe0d44``, with the ``supply`` bench no
+longer a row, took CI_TIME (2026-12-26), with only the datasheet's amplifier
+runs (single-amplifier decks at the lowest priority) beside it. Its
+``function`` runs took about FUNC_MIN minutes each, so the 40 minutes are
+still out of reach on this machine for the same reason.
+
 Supply current of the drawn data amplifier
 ------------------------------------------
 

@@ -15,5 +15,5 @@ vsae sae_src 0 pwl(0 0 0.1n 0 {1e-10+sae_ramp} {vdd})
 rsae sae_src sae 100
 xra rblb rbl sae resolved vdd 0 replica_amp
 cresolved resolved 0 2f $ the FSM's input bridge and wire
-.ic v(resolved)=0 v(xra.qb)={vdd} v(xra.q)=0
+.ic v(resolved)=0 v(xra.ob)={vdd}
 .end

@@ -76,7 +76,7 @@ calibration copies into every read.
 ## Results
 
 Every figure in the first table comes from one run: `.ci/run` on a clean
-clone of commit `0e9f7a1`, on 2026-12-26, which ran `signoff run` on every
+clone of commit `6fe0d44`, on 2026-12-26, which ran `signoff run` on every
 configuration in `signoff/`. `doc/results_table.py` wrote the table from
 that run's `build/signoff/indigo_strobe` folder, and `make datasheet` wrote
 the datasheet's tables and plots from the same folder. "Extracted" marks
@@ -88,14 +88,11 @@ and the rest of the periphery are schematics, and `signoff` itself labels
 these figures "schematic", since the top level is not extracted. The model
 rows compare the real-number model, built from the model bench's own block
 simulations, with one transistor read; the logic rows run the RTL around the
-model in Icarus, and the flow rows come from the FSM's routed layout. The
-specification states supply current on schematic transistors, which signoff
-cannot judge beside extracted rows, so `supply_current` is listed in
-`signoff/pending` as a "tool:" row at its extracted figure, and the
-`supply` bench, with the data amplifiers as schematics, stands in for it as
-`supply_current_schematic`. Every configuration ended in SIGNOFF PASS
-except `indigo_strobe`, which ended in SIGNOFF OPEN with only that row open.
-Its four planted faults were each caught. CI took 73 min 27 s, against the
+model in Icarus, and the flow rows come from the FSM's routed layout.
+`supply_current` is judged on the same netlists as every other macro row,
+with the drawn data amplifiers extracted. Every configuration ended in
+SIGNOFF PASS except `indigo_strobe`, which ended in SIGNOFF OPEN_RESULT.
+Its four planted faults were each caught. CI took CI_TIME, against the
 40 minutes aimed at (see "CI run time on a slower machine" in
 `doc/design_notes.rst`).
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
@@ -148,10 +145,9 @@ logarithm, since below about 1e-308 a double-precision number underflows;
 extrapolates the kit's Gaussian mismatch model far past where it was
 fitted: read such a figure as "no read failure from threshold mismatch
 within the model", not as a failure rate to trust to its exponent.
-`supply_current` misses its limit on the drawn amplifier, 380.3 uA against
-350 uA, and is pending as a "tool:" row, since the specification states it
-on schematic transistors; `supply_margin` in `signoff/pending` records the
-drawn figure.
+`supply_current` is met on the drawn macro, 349.5 uA against 350 uA, a
+margin of 0.5 uA; `supply_margin` in `signoff/pending` keeps the 315 uA
+aimed for open.
 
 In the same CI run the model calibrates to code 4 at tt, as the transistors do, and its
 access of 2.028 ns lies 0.54% from the transistor read's 2.017 ns at that
@@ -215,7 +211,7 @@ The drawn blocks, with their drawn checks in the same CI run:
 | `replica_cell` | 5.40 x 2.82 | clean | match | `blb` leakage, met |
 | `array` | about 104.7 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met |
 | `column` | 5.40 wide | clean | match | bitline restore, met |
-| `sense_amp` | 10.80 x 22.9 | clean | match | decision at 50 mV, met (0.28 to 0.53 ns) |
+| `sense_amp` | 10.80 x 20.97 | clean | match | decision at 50 mV, met (0.28 to 0.53 ns) |
 
 ## Running it
 

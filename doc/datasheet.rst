@@ -246,7 +246,7 @@ and reads alternate at 100 MHz.
 
 .. begin generated block timing: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -260,39 +260,39 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - Wordline off to sae (ns)
    * - tt
      - tt, 1.8 V, 25 C
-     - 2.021
-     - 0.3695
+     - 1.995
+     - 0.3932
      - 11
-     - 4
-     - 0.1369
+     - 3
+     - 0.1222
    * - ss_cold
      - ss, 1.62 V, -40 C
-     - 2.981
-     - 0.4217
+     - 2.97
+     - 0.4689
      - 11
-     - 4
-     - 0.2347
+     - 3
+     - 0.2142
    * - ff_hot
      - ff, 1.98 V, 105 C
-     - 1.6
-     - 0.3607
+     - 1.563
+     - 0.3832
      - 11
-     - 4
-     - 0.09936
+     - 3
+     - 0.08371
    * - fs_cold
      - fs, 1.62 V, -40 C
-     - 2.469
-     - 0.3951
-     - 11
-     - 6
-     - 0.1705
-   * - sf_hot
-     - sf, 1.98 V, 105 C
-     - 1.827
-     - 0.3823
+     - 2.437
+     - 0.434
      - 11
      - 4
-     - 0.1318
+     - 0.1581
+   * - sf_hot
+     - sf, 1.98 V, 105 C
+     - 1.785
+     - 0.4011
+     - 11
+     - 2
+     - 0.1161
 
 .. end generated block timing
 
@@ -329,7 +329,7 @@ decision sees, about a tenth of the offset, not as a measured figure.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``f313031``, 2026-12-26. The amplifier is extracted.
+Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``cb862df``, 2026-12-26. The amplifier is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -340,32 +340,32 @@ Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner
      - Noise density at 100 MHz (nV/rtHz)
      - Pair transconductance (mS)
    * - tt
-     - -2.7
-     - 1.37
-     - 13.7
-     - 0.709
+     - -1.8
+     - 1.35
+     - 13.6
+     - 0.698
    * - ss_cold
-     - 0.8
-     - 1.19
+     - 1.1
+     - 1.17
      - 11.9
-     - 0.776
+     - 0.761
    * - ff_hot
-     - -3.2
-     - 1.62
-     - 15.9
-     - 0.623
+     - -2.3
+     - 1.59
+     - 15.8
+     - 0.615
    * - fs_cold
-     - -1.9
-     - 1.16
-     - 11.8
-     - 0.804
+     - -1.3
+     - 1.14
+     - 11.7
+     - 0.788
    * - sf_hot
-     - -3.3
-     - 1.66
-     - 16.2
-     - 0.598
+     - -2.3
+     - 1.63
+     - 16.1
+     - 0.59
 
-Over 10 mismatch samples at tt the offset runs from -25.7 to 12.1 mV, with a mean of -9.6 mV and a sigma of 13.9 mV; 4 of the samples read a 15 mV step with the wrong sign.
+Over 10 mismatch samples at tt the offset runs from -16.5 to 2.5 mV, with a mean of -7.5 mV and a sigma of 6.9 mV; 2 of the samples read a 15 mV step with the wrong sign.
 
 .. end generated block amplifier
 
@@ -383,7 +383,7 @@ exponent you can trust.
 
 .. begin generated block yield: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -396,40 +396,40 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - Nominal bitline differential (mV)
      - Simulations
    * - tt
-     - 40.1
-     - 1.5520e-351
+     - 40.2
+     - 1.2602e-353
      - 1.30
-     - 13.8
-     - 346.1
-     - 706
+     - 13.0
+     - 325.9
+     - 710
    * - ss_cold
-     - 41.8
-     - 1.2605e-381
+     - 41.9
+     - 1.4493e-383
      - 1.32
-     - 12.2
-     - 351.1
-     - 744
+     - 11.5
+     - 329.2
+     - 808
    * - ff_hot
-     - 39.2
-     - 6.6225e-336
+     - 39.3
+     - 2.7601e-338
      - 1.27
-     - 15.5
-     - 355.9
-     - 723
+     - 14.5
+     - 331.2
+     - 733
    * - fs_cold
-     - 43.1
-     - 6.5792e-406
-     - 1.31
-     - 12.1
-     - 360.1
-     - 749
+     - 43.3
+     - 1.4714e-410
+     - 1.29
+     - 11.4
+     - 310.6
+     - 760
    * - sf_hot
-     - 36.9
-     - 1.6236e-298
+     - 37.2
+     - 1.4150e-302
      - 1.27
-     - 15.7
-     - 383.4
-     - 703
+     - 14.7
+     - 321.0
+     - 719
 
 .. end generated block yield
 
@@ -446,7 +446,7 @@ transient.
 
 .. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -461,22 +461,16 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - tt
      - <= 350 uA
      - extracted
-     - 380.3
-     - open
-   * - ``supply_current_schematic``
-     - tt
-     - <= 350 uA
-     - extracted, amplifiers as schematics
-     - 323.1
+     - 349.5
      - met
    * - ``standby_leakage``
      - ff_hot
      - <= 2 uA
      - extracted
-     - 0.03192
+     - 0.03387
      - met on the schematic
 
-The same supply figure by block (supply bench at tt, amplifiers as schematics):
+The supply current by block, from the supply bench at tt on the extracted macro (make supply, commit ``94c267f``, 2026-12-26). It averages the third to the eighteenth access after calibration, where the supply_current row averages the inverse pattern's accesses, so the two totals differ slightly:
 
 .. list-table::
    :header-rows: 1
@@ -485,27 +479,27 @@ The same supply figure by block (supply bench at tt, amplifiers as schematics):
    * - Block
      - uA
    * - Clock buffer, request flops, din clock gate, wordline, precharge, write and sense enables
-     - 105.5
+     - 103.4
    * - Data amplifiers (16)
-     - 74.7
+     - 99.6
    * - Precharge and write drivers (16), on vdd_array
-     - 49.9
+     - 52.9
    * - Row decoder and wordlines
      - 34.2
    * - din flops (16)
-     - 24.9
+     - 24.8
    * - Read and write delay lines
-     - 16.0
+     - 13.8
    * - Replica amplifier
-     - 10.4
+     - 8.2
    * - Replica precharge, on vdd_array
-     - 4.1
+     - 3.0
    * - Bitcells, on vdd_array
-     - 3.5
+     - 3.6
    * - Outside the probed blocks
      - -0.0
    * - Total
-     - 323.1
+     - 343.4
 
 .. end generated block supply
 
@@ -521,7 +515,7 @@ that is not met.
 
 .. begin generated block spec: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2026-12-26, which ended in SIGNOFF OPEN.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -561,27 +555,27 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - <= 4
      - ns
      - extracted
-     - 2.021
-     - 2.981
-     - 1.6
-     - 2.469
-     - 1.827
+     - 1.995
+     - 2.97
+     - 1.563
+     - 2.437
+     - 1.785
      - met
    * - ``bitline``
      - >= 120
      - mV
      - extracted
-     - 381.4
-     - 413.7
-     - 350.4
-     - 430.6
-     - 368.2
+     - 368.3
+     - 404.5
+     - 337.3
+     - 379.2
+     - 320.9
      - met
    * - ``bitline_mismatch`` (10 samples)
      - >= 120
      - mV
      - extracted
-     - 380.4 to 427.9
+     - 317 to 383.5
      -
      -
      -
@@ -611,17 +605,17 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - <= 1
      - ns
      - extracted
-     - 0.3695
-     - 0.4217
-     - 0.3607
-     - 0.3951
-     - 0.3823
+     - 0.3932
+     - 0.4689
+     - 0.3832
+     - 0.434
+     - 0.4011
      - met
    * - ``write_mismatch`` (10 samples)
      - <= 1
      - ns
      - extracted
-     - 0.3481 to 0.3781
+     - 0.3772 to 0.4015
      -
      -
      -
@@ -641,7 +635,7 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - <= 1e-05
      -
      - extracted
-     - 1.5520e-351
+     - 1.2602e-353
      -
      -
      -
@@ -661,29 +655,29 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - <= 1e-06
      -
      - extracted
-     - 1.5520e-351
-     - 1.2605e-381
-     - 6.6225e-336
-     - 6.5792e-406
-     - 1.6236e-298
+     - 1.2602e-353
+     - 1.4493e-383
+     - 2.7601e-338
+     - 1.4714e-410
+     - 1.4150e-302
      - met on the schematic
    * - ``supply_current``
      - <= 350
      - uA
      - extracted
-     - 380.3
+     - 349.5
      -
      -
      -
      -
-     - open
+     - met
    * - ``standby_leakage`` (stretch)
      - <= 2
      - uA
      - extracted
      -
      -
-     - 0.03192
+     - 0.03387
      -
      -
      - met on the schematic
@@ -691,32 +685,32 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - <= 10
      - %
      - model against extracted
-     - 0.544
      -
      -
      -
      -
-     - met
+     -
+     - error
    * - ``model_access_code0`` (stretch)
      - reported
      - ns
      - model
-     - 1.969
      -
      -
      -
      -
-     - measured on the schematic
+     -
+     - not measured
    * - ``model_access_code15`` (stretch)
      - reported
      - ns
      - model
-     - 2.183
      -
      -
      -
      -
-     - measured on the schematic
+     -
+     - not measured
    * - ``logic_bench``
      - <= 0
      -
@@ -787,25 +781,15 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      -
      -
      - met
-   * - ``supply_current_schematic``
-     - <= 350
-     - uA
-     - extracted, amplifiers as schematics
-     - 323.1
-     -
-     -
-     -
-     -
-     - met
    * - ``tracking``
      - >= 120
      - mV
      - extracted
-     - 306.2
      -
+     - 275.6
      -
+     - 273.3
      -
-     - 316
      - met
    * - ``code0_unresolved``
      - <= 0
@@ -821,17 +805,17 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - 1 to 13
      -
      - extracted
+     - 3
+     - 3
+     - 3
      - 4
-     - 4
-     - 4
-     - 6
-     - 4
+     - 2
      - met
    * - ``cal_code_window_mismatch`` (10 samples)
      - 1 to 13
      -
      - extracted
-     - 4 to 5
+     - 2 to 4
      -
      -
      -
@@ -861,27 +845,27 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``0e9f7a1``, 2
      - -10 to 10
      - mV
      - extracted
-     - -0.453
-     - -1.404
-     - -0.287
-     - -0.569
-     - -0.372
+     - -0.362
+     - -0.901
+     - -0.233
+     - -0.389
+     - -0.277
      - met
    * - ``sense_holdoff``
      - >= 0
      - ns
      - extracted
-     - 0.1369
-     - 0.2347
-     - 0.09936
-     - 0.1705
-     - 0.1318
+     - 0.1222
+     - 0.2142
+     - 0.08371
+     - 0.1581
+     - 0.1161
      - met
    * - ``sense_holdoff_mismatch`` (10 samples)
      - >= 0
      - ns
      - extracted
-     - 0.1301 to 0.1422
+     - 0.1131 to 0.1317
      -
      -
      -

@@ -1388,10 +1388,15 @@ about 40 minutes. Not fixed: the ``function`` runs alone outlast the
 moving their figures has been found (see the truncation tolerance above).
 
 CI on a clean clone of commit ``6fe0d44``, with the ``supply`` bench no
-longer a row, took CI_TIME (2026-12-26), with only the datasheet's amplifier
+longer a row, took 71 min 28 s (2026-12-26), with only the datasheet's amplifier
 runs (single-amplifier decks at the lowest priority) beside it. Its
-``function`` runs took about FUNC_MIN minutes each, so the 40 minutes are
-still out of reach on this machine for the same reason.
+``function`` runs took 43 to 47 minutes each, so the 40 minutes are
+still out of reach on this machine for the same reason. That run ended in
+SIGNOFF FAIL on ``model_agreement``: the model bench's replica deck set
+initial conditions on ``xra.q`` and ``xra.qb``, the NAND latch that the
+copied replica amplifier no longer has, and ngspice refused the deck.
+The deck now starts the keeper's ``ob`` high (commit ``dcb9a2f``), and no CI
+run has been made on it.
 
 Supply current of the drawn data amplifier
 ------------------------------------------

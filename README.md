@@ -91,8 +91,12 @@ simulations, with one transistor read; the logic rows run the RTL around the
 model in Icarus, and the flow rows come from the FSM's routed layout.
 `supply_current` is judged on the same netlists as every other macro row,
 with the drawn data amplifiers extracted. Every configuration ended in
-SIGNOFF PASS except `indigo_strobe`, which ended in SIGNOFF OPEN_RESULT.
-Its four planted faults were each caught. CI took CI_TIME, against the
+SIGNOFF PASS except `indigo_strobe`, which ended in SIGNOFF FAIL: every row
+was met but `model_agreement` (and its two stretch rows), whose model bench
+stopped on its replica deck, because that deck's initial conditions still
+named the NAND latch nodes that the copied replica amplifier no longer has.
+The deck is mended in commit `dcb9a2f`, whose CI run has not been made. Its
+four planted faults were each caught. CI took 71 min 28 s, against the
 40 minutes aimed at (see "CI run time on a slower machine" in
 `doc/design_notes.rst`).
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
@@ -102,29 +106,28 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 |---|---|---|---|---|---|---|---|---|
 | `function_typical` (function, wrong bits) | 0 | extracted | 0 |  |  |  |  | met |
 | `function` (function, wrong bits) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
-| `access` (function, ns) | <= 4.0 | extracted | 2.021 | 2.981 | 1.6 | 2.469 | 1.827 | met |
+| `access` (function, ns) | <= 4.0 | extracted | 1.995 | 2.97 | 1.563 | 2.437 | 1.785 | met |
 | `calibration` (read, cycles) | <= 64 | extracted | 11 | 11 | 11 | 11 | 11 | met |
-| `bitline` (read, mV) | >= 120 | extracted | 381.4 | 413.7 | 350.4 | 430.6 | 368.2 | met |
-| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 380.4 to 427.9 |  |  |  |  | met |
+| `bitline` (read, mV) | >= 120 | extracted | 368.3 | 404.5 | 337.3 | 379.2 | 320.9 | met |
+| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 317 to 383.5 |  |  |  |  | met |
 | `read_snm` (snm at 1.62 V, mV) | >= 150 | extracted | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
 | `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | extracted | 440.9 to 475.4 |  |  |  |  | met |
-| `write` (write, ns) | <= 1.0 | extracted | 0.3695 | 0.4217 | 0.3607 | 0.3951 | 0.3823 | met |
-| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3481 to 0.3781 |  |  |  |  | met |
-| `supply_current` (function, uA) | <= 350 | extracted | 380.3 |  |  |  |  | **missed** |
-| `supply_current_schematic` (supply, uA) | <= 350 | extracted, amplifiers as schematics | 323.1 |  |  |  |  | met |
-| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.03192 |  |  | met |
+| `write` (write, ns) | <= 1.0 | extracted | 0.3932 | 0.4689 | 0.3832 | 0.434 | 0.4011 | met |
+| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3772 to 0.4015 |  |  |  |  | met |
+| `supply_current` (function, uA) | <= 350 | extracted | 349.5 |  |  |  |  | met |
+| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.03387 |  |  | met |
 | `code0_unresolved` (trip at code 0, resolved reads) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
-| `cal_code_window` (read, code) | 1 to 13 | extracted | 4 | 4 | 4 | 6 | 4 | met |
-| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 4 to 5 |  |  |  |  | met |
-| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.1369 | 0.2347 | 0.09936 | 0.1705 | 0.1318 | met |
-| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.1301 to 0.1422 |  |  |  |  | met |
-| `tracking` (tracking, mV) | >= 120 | extracted | 306.2 |  |  |  | 316 | met |
-| `read_failure` (yield) | <= 1e-5 | extracted | 1.5520e-351 |  |  |  |  | met |
+| `cal_code_window` (read, code) | 1 to 13 | extracted | 3 | 3 | 3 | 4 | 2 | met |
+| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 2 to 4 |  |  |  |  | met |
+| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.1222 | 0.2142 | 0.08371 | 0.1581 | 0.1161 | met |
+| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.1131 to 0.1317 |  |  |  |  | met |
+| `tracking` (tracking, mV) | >= 120 | extracted |  | 275.6 |  | 273.3 |  | met |
+| `read_failure` (yield) | <= 1e-5 | extracted | 1.2602e-353 |  |  |  |  | met |
 | `read_failure_interval` (yield) | <= 2 | extracted | 1.296 |  |  |  |  | met |
-| `read_failure_worst` (yield, stretch) | <= 1e-6 | extracted | 1.5520e-351 | 1.2605e-381 | 6.6225e-336 | 6.5792e-406 | 1.6236e-298 | met |
-| `model_agreement` (model, %) | <= 10 | model against extracted | 0.544 |  |  |  |  | met |
-| `model_access_code0` (model, stretch, ns) | reported | model | 1.969 |  |  |  |  | reported |
-| `model_access_code15` (model, stretch, ns) | reported | model | 2.183 |  |  |  |  | reported |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | extracted | 1.2602e-353 | 1.4493e-383 | 2.7601e-338 | 1.4714e-410 | 1.4150e-302 | met |
+| `model_agreement` (model, %) | <= 10 | model against extracted |  |  |  |  |  | not measured |
+| `model_access_code0` (model, stretch, ns) | reported | model |  |  |  |  |  | not measured |
+| `model_access_code15` (model, stretch, ns) | reported | model |  |  |  |  |  | not measured |
 | `logic_bench` (logic, failures) | 0 | RTL and model | 0 |  |  |  |  | met |
 | `logic_reset` (logic, unknown outputs) | 0 | RTL and model | 0 |  |  |  |  | met |
 | `flow_route` (flow, violations) | 0 | routed layout | 0 |  |  |  |  | met |
@@ -134,7 +137,7 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 | `flow_hold_fast` (flow, ns) | >= 0 | routed layout | 0.1699 |  |  |  |  | met |
 | `line_monotonic` (line, %) | >= 1 | schematic | 4.698 | 3.18 | 5.477 | 4.252 | 5.257 | met |
 | `line_monotonic_mismatch` (line, 10 samples, %) | >= 1 | schematic | 4.628 to 4.785 |  |  |  |  | met |
-| `reference_restore` (reference, mV) | -10 to 10 | extracted | -0.453 | -1.404 | -0.287 | -0.569 | -0.372 | met |
+| `reference_restore` (reference, mV) | -10 to 10 | extracted | -0.362 | -0.901 | -0.233 | -0.389 | -0.277 | met |
 
 
 The estimator's design point lies at 40.1 sigma at tt (36.9 to 43.1 over

@@ -1396,7 +1396,13 @@ SIGNOFF FAIL on ``model_agreement``: the model bench's replica deck set
 initial conditions on ``xra.q`` and ``xra.qb``, the NAND latch that the
 copied replica amplifier no longer has, and ngspice refused the deck.
 The deck now starts the keeper's ``ob`` high (commit ``dcb9a2f``), and no CI
-run has been made on it.
+run has been made on it. The model bench alone on that commit meets
+``model_agreement`` at tt with 0.197% (model 1.972 ns against transistors
+1.968 ns), and gives 1.957 and 2.172 ns at codes 0 and 15 (``signoff sim
+signoff/indigo_strobe.toml model --corner tt --samples 0 -j 1``,
+2026-12-26). Its own calibration now finds code 1 where the transistors
+find code 3, so the model's replica figures no longer follow the copied
+replica amplifier closely. That has not been traced.
 
 Supply current of the drawn data amplifier
 ------------------------------------------

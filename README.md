@@ -95,7 +95,9 @@ SIGNOFF PASS except `indigo_strobe`, which ended in SIGNOFF FAIL: every row
 was met but `model_agreement` (and its two stretch rows), whose model bench
 stopped on its replica deck, because that deck's initial conditions still
 named the NAND latch nodes that the copied replica amplifier no longer has.
-The deck is mended in commit `dcb9a2f`, whose CI run has not been made. Its
+The deck is mended in commit `dcb9a2f`, whose CI run has not been made;
+the model bench alone on it gives 0.197% at tt, but the model calibrates
+to code 1 where the transistors find code 3 (`doc/design_notes.rst`). Its
 four planted faults were each caught. CI took 71 min 28 s, against the
 40 minutes aimed at (see "CI run time on a slower machine" in
 `doc/design_notes.rst`).

@@ -154,7 +154,7 @@ within the model", not as a failure rate to trust to its exponent.
 margin of 0.5 uA; `supply_margin` in `signoff/pending` keeps the 315 uA
 aimed for open.
 
-In the same CI run the model calibrates to code 4 at tt, as the transistors do, and its
+In the CI run of commit `0e9f7a1`, before the replica amplifier was copied from the data amplifier, the model calibrated to code 4 at tt, as the transistors did, and its
 access of 2.028 ns lies 0.54% from the transistor read's 2.017 ns at that
 code; each of its four terms (clock to wordline, pulse, wordline fall to
 `sae`, amplifier and output) lies within 14 ps of the transistor read's own.

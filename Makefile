@@ -16,7 +16,7 @@ COSIM_DIR := build/cosim
 COSIM_SO  := $(COSIM_DIR)/$(RTL_TOP).so
 
 .PHONY: all cosim test check-tools setup stimuli layout typical supply tracking model-sweep model-params model-montecarlo signoff ci \
-	plot-setup amplifier-runs datasheet
+	plot-setup amplifier-runs datasheet wiring cal-drawn
 
 all: cosim layout
 
@@ -56,13 +56,26 @@ setup:
 # Regenerate the array netlist and bench stimuli
 stimuli:
 	$(PYTHON) cells/gen_array.py cells/array.spice
-	$(PYTHON) cells/gen_array.py --straps cells/array_wired.spice
-	$(PYTHON) cells/gen_array.py --straps --reduce replica cells/array_replica.spice
-	$(PYTHON) cells/gen_array.py --straps --reduce critical cells/array_critical.spice
+	$(PYTHON) cells/gen_array.py --wired cells/array_wired.spice
+	$(PYTHON) cells/gen_array.py --wired --reduce replica cells/array_replica.spice
+	$(PYTHON) cells/gen_array.py --wired --reduce critical cells/array_critical.spice
 	$(PYTHON) benches/gen_probed_macro.py cells/sram16x16.spice benches/supply_macro.inc
 	for bench in function read write leakage trip supply model; do \
 		$(PYTHON) benches/gen_stimulus.py $$bench benches/$${bench}_stimulus.inc || exit 1; \
 	done
+
+# Measure the drawn array's wiring against its cells' own extraction, then
+# write the bench arrays that carry it
+wiring: layout
+	signoff extract signoff/array.toml array bitcell replica_cell
+	$(PYTHON) cells/array_coupling.py cells/array_wiring.json
+	$(MAKE) stimuli
+
+# Calibrate on the drawn array as extracted, row 0 of column 15 holding 1
+cal-drawn: cosim layout
+	signoff extract signoff/array.toml array
+	signoff sim signoff/indigo_strobe.toml cal_drawn --corner ss_cold --at vdd=1.98 --at temp=-40 --samples 0 -j 1 \
+		--out build/cal_drawn
 
 # Run the tests
 test: setup cosim

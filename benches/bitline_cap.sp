@@ -72,10 +72,15 @@ vrblb rblb 0 pwl(0 {vdd} 10n {vdd} 10.1n {vdd - 0.2})
 .meas tran q_bl15 integ i(vbl15) from=3.5n to=5.5n
 .meas tran q_rbl integ i(vrbl) from=6.5n to=8.5n
 .meas tran q_rblb integ i(vrblb) from=9.5n to=11.5n
+
+* charge that the rbl step draws through blb15, the coupling across the shield
+.meas tran q_blb15_rbl integ i(vblb15) from=6.5n to=8.5n
+
 .meas tran bl_ff param='abs(q_bl0) / 0.2 * 1e15'
 .meas tran bl_far_ff param='abs(q_bl15) / 0.2 * 1e15'
 .meas tran rbl_ff param='abs(q_rbl) / 0.2 * 1e15'
 .meas tran rblb_ff param='abs(q_rblb) / 0.2 * 1e15'
 .meas tran rbl_ratio param='rbl_ff / bl_ff'
+.meas tran rbl_blb15_ff param='abs(q_blb15_rbl) / 0.2 * 1e15'
 .meas tran rblb_rbl_pct param='abs(rblb_ff - rbl_ff) / rbl_ff * 100'
 .end

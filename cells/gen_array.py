@@ -1,30 +1,24 @@
 #!/usr/bin/env python3
 """Array netlist writer"""
 import argparse
+import json
+import os
 import sys
 
 ROWS = 16
 COLUMNS = 16
 LOAD_COLUMNS = ("a", "b")
+REPLICA_CELLS = ROWS * (1 + len(LOAD_COLUMNS))
 
-# Wire capacitance per cell pitch, for the cells that the reduced decks leave
-# out; every cell that is instantiated brings its own extracted wire. The
-# wordline is estimated (metal 1 across a 5.40 um cell at about 0.12 fF/um).
-# The bitline figure is the extracted array's bl0 at tt, 13.6 fF, less the
-# schematic's 4.3 fF of junctions, over 16 cells (benches/bitline_cap.sp).
-WORDLINE_FF = 0.65
-BITLINE_FF = 0.58
+# Wiring of the drawn array, from the Magic extraction of layout/array.tcl
+# (capacitance only): each port line's total and the couplings between
+# bitlines and replica lines, with the same figures of each cell extracted
+# alone. cells/array_coupling.py writes it from the extractions.
+WIRING = os.path.join(os.path.dirname(os.path.abspath(__file__)), "array_wiring.json")
 
 # Access device junction and overlap of a left-out cell on its bitline, the
 # schematic's 4.3 fF over 16 cells at tt
 JUNCTION_FF = 0.27
-
-# Wiring of the drawn array that its cells' own extraction leaves out: the
-# straps that join the load columns to rbl and rblb above the top row. Each
-# is the extracted array's figure at tt less that of this netlist with the
-# extracted cells (benches/bitline_cap.sp, 47.92 and 47.19 fF against 42.99
-# and 43.16 fF). The data bitlines agree within 5% and get nothing.
-STRAP_FF = {"rbl": 4.93, "rblb": 4.03}
 
 # Rows and columns kept whole in the critical deck: row 0, whose wordline
 # calibration fires, the two words that the read and write benches access,
@@ -42,28 +36,84 @@ def kept(row, column, reduction):
     return True
 
 
-def netlist(reduction=None, straps=False):
+def wiring_lines(reduction, wiring):
+    """Return the capacitors that bring a netlist of extracted cells to the drawn array's wiring.
+
+    Each coupling between two bitlines or replica lines is the drawn figure
+    less what the kept cells already carry inside. Each port line then gets
+    to ground what its drawn total leaves after its kept cells and those
+    couplings, plus the junctions of its left-out cells. That can be negative,
+    since a cell extracted alone puts to ground the fringe that the drawn
+    array puts onto the neighbouring line.
+    """
+    cells = wiring["cells"]
+    kept_cells = {}
+    for column in range(COLUMNS):
+        count = sum(kept(row, column, reduction) for row in range(ROWS))
+        kept_cells[f"bl{column}"] = kept_cells[f"blb{column}"] = count
+
+    # couplings, less the kept cells' own
+    couplings = []
+    for first, second, drawn in wiring["coupling"]:
+        inside = 0.0
+        if {first, second} == {"rbl", "rblb"}:
+            inside = REPLICA_CELLS * cells["replica_cell"]["bl_blb"]
+        elif first[2:] == second[3:] and first.startswith("bl") and second.startswith("blb"):
+            inside = kept_cells[first] * cells["bitcell"]["bl_blb"]
+        couplings.append((first, second, drawn - inside))
+    coupled = {}
+    for first, second, value in couplings:
+        coupled[first] = coupled.get(first, 0.0) + value
+        coupled[second] = coupled.get(second, 0.0) + value
+
+    lines = ["* wiring of the drawn array that the cells' own extraction leaves out",
+             f"* (cells/array_wiring.json); with {JUNCTION_FF:.2f} fF of junction for each left-out cell"]
+    for row in range(ROWS):
+        cell_total = sum(kept(row, column, reduction) for column in range(COLUMNS)) * cells["bitcell"]["wl"]
+        value = wiring["drawn"][f"wl{row}"] - cell_total - cells["replica_cell"]["wl"]
+        lines.append(f"cwire_wl{row} wl{row} vss {value:.2f}f")
+    for column in range(COLUMNS):
+        for side in ("bl", "blb"):
+            net = f"{side}{column}"
+            left_out = ROWS - kept_cells[net]
+            value = (wiring["drawn"][net] - kept_cells[net] * cells["bitcell"][side] - coupled.get(net, 0.0)
+                     + left_out * JUNCTION_FF)
+            lines.append(f"cwire_{net} {net} vss {value:.2f}f")
+    for net, side in (("rbl", "bl"), ("rblb", "blb")):
+        value = wiring["drawn"][net] - REPLICA_CELLS * cells["replica_cell"][side] - coupled.get(net, 0.0)
+        lines.append(f"cwire_{net} {net} vss {value:.2f}f")
+    for first, second, value in couplings:
+        if abs(value) >= 0.005:
+            lines.append(f"ccouple_{first}_{second} {first} {second} {value:.2f}f")
+    return lines
+
+
+def netlist(reduction=None, wired=False):
     """Return the array subcircuit as text.
 
     The cells are listed as layout/array.tcl places them: 16 rows of 16 data
-    cells, the replica cell at the far end of each wordline, then two load
-    columns of replica cells with their wordlines at vss, whose bitlines are
-    strapped to rbl and rblb above the top row.
+    cells, the replica cell at the far end of each wordline beyond a grounded
+    shield, then two load columns of replica cells with their wordlines at
+    vss, whose bitlines are strapped to rbl and rblb above the top row.
 
     The "replica" reduction keeps only the replica column, its load cells
     and the selected row 0 of data cells, for the short calibration decks.
     The "critical" reduction keeps the replica column, its load cells, row 0
     for calibration, the two words that the read and write benches access
-    and the nearest and farthest bits of every word. Each data cell left out is replaced by its
-    estimated wire and its access device's junction.
+    and the nearest and farthest bits of every word. A reduced array needs
+    the drawn wiring, which stands in for the wire of the cells left out.
+    The gates of left-out cells are not carried, since their wordlines never
+    rise in the decks that use a reduced array.
     """
+    if reduction and not wired:
+        raise ValueError("a reduced array needs the drawn wiring")
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     bitlines = " ".join(f"bl{column} blb{column}" for column in range(COLUMNS))
     title = {"replica": "replica column and row 0 of the array",
              "critical": "replica column, rows 0, 14 and 15 and columns 0 and 15 of the array"}.get(
         reduction, "16 x 16 bitcell array with replica column")
-    if straps:
-        title += ", with the replica straps"
+    if wired:
+        title += ", with the drawn array's wiring and coupling"
     lines = [
         f"* {title}",
         "* Generated by cells/gen_array.py; edit the script, not this file.",
@@ -73,33 +123,17 @@ def netlist(reduction=None, straps=False):
     # write each row: data cells, replica cell, load cells
     for row in range(ROWS):
         lines.append(f"* row {row}")
-        left_out = 0
         for column in range(COLUMNS):
             if kept(row, column, reduction):
                 lines.append(f"xc{row}_{column} bl{column} blb{column} wl{row} vdd_array vss bitcell")
-            else:
-                left_out += 1
-        if left_out:
-            lines.append(f"cwl{row} wl{row} vss {left_out * WORDLINE_FF:.2f}f")
         lines.append(f"xr{row} rbl rblb wl{row} vdd_array vss replica_cell")
         for name in LOAD_COLUMNS:
             lines.append(f"xl{name}{row} rbl rblb vss vdd_array vss replica_cell")
 
-    # write the replica straps, for the benches only, since LVS takes no ideal capacitor
-    if straps:
-        lines.append("* replica straps of the drawn array")
-        for net, value in STRAP_FF.items():
-            lines.append(f"cstrap_{net} {net} vss {value:.2f}f")
-
-    # write the bitline load of the data cells left out
-    if reduction:
-        lines.append("* bitline wire and junctions of the cells left out")
-        for column in range(COLUMNS):
-            left_out = sum(not kept(row, column, reduction) for row in range(ROWS))
-            if left_out:
-                total = left_out * (BITLINE_FF + JUNCTION_FF)
-                lines.append(f"cbl{column} bl{column} vss {total:.2f}f")
-                lines.append(f"cblb{column} blb{column} vss {total:.2f}f")
+    # write the drawn wiring, for the benches only, since LVS takes no ideal capacitor
+    if wired:
+        with open(WIRING) as handle:
+            lines += wiring_lines(reduction, json.load(handle))
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 
@@ -108,9 +142,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default="-")
     parser.add_argument("--reduce", choices=("replica", "critical"), help="keep only the cells that some decks use")
-    parser.add_argument("--straps", action="store_true", help="add the wiring that the cells' extraction leaves out")
+    parser.add_argument("--wired", action="store_true", help="add the drawn wiring and coupling that the cells' extraction leaves out")
     arguments = parser.parse_args()
-    text = netlist(arguments.reduce, arguments.straps)
+    text = netlist(arguments.reduce, arguments.wired)
     if arguments.output == "-":
         sys.stdout.write(text)
     else:

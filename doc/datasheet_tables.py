@@ -20,6 +20,7 @@ BENCH_NETLIST = {
     "snm": "extracted",
     "leakage": "extracted",
     "trip": "extracted",
+    "cal_stored": "extracted",
     "reference": "extracted",
     "line": "schematic",
     "tracking": "extracted",

@@ -5,9 +5,11 @@ source layout/include/sram6t.tcl
 set rows 16
 set columns 16
 set spacer_width 1.40
+set shield_width 1.40
 set w $cell_width
 set h $cell_height
-set replica_x [expr {$columns * $w}]
+set shield_x [expr {$columns * $w}]
+set replica_x [expr {$shield_x + $shield_width}]
 set spacer_x [expr {$replica_x + $w}]
 set load_x [expr {$spacer_x + $spacer_width}]
 set top [expr {$rows * $h}]
@@ -47,6 +49,19 @@ for {set row 0} {$row < $rows} {incr row} {
     place replica_cell xlb$row $row [expr {$load_x + $w}]
 }
 
+# Shield rbl from blb15: a grounded metal 2 line in a gap between the last
+# data column and the replica column, 0.34 um from each, so that the replica
+# bitline takes no kick from the data that row 0 holds. The gap carries the
+# rails and the wordline across to the replica cell.
+set shield_line [expr {$shield_x + 0.34}]
+for {set row 0} {$row < $rows} {incr row} {
+    foreach {y1 y2} [list 0.00 0.53 [expr {$h - 0.31}] $h 1.44 1.73] {
+        lassign [row_span $row $y1 $y2] from to
+        rect metal1 $shield_x $from $replica_x $to
+    }
+}
+rect metal2 $shield_line 0 [expr {$shield_line + 0.72}] $top
+
 # Carry the rails across the spacer and tie the load wordlines to vss there
 for {set row 0} {$row < $rows} {incr row} {
     lassign [row_span $row 0.00 0.53] y1 y2
@@ -74,13 +89,14 @@ for {set row 0} {$row <= $rows} {incr row} {
         rect via1 [expr {$vdd_x + 0.03}] $y1 [expr {$vdd_x + 0.29}] $y2
     } else {
         rect via1 [expr {$vss_x + 0.03}] $y1 [expr {$vss_x + 0.29}] $y2
+        rect via1 [expr {$shield_line + 0.03}] $y1 [expr {$shield_line + 0.29}] $y2
         rect metal1 $edge_x [expr {max($rail - 0.53, 0)}] [expr {$edge_x + 0.67}] [expr {min($rail + 0.53, $top)}]
         rect via1 [expr {$edge_x + 0.38}] $y1 [expr {$edge_x + 0.64}] $y2
     }
 }
 
-# Give the outer rblb line a grounded neighbour, as blb15 is for rbl, with a
-# third strap at the far edge
+# Give the outer rblb line a grounded neighbour, as the shield is for rbl,
+# with a third strap at the far edge
 rect metal2 [expr {$edge_x + 0.35}] 0 [expr {$edge_x + 0.67}] $top
 
 # Strap the load bitlines to rbl and rblb above the top row

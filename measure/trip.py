@@ -85,7 +85,9 @@ def wordline(waves, operations, first_cycle, period, points=160):
 
 
 def main():
-    return run("trip", NAMES, lambda waves: (analyse(waves, seq.trip_operations(),
+    """Measure the trip bench, or the bench named on the command line that shares its stimulus."""
+    bench = sys.argv[1] if len(sys.argv) > 1 else "trip"
+    return run(bench, NAMES, lambda waves: (analyse(waves, seq.trip_operations(),
                                                   seq.first_access_cycle(), seq.PERIOD_NS * 1e-9), []))
 
 

@@ -54,7 +54,7 @@ so there is no layout, LEF or Liberty view of the whole macro.
    * - Bitcell and replica cell
      - 5.40 x 2.82
    * - Array with replica column
-     - about 104.7 x 46.4
+     - about 106.1 x 46.4
    * - Column (precharge and write driver)
      - 5.40 wide
    * - Data amplifier
@@ -148,8 +148,15 @@ so the first read after ``cal_done`` is the first whose data you can use.
 Calibration fails in two cases, and ``cal_fail`` and ``cal_done`` then rise
 together with code 15 in use. In the first, the replica does not resolve at
 code 15, which ends calibration 3 cycles after the release. In the second,
-the search ends at code 0, which no working replica reaches, so a replica
-that resolves at every code is reported instead of trusted. With ``cal_fail``
+the search ends at code 0, which a working replica does not reach, so a
+replica that resolves at every code is reported instead of trusted. Code 0
+leaves the replica short of resolving at every corner and at 1.98 V and
+-40 C, where the code found is lowest, by 20 mV or more of ``rblb`` less
+``rbl`` with the tt, ss and ff models and in every mismatch sample run there
+(rows ``code0_unresolved``, ``code0_margin`` and
+``code0_unresolved_cold_mismatch``). The cell that row 0 holds in column 15,
+next to the replica column, does not move the result (row
+``cal_stored_one``). With ``cal_fail``
 high the macro still reads and writes at code 15, the longest pulse, but no
 figure in this datasheet applies.
 
@@ -180,12 +187,12 @@ characterisation. ``code0`` to ``code3`` and ``code_sel`` reach the delay
 line without a register, so change them only between accesses, at least one
 clock cycle before the read that must use them.
 
-Code 0 gives 0.68 to 0.74 and code 15 gives 1.45 to 1.54 times the read
+Code 0 gives 0.66 to 0.72 and code 15 gives 1.47 to 1.57 times the read
 wordline pulse of code 5 over the five corners. The largest step between
-neighbouring codes is 5.7 to 7.1% of the code-5 pulse, and the pulse rises
+neighbouring codes is 6.0 to 7.7% of the code-5 pulse, and the pulse rises
 with the code at every corner (``signoff sim signoff/indigo_strobe.toml
-delay --corner tt,ss_cold,ff_hot,fs_cold,sf_hot``, commit ``cfddd85``,
-2026-12-26).
+delay --corner tt,ss_cold,ff_hot,fs_cold,sf_hot``, commit ``accdcf0``,
+2026-12-27).
 
 Corners
 -------
@@ -909,8 +916,8 @@ Limitations
 - The macro has no layout, LEF or Liberty view as a whole, so it cannot be
   placed yet. Only the array, the column and the data amplifier are drawn.
 - The supply current at tt is within the 350 uA of the specification by
-  less than 1 uA (``supply_current`` above), against the 315 uA that the
-  design aimed for.
+  about 5 uA (``supply_current`` above), against the 315 uA that the design
+  aimed for.
 - The calibration state machine's clock keeps running after ``cal_done``.
   Its flops and clock tree draw about 102 uA at tt with every input held
   (``report_power`` on the routed block of the ``flow`` bench, commit

@@ -270,8 +270,9 @@ supply) made code 0 short enough, 0.45 of the need, but its first steps in
 place grew to 9.5% of the calibrated pulse, because a pulse that short no
 longer lifts the wordline to the supply. Cause: the line's fixed part, the
 ``start`` edge, stack turn-on and the sense inverter's lag, is about 120 ps
-at tt, half the need. The line as built keeps the second arrangement with
-7.6 fF units and a fixed varactor of two units. In place at tt, code 0 gave
+at tt, half the need. The line keeps the second arrangement with 7.6 fF
+units, then with a fixed varactor of two units, cut to about one unit in
+commit ``accdcf0`` (see "Replica bitline beside column 15"). In place at tt, code 0 gave
 166 ps and code 15 389 ps, 0.66 and 1.55 of the code-5 pulse, with a largest
 step of 7.6% (codes 0 to 1), and after the decoder's ``wlen`` devices were
 narrowed (see the supply current below) 196 and 415 ps, 0.71 and 1.50, with
@@ -307,6 +308,28 @@ The code stays monotonic at every corner. Code 0 is within 0.7 of the
 code-5 pulse only at ff_hot and sf_hot, code 15 falls short of 1.6 at every
 corner, and the step at sf_hot misses 7%. These three arrangements are
 the recorded attempts; the row stays open in ``signoff/pending``.
+
+With the fixed varactor cut to about one unit and the bench arrays carrying
+the drawn wiring (commit ``accdcf0``, the same command, 2026-12-27), code 0
+is shorter and every step a larger share of the code-5 pulse:
+
++----------+--------+---------+---------------+----------------+--------------+
+| Corner   | Code 0 | Code 15 | Code 0/code 5 | Code 15/code 5 | Largest step |
++==========+========+=========+===============+================+==============+
+| tt       | 181 ps | 404 ps  | 0.68          | 1.52           | 7.1%         |
++----------+--------+---------+---------------+----------------+--------------+
+| ss_cold  | 258 ps | 522 ps  | 0.72          | 1.47           | 6.0%         |
++----------+--------+---------+---------------+----------------+--------------+
+| ff_hot   | 147 ps | 347 ps  | 0.66          | 1.56           | 7.5%         |
++----------+--------+---------+---------------+----------------+--------------+
+| fs_cold  | 211 ps | 447 ps  | 0.71          | 1.50           | 6.4%         |
++----------+--------+---------+---------------+----------------+--------------+
+| sf_hot   | 165 ps | 397 ps  | 0.66          | 1.57           | 7.7%         |
++----------+--------+---------+---------------+----------------+--------------+
+
+Code 0 is now within 0.7 at tt, ff_hot and sf_hot, code 15 still falls
+short of 1.6 at every corner, and the step misses 7% at tt, ff_hot and
+sf_hot.
 
 Sense amplifier offset from track coupling
 ------------------------------------------
@@ -639,13 +662,12 @@ columns to ``rbl`` and ``rblb`` above the top row, were missing. The
 signoff/array.toml``, tt) gives 47.92 fF on ``rbl`` and 47.19 fF on
 ``rblb``. The same deck run by hand on the generated array with the
 extracted cells gave 42.99 and 43.16 fF, and 14.04 fF on ``bl0`` and
-``bl15`` against the extracted 13.55 and 14.70 fF (2026-12-26). Fix:
-``cells/gen_array.py --straps`` adds the 4.93 and 4.03 fF differences to the
+``bl15`` against the extracted 13.55 and 14.70 fF (2026-12-26). Fix: the
 arrays that the benches include (``array_wired``, ``array_critical`` and
-``array_replica``), after which the hand run gives 47.92 and 47.18 fF. The
-LVS schematic ``cells/array.spice`` stays without them, because LVS refuses
-ideal capacitors. The data bitlines, within 5% of the extracted figures,
-get nothing.
+``array_replica``) carry the drawn array's wiring, since commit ``accdcf0``
+line by line with its couplings (see "Replica bitline beside column 15").
+The LVS schematic ``cells/array.spice`` stays without it, because LVS
+refuses ideal capacitors.
 
 CI run time over its budget
 ---------------------------
@@ -782,81 +804,69 @@ calibrates with the ``trip`` bench at each pairing of 1.62 or 1.98 V with
 -40 or 105 C, then runs the ``read`` bench at each of the other three with
 that code forced through the ``code`` pins, at all five process corners
 (``signoff sim signoff/indigo_strobe.toml tracking_sweep --corner
-tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 5``, commit ``94c267f``,
-bitcell, replica cell, column and data amplifier extracted, 2026-12-26).
-The bench reads once for each read condition and code, so carries from two
-calibrations that found the same code share one read. The table gives
-``bitline_mv`` at the read condition. Every measured carry is above the
-120 mV limit.
+tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 5``, commit ``accdcf0``,
+bitcell, replica cell, column and data amplifier extracted, bench arrays
+with the drawn wiring, 2026-12-27). The bench reads once for each read
+condition and code, so carries from two calibrations that found the same
+code share one read. The table gives ``bitline_mv`` at the read condition.
+All 60 carries were measured, and every one is above the 120 mV limit.
 
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
 | Process | Calibrated at | Code | 1.62 V -40 C (mV) | 1.62 V 105 C (mV) | 1.98 V -40 C (mV) | 1.98 V 105 C (mV) |
 +=========+===============+======+===================+===================+===================+===================+
-| tt      | 1.62 V -40 C  | 3    |                   | 317.0             | 396.6             | 352.7             |
+| tt      | 1.62 V -40 C  | 5    |                   | 345.9             | 439.2             | 376.0             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| tt      | 1.62 V 105 C  | 4    | 411.4             |                   | 440.6             | 386.6             |
+| tt      | 1.62 V 105 C  | 6    | 455.7             |                   | 481.7             | 407.3             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| tt      | 1.98 V -40 C  | 2    | 333.9             | 288.4             |                   | 318.8             |
+| tt      | 1.98 V -40 C  | 3    | 345.3             | 288.7             |                   | 310.7             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| tt      | 1.98 V 105 C  | 2    | 333.9             | 288.4             | not run           |                   |
+| tt      | 1.98 V 105 C  | 4    | 381.6             | 318.1             | 397.3             |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.62 V -40 C  | 3    |                   | 338.6             | 449.4             | 374.5             |
+| ss      | 1.62 V -40 C  | 4    |                   | 338.8             | 452.6             | 367.9             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.62 V 105 C  | 4    | 442.0             |                   | 496.6             | 409.9             |
+| ss      | 1.62 V 105 C  | 6    | 482.7             |                   | 541.1             | 435.1             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.98 V -40 C  | 1    | 326.1             | 275.6             |                   | 303.4             |
+| ss      | 1.98 V -40 C  | 2    | 336.1             | 279.9             |                   | 299.1             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ss      | 1.98 V 105 C  | 2    | not run           | not run           | not run           |                   |
+| ss      | 1.98 V 105 C  | 3    | 374.0             | 310.0             | 405.9             |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.62 V -40 C  | 4    |                   | 330.8             | 389.9             | 371.6             |
+| ff      | 1.62 V -40 C  | 5    |                   | 329.4             | 386.6             | 359.1             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.62 V 105 C  | 5    | 419.4             |                   | 430.3             | 403.5             |
+| ff      | 1.62 V 105 C  | 6    | 424.8             |                   | 423.8             | 387.9             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.98 V -40 C  | 2    | 304.2             | 275.7             |                   | 302.5             |
+| ff      | 1.98 V -40 C  | 3    | 314.4             | 274.9             |                   | 291.8             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| ff      | 1.98 V 105 C  | 3    | 344.4             | not run           | not run           |                   |
+| ff      | 1.98 V 105 C  | 4    | 351.2             | 303.9             | 345.2             |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.62 V -40 C  | 4    |                   | 324.6             | 449.6             | 386.4             |
+| fs      | 1.62 V -40 C  | 5    |                   | 324.2             | 453.9             | 381.1             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.62 V 105 C  | 6    | 448.5             |                   | 528.8             | 450.5             |
+| fs      | 1.62 V 105 C  | 8    | 478.7             |                   | 569.2             | 471.6             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.98 V -40 C  | 2    | 308.7             | 273.3             |                   | 321.3             |
+| fs      | 1.98 V -40 C  | 3    | 320.8             | 273.0             |                   | 317.7             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| fs      | 1.98 V 105 C  | 3    | 343.7             | not run           | not run           |                   |
+| fs      | 1.98 V 105 C  | 4    | 353.5             | 299.0             | 410.5             |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.62 V -40 C  | 3    |                   | 333.4             | 381.2             | 356.3             |
+| sf      | 1.62 V -40 C  | 4    |                   | 329.7             | 378.5             | 340.0             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.62 V 105 C  | 3    | 373.8             |                   | 381.2             | 356.3             |
+| sf      | 1.62 V 105 C  | 5    | 424.9             |                   | 418.6             | 373.8             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.98 V -40 C  | 2    | 330.1             | 301.6             |                   | 320.9             |
+| sf      | 1.98 V -40 C  | 3    | 342.9             | 299.4             |                   | 306.4             |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-| sf      | 1.98 V 105 C  | 2    | 330.1             | 301.6             | 334.2             |                   |
+| sf      | 1.98 V 105 C  | 3    | 342.9             | 299.4             | 332.7             |                   |
 +---------+---------------+------+-------------------+-------------------+-------------------+-------------------+
-
-Eight of the 60 carries were not measured, each from the code found at
-1.98 V 105 C. At ss_cold one read was killed by the kernel when the machine
-ran out of memory, which stopped that corner's command, and the reads still
-running at tt, ff_hot and fs_cold were stopped to free the memory for a CI
-run. That code is at least the code found at 1.98 V -40 C at every
-process, and a higher code leaves more differential at the same read
-condition. The four missing carries to 1.62 V therefore lie above the
-measured carries of the 1.98 V -40 C code to the same condition. Of the
-four to 1.98 V -40 C, the ss_cold and ff_hot ones lie above the ``read``
-bench at the crossings below (348.6 mV at code 1 and 307.6 mV at code 2),
-and the tt and fs_cold ones are bounded by no run.
 
 The code found is highest at 1.62 V 105 C and lowest at 1.98 V -40 C at
-every process (tied with another condition at tt and sf_hot), and spans 1
-to 6 over the twenty calibrations. The lowest carries are again those
-calibrated at 1.98 V -40 C and read at 1.62 V 105 C: 273.3 mV at fs_cold,
-275.6 mV at ss_cold and 275.7 mV at ff_hot. The same sweep on the design of
-commit ``bcd57d3``, with the data amplifier's schematic and the former
-replica amplifier, gave at least 306.4 mV (tt) for that carry. The replica
-copied from the data amplifier calibrates one or two codes lower (see
-"Replica amplifier copied from the data amplifier"), which takes about
-30 mV off the lowest carries. With at least 273 mV against 120 mV, no
-margin code after the search in ``rtl/cal_fsm.sv`` is needed. The
-``tracking`` row runs the lowest carry at fs_cold and ss_cold.
+every process (tied with 1.98 V 105 C at sf), and spans 2 to 8 over the
+twenty calibrations. The lowest carries are again those calibrated at
+1.98 V -40 C and read at 1.62 V 105 C: 273.0 mV at fs, 274.9 mV at ff and
+279.9 mV at ss. On the design of commit ``94c267f``, before the shield
+beside ``rbl``, the wired bench arrays and the cut fixed varactor, the same
+sweep found codes one or two lower and 273.3 mV at least (52 of the 60
+carries measured); the codes rose with the shorter code 0, and the pulses
+they stand for, and so the carries, stayed much the same. With at least
+273 mV against 120 mV, no margin code after the search in
+``rtl/cal_fsm.sv`` is needed. The ``tracking`` row runs the lowest carry at
+fs_cold and ff_hot.
 
 Crossings of process with supply and temperature
 ------------------------------------------------
@@ -864,13 +874,16 @@ Crossings of process with supply and temperature
 The ss and ff corners pair the slow process with the low supply and the
 cold end, and the fast process with the high supply and the hot end. Each
 block's shortest bench was also run once at the four crossings below, with
-``signoff sim CONFIG BENCH --corner CORNER --at ... --samples 0 -j 1`` on the
-design of commit ``94c267f`` (2026-12-26). ``snm`` is the bench of
+``signoff sim CONFIG BENCH --corner CORNER --at ... --samples 0``. The
+macro benches of ``signoff/indigo_strobe.toml`` (``trip``, ``delay``,
+``read``, ``write`` and ``function``) ran on the design of commit
+``accdcf0`` (2026-12-27), with the bitcell, replica cell, column and data
+amplifier extracted, the bench arrays carrying the drawn wiring and the
+other blocks as schematics. ``snm`` is the bench of
 ``signoff/bitcell.toml``, ``sense_decision`` that of
-``signoff/sense_amp.toml`` and ``column`` that of ``signoff/column.toml``, all
-three on the extracted cell. The macro benches of
-``signoff/indigo_strobe.toml`` simulate the bitcell, replica cell, column
-and data amplifier extracted and the other blocks as schematics.
+``signoff/sense_amp.toml`` and ``column`` that of ``signoff/column.toml``,
+all three on the extracted cell; those cells are unchanged since the design
+of commit ``94c267f``, on which these three ran (2026-12-26).
 
 +--------------+-------------------------------------------+
 | Crossing     | Options                                   |
@@ -884,49 +897,47 @@ and data amplifier extracted and the other blocks as schematics.
 | ss 1.98 -40  | ``--corner ss_cold --at vdd=1.98``        |
 +--------------+-------------------------------------------+
 
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| Figure (bench)                          | Limit   | ss 1.62 105 | ff 1.62 105 | ff 1.98 -40 | ss 1.98 -40 |
-+=========================================+=========+=============+=============+=============+=============+
-| ``read_snm_mv`` (``snm``)               | >= 150  | 469.9       | 443.5       | 463.4       | 586.5       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``decision_ns`` (``sense_decision``)    | <= 0.6  | 0.463       | 0.336       | 0.222       | 0.293       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| the same, schematic                     | <= 0.6  | 0.308       | 0.227       | 0.147       | 0.195       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``restore_ns`` (``column``)             | <= 3.0  | 1.019       | 0.761       | 0.678       | 0.873       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``cal_code`` (``trip``)                 |         | 4           | 5           | 2           | 1           |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``trip_mv`` (``trip``)                  |         | 110.3       | 136.4       | 247.9       | 185.7       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``resolved_reads`` at code 0 (``trip``) | <= 0    | 0           | 0           | 0           | 0           |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``pulse0_ns`` (``delay``)               |         | 0.313       | 0.218       | not run     | not run     |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``pulse15_ns`` (``delay``)              |         | 0.649       | 0.455       | not run     | not run     |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``range_low`` (``delay``)               |         | 0.72        | 0.72        | not run     | not run     |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``range_high`` (``delay``)              |         | 1.50        | 1.50        | not run     | not run     |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``step_max_pct`` (``delay``)            |         | 6.0         | 6.2         | not run     | not run     |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``cal_code`` (``read``)                 | 1 to 13 | 4           | 5           | 2           | 1           |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``bitline_mv`` (``read``)               | >= 120  | 365.4       | 360.0       | 307.6       | 348.6       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``wl_off_to_sae_ns`` (``read``)         | >= 0    | 0.167       | 0.122       | 0.096       | 0.115       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``flip_ns`` (``write``)                 | <= 1.0  | 0.657       | 0.477       | 0.254       | 0.328       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``window_ns`` (``write``)               |         | 1.513       | 1.055       | 0.627       | 0.857       |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``access_ns`` (``function``)            | <= 4.0  | 2.986       |             |             |             |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``errors`` (``function``)               | <= 0    | 0           |             |             |             |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
-| ``supply_ua`` (``function``)            |         | 322.5       |             |             |             |
-+-----------------------------------------+---------+-------------+-------------+-------------+-------------+
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| Figure (bench)                            | Limit   | ss 1.62 105 | ff 1.62 105 | ff 1.98 -40 | ss 1.98 -40 |
++===========================================+=========+=============+=============+=============+=============+
+| ``read_snm_mv`` (``snm``)                 | >= 150  | 469.9       | 443.5       | 463.4       | 586.5       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``decision_ns`` (``sense_decision``)      | <= 0.6  | 0.463       | 0.336       | 0.222       | 0.293       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| the same, schematic                       | <= 0.6  | 0.308       | 0.227       | 0.147       | 0.195       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``restore_ns`` (``column``)               | <= 3.0  | 1.019       | 0.761       | 0.678       | 0.873       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``resolved_reads`` at code 0 (``trip``)   | <= 0    | 0           | 0           | 0           | 0           |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``replica_mv`` at code 0 (``trip``)       |         | -61.8       | -66.7       | -49.4       | -33.9       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``pulse0_ns`` (``delay``)                 |         | 0.287       | 0.199       | 0.112       | 0.162       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``pulse15_ns`` (``delay``)                |         | 0.629       | 0.441       | 0.261       | 0.361       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``range_low`` (``delay``)                 |         | 0.70        | 0.69        | 0.66        | 0.68        |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``range_high`` (``delay``)                |         | 1.53        | 1.53        | 1.54        | 1.51        |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``step_max_pct`` (``delay``)              |         | 6.7         | 6.9         | 7.5         | 7.0         |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``cal_code`` (``read``)                   | 1 to 13 | 6           | 6           | 3           | 2           |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``bitline_mv`` (``read``)                 | >= 120  | 393.4       | 358.4       | 305.6       | 356.3       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``wl_off_to_sae_ns`` (``read``)           | >= 0    | 0.171       | 0.125       | 0.098       | 0.117       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``flip_ns`` (``write``)                   | <= 1.0  | 0.637       | 0.470       | 0.250       | 0.323       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``window_ns`` (``write``)                 |         | 1.514       | 1.057       | 0.629       | 0.859       |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``access_ns`` (``function``)              | <= 4.0  | 3.010       |             |             |             |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``errors`` (``function``)                 | <= 0    | 0           |             |             |             |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
+| ``supply_ua`` (``function``)              |         | 318.8       |             |             |             |
++-------------------------------------------+---------+-------------+-------------+-------------+-------------+
 
 ``read_snm_mv`` at ff 1.98 V -40 C was run at 1.62 V, the supply of the
 ``read_snm`` row, and at ss 1.98 V -40 C at 1.98 V, since ss at 1.62 V and
@@ -934,21 +945,17 @@ and data amplifier extracted and the other blocks as schematics.
 
 Every row holds at every crossing. Calibration took 11 cycles at each,
 ``write`` read back without error, and ``function`` at ss 1.62 V 105 C, the
-slowest access measured, read every bit right with 2.986 ns of access
+slowest access measured, read every bit right with 3.010 ns of access
 (``signoff sim signoff/indigo_strobe.toml function --corner ss_cold --at
-temp=105 --samples 0 -j 1``). The code found at ss 1.98 V -40 C is 1, the
-lowest code that ``cal_code_window`` allows, and the read there still has
-348.6 mV of differential. The ``delay`` bench has no row. At the two
-crossings where it ran, code 0 gives 0.72 of the code-5 pulse and code 15
-1.50, as at the corners (``delay_range`` in ``signoff/pending``). At the
-other two it was not measured: at ff 1.98 V -40 C it ran past signoff's
-30-minute limit while the machine ran out of memory beside a CI run, and at
-ss 1.98 V -40 C it was stopped to free that memory.
+temp=105 --samples 0 -j 1``). The code found at ss 1.98 V -40 C is 2, and
+a read forced to code 0 there leaves the replica 33.9 mV short of balance.
+The ``delay`` bench has no row: code 0 gives 0.66 to 0.70 of the code-5
+pulse and code 15 1.51 to 1.54 at the crossings, with a largest step of
+7.5% at ff 1.98 V -40 C (``delay_range`` in ``signoff/pending``).
 
-The same crossings on the design of commit ``bcd57d3``, with the NAND-latch
-amplifier, are in this file's history. That amplifier missed its 0.6 ns
-``decision`` row at three crossings once drawn, which the buffered output
-stage above mended.
+The same crossings on the designs of commits ``bcd57d3`` (NAND-latch
+amplifier) and ``94c267f`` (before the shield beside ``rbl``) are in this
+file's history.
 
 FSM clock power after calibration
 ---------------------------------
@@ -1961,6 +1968,12 @@ column data gates they drive (about 35 uA), the decoder and wordlines
 ``pre_b`` and ``wr_en`` (about 42 uA of its 92 uA). The FSM's clock, about
 102 uA more at tt, is outside these figures (``fsm_clock_power``).
 
+On the design of commit ``accdcf0``, with the bench arrays carrying the
+drawn wiring and the read line's fixed varactor cut, the ``function`` bench
+at tt draws 345.1 uA, reads every bit right at code 4 with 1.998 ns of
+access (``signoff sim signoff/indigo_strobe.toml function --corner tt
+--samples 0 -j 1``, 2026-12-27), and ``make supply`` gives 338.4 uA.
+
 Memory beside a CI run
 ----------------------
 
@@ -1972,3 +1985,87 @@ at tt among them, and one read of the tracking sweep. That CI run was
 stopped and started again with nothing else running. A CI run holds up to
 about 20 GB by itself (six whole-macro runs of about 2.7 GB and two reduced
 ones of about 1.7 GB), so no other macro run fits beside it.
+
+Replica bitline beside column 15
+--------------------------------
+
+Calibration at ss, 1.98 V, -40 C ended in ``cal_fail``, at code 15, when
+the cell of row 0 in column 15 held 1 at reset. Cause: in the drawn array
+``rbl`` ran 0.70 um from ``blb15``, with 2.82 fF of coupling in Magic's
+extraction. Every dummy read of calibration reads row 0, so a stored 1
+dropped ``blb15`` by about 0.25 V in each trial and pulled ``rbl`` down
+with it, about one code's worth. At 1.98 V and -40 C, where the search
+already ended at code 1, the code-0 trial then resolved. The bench arrays
+did not show it: ``cells/gen_array.py`` gave the replica straps as
+capacitors to ground and carried no coupling, and its rows of extracted
+cells gave each wordline 3.3 fF more wiring than the drawn array (a cell
+extracted alone keeps the fringe at both ends of its wordline stub), so the
+wordline rose 14 ps late and calibration there ended one code high.
+
+The ``cal_stored`` bench is the ``trip`` bench with that cell started at 1,
+and ``cal_drawn`` the same on the drawn array as Magic extracts it (``make
+cal-drawn``). Both at ss_cold moved to 1.98 V (``signoff sim
+signoff/indigo_strobe.toml cal_stored --corner ss_cold --at vdd=1.98 --at
+temp=-40``, 2026-12-27):
+
++------------------------------------------+---------+--------------+--------------+---------------+
+| Array                                    | Layout  | Code-1 trial | Code-0 trial | Result        |
++==========================================+=========+==============+==============+===============+
+| drawn, extracted (``cal_drawn``)         | before  | +18.1 mV     | -1.5 mV      | ``cal_fail``  |
++------------------------------------------+---------+--------------+--------------+---------------+
+| bench array with the drawn wiring        | before  | resolved     | resolved     | ``cal_fail``  |
+| (``cal_stored``)                         |         |              |              |               |
++------------------------------------------+---------+--------------+--------------+---------------+
+| drawn, extracted (``cal_drawn``)         | shield  | +3.30 mV     | -14.25 mV    | code 1        |
++------------------------------------------+---------+--------------+--------------+---------------+
+| bench array with the drawn wiring        | shield  | +3.30 mV     | -14.12 mV    | code 1        |
+| (``cal_stored``)                         |         |              |              |               |
++------------------------------------------+---------+--------------+--------------+---------------+
+
+The trials are ``rblb`` less ``rbl`` at ``sae``. "Before" is the layout of
+commit ``4446d97`` with the benches and wiring writer of commit
+``accdcf0``, "shield" the layout of ``accdcf0`` with the delay line before
+its fixed varactor was cut.
+
+Fix, in three parts (commit ``accdcf0``):
+
+* ``layout/array.tcl`` leaves a 1.40 um gap between column 15 and the
+  replica column and runs a grounded metal 2 shield, 0.72 um wide, down its
+  middle, tied to every ground rail. ``rbl`` to ``blb15`` falls from 2.82 to
+  0.22 fF in Magic's extraction and to 0.18 fF in the ``bitline_cap`` bench
+  (``replica_shield`` row of ``signoff/array.toml``), so a full swing of
+  ``blb15`` moves ``rbl`` by about 2 mV. A gap of 1.00 um with a 0.32 um
+  shield left 0.27 fF. The array grows by 1.40 um in width.
+* ``cells/array_coupling.py`` reads the extractions of the array and its
+  two cells into ``cells/array_wiring.json``, and ``cells/gen_array.py
+  --wired`` gives every bench array each port line's drawn wiring and the
+  couplings between bitlines and replica lines (``rbl`` to ``rblb`` 5.86
+  fF, neighbouring data bitlines 2.82 fF, ``rbl`` to ``blb15`` 0.22 fF),
+  less what the kept cells carry inside. A line whose cells extracted alone
+  hold more wiring to ground than the drawn array gets a negative capacitor
+  to ground (-2.14 fF on each data bitline of the whole array, -3.3 fF on
+  each whole wordline). ``make wiring`` writes both files again after a
+  layout change. With it the bench array and the drawn array calibrate
+  alike (table above).
+* The read delay line's fixed varactor is cut from 1.5 to 0.75 um wide, so
+  code 0 is about one step shorter against the replica's need. Forced to
+  code 0 at 1.98 V -40 C, the ``trip`` bench's replica differential at
+  ``sae`` was -22.2, -13.8 and -32.0 mV at tt, ss and ff with the shield
+  alone, and -33.9 mV at ss with the cut varactor (``signoff sim
+  signoff/indigo_strobe.toml trip --corner ss_cold --at pin_code=0 --at
+  pin_sel=1 --at vdd=1.98 --at temp=-40``). With no fixed varactor it was
+  -61.4, -54.6 and -67.5 mV, but the ``delay`` bench at tt then gave a
+  largest step of 8.0% of the code-5 pulse, against 7.1% with the cut one
+  (code 0 at 0.68 and code 15 at 1.52 of the code-5 pulse). A code step
+  at ss 1.98 V -40 C is about 17 mV (the two trials of the shield rows
+  above), and the replica amplifier resolved at -1.5 mV in the first row.
+  The ``code0_margin`` row holds the code-0 trial 20 mV or more below
+  balance with the tt, ss and ff models at 1.98 V -40 C, and
+  ``code0_unresolved_cold_mismatch`` checks ten mismatch samples there at
+  ss. The replica amplifier's own offset at 1.98 V -40 C was not measured
+  apart. Every code found rises by about one.
+
+With row 0 of column 15 at 1, ``cal_stored`` at tt and ff moved to 1.98 V
+-40 C finds code 3 at both, the code-2 trial 5.2 and 12.6 mV short of
+balance (commit ``accdcf0``, ``--corner tt,ff_hot --at vdd=1.98 --at
+temp=-40``, 2026-12-27); at ss the ``cal_stored_one`` row runs it.

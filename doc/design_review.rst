@@ -297,3 +297,11 @@ timing and the state machine's reset) are still open.
      - ``benches/replica_decision.sp`` at every corner and 20, 50 and
        150 mV; ``trip`` and ``read`` at every corner; rows
        ``cal_code_window`` and ``code0_unresolved``
+   * - 34
+     - A stored 1 in row 0 of column 15 made calibration fail at ss 1.98 V
+       -40 C.
+     - serious
+     - Grounded shield beside ``rbl``; bench arrays carry the drawn wiring;
+       shorter code 0.
+     - rows ``cal_stored_one``, ``code0_margin``,
+       ``code0_unresolved_cold_mismatch``, ``replica_shield``

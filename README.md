@@ -83,7 +83,7 @@ the datasheet's tables and plots from the same folder. "Extracted" marks
 every macro bench: the bitcell, the replica cell, the column and the data
 amplifier are simulated from their layouts, extracted with capacitance
 only, in the macro benches, the read SNM bench and the estimator, and the
-bench arrays carry the drawn array's replica straps. The replica amplifier
+bench arrays carry the drawn array's wiring and coupling. The replica amplifier
 and the rest of the periphery are schematics, and `signoff` itself labels
 these figures "schematic", since the top level is not extracted. The model
 rows compare the real-number model, built from the model bench's own block
@@ -194,19 +194,18 @@ Its clock runs on after calibration, and the flow's routed block draws about
 | total | 343.4 |
 
 Design benches, not rows of the specification: in place, the read line's
-far-cell pulse at code 0 is 0.68 to 0.74 of the code-5 pulse and at code 15
-1.45 to 1.54 over the five corners, with the largest step 5.7 to 7.1%
-(`signoff sim signoff/indigo_strobe.toml delay`, commit `cfddd85`,
-2026-12-26; `delay_range` in `signoff/pending`). Every code found at a supply
-and temperature extreme and carried to the others keeps 273.3 mV or more of
+far-cell pulse at code 0 is 0.66 to 0.72 of the code-5 pulse and at code 15
+1.47 to 1.57 over the five corners, with the largest step 6.0 to 7.7%
+(`signoff sim signoff/indigo_strobe.toml delay`, commit `accdcf0`,
+2026-12-27; `delay_range` in `signoff/pending`). Every code found at a supply
+and temperature extreme and carried to the others keeps 273.0 mV or more of
 bitline differential at every process corner (`make tracking` on the design
-of commit `94c267f`, 2026-12-26: 52 of the 60 carries measured, and the
-eight from the code found at 1.98 V 105 C not measured because their runs
-were stopped or killed for memory), and each block's shortest bench meets
-its limits at the four crossings of process with supply and temperature,
-where `function` at ss 1.62 V 105 C reads every bit right with 2.986 ns of
-access (same design; the `delay` bench ran at two of the four). Both are
-tabled in `doc/design_notes.rst`.
+of commit `accdcf0`, 2026-12-27, all 60 carries), and each block's shortest
+bench meets its limits at the four crossings of process with supply and
+temperature, where `function` at ss 1.62 V 105 C reads every bit right with
+3.010 ns of access (the macro benches on the same design, the drawn cells'
+own benches on that of commit `94c267f`). Both are tabled in
+`doc/design_notes.rst`.
 
 The drawn blocks, with their drawn checks in the same CI run:
 
@@ -214,7 +213,7 @@ The drawn blocks, with their drawn checks in the same CI run:
 |---|---|---|---|---|
 | `bitcell` | 5.40 x 2.82 | clean | match | read SNM at 1.62 V, met |
 | `replica_cell` | 5.40 x 2.82 | clean | match | `blb` leakage, met |
-| `array` | about 104.7 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met |
+| `array` | about 106.1 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met |
 | `column` | 5.40 wide | clean | match | bitline restore, met |
 | `sense_amp` | 10.80 x 20.97 | clean | match | decision at 50 mV, met (0.28 to 0.53 ns) |
 
@@ -252,6 +251,8 @@ These targets run what is too long for CI and record it:
 | Command | What it does |
 |---|---|
 | `make supply` | Breaks the macro's supply current at tt down by block, on the drawn macro, into `build/supply` |
+| `make wiring` | Extracts the drawn array and its two cells, writes their wiring figures into `cells/array_wiring.json` with `cells/array_coupling.py`, and writes the bench arrays again |
+| `make cal-drawn` | Calibrates on the drawn array as Magic extracts it, at ss 1.98 V -40 C with row 0 of column 15 holding 1, into `build/cal_drawn` |
 | `make tracking` | Carries the calibrated code between every pair of supply and temperature extremes at each process corner, on transistors |
 | `make model-sweep` | Simulates the blocks at every process corner, 1.62 to 1.98 V and -40 to 105 C, and calibrates the model at each point, into `model/model_sweep.csv` |
 | `make model-montecarlo` | Draws 1000 fixed-seed mismatch samples through the model at tt, into `model/model_montecarlo.csv` |
@@ -263,7 +264,7 @@ These targets run what is too long for CI and record it:
 
 | Path | Contents |
 |---|---|
-| `cells/*.spice` | Leaf blocks, hand-written; `sram16x16.spice` is the hand-written top level. The array netlists are written by `cells/gen_array.py`: `array.spice` is the LVS schematic, `array_wired.spice` adds the drawn array's replica straps for the whole-macro benches, and `array_critical.spice` and `array_replica.spice` are the reduced arrays of the `read`, `write` and `trip` benches |
+| `cells/*.spice` | Leaf blocks, hand-written; `sram16x16.spice` is the hand-written top level. The array netlists are written by `cells/gen_array.py`: `array.spice` is the LVS schematic, `array_wired.spice` adds the drawn array's wiring and coupling (`cells/array_wiring.json`, written by `cells/array_coupling.py` from the extractions) for the whole-macro benches, and `array_critical.spice` and `array_replica.spice` are the reduced arrays, with the same wiring, of the `read`, `write`, `trip` and `cal_stored` benches |
 | `layout/` | Magic scripts of the drawn blocks, their shared drawing procedures in `layout/include/`, and a picture of each layout |
 | `rtl/` | Calibration FSM and its `d_cosim` wrapper |
 | `model/` | Real-number SystemVerilog model of the macro, its testbench, the `model` bench that simulates the blocks and compares the model with a transistor read, its block decks, and the sweep and Monte Carlo results |

@@ -152,13 +152,13 @@ the search ends at code 0, which a working replica does not reach, so a
 replica that resolves at every code is reported instead of trusted. Code 0
 leaves the replica short of resolving at every corner and at 1.98 V and
 -40 C, where the code found is lowest, by 20 mV or more of ``rblb`` less
-``rbl`` with the tt, ss and ff models and in every mismatch sample run there
-(rows ``code0_unresolved``, ``code0_margin`` and
-``code0_unresolved_cold_mismatch``). The cell that row 0 holds in column 15,
-next to the replica column, does not move the result (row
-``cal_stored_one``). With ``cal_fail``
-high the macro still reads and writes at code 15, the longest pulse, but no
-figure in this datasheet applies.
+``rbl`` with the tt, ss and ff models, and stays unresolved in each of ten
+mismatch samples at ss there (rows ``code0_unresolved``, ``code0_margin`` and
+``code0_unresolved_cold_mismatch``). A 1 in row 0 of column 15, next to
+the replica column, does not make calibration fail at 1.98 V and -40 C (row
+``cal_stored_one`` at ss, and the same bench at tt and ff in the design
+notes). With ``cal_fail`` high the macro still reads and writes at code 15,
+the longest pulse, but no figure in this datasheet applies.
 
 The code is held until the next reset. A code found at one supply and
 temperature corner must serve at every other one, and the ``tracking`` row
@@ -253,7 +253,7 @@ and reads alternate at 100 MHz.
 
 .. begin generated block timing: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``04c8843``, 2026-12-27, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -267,39 +267,39 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - Wordline off to sae (ns)
    * - tt
      - tt, 1.8 V, 25 C
-     - 1.995
-     - 0.3932
+     - 1.998
+     - 0.3801
      - 11
-     - 3
-     - 0.1222
+     - 4
+     - 0.1258
    * - ss_cold
      - ss, 1.62 V, -40 C
      - 2.97
-     - 0.4689
+     - 0.457
      - 11
-     - 3
-     - 0.2142
+     - 4
+     - 0.2174
    * - ff_hot
      - ff, 1.98 V, 105 C
-     - 1.563
-     - 0.3832
+     - 1.577
+     - 0.3758
      - 11
-     - 3
-     - 0.08371
+     - 4
+     - 0.08632
    * - fs_cold
      - fs, 1.62 V, -40 C
      - 2.437
-     - 0.434
+     - 0.4196
      - 11
-     - 4
-     - 0.1581
+     - 5
+     - 0.1606
    * - sf_hot
      - sf, 1.98 V, 105 C
-     - 1.785
-     - 0.4011
+     - 1.786
+     - 0.3944
      - 11
-     - 2
-     - 0.1161
+     - 3
+     - 0.1186
 
 .. end generated block timing
 
@@ -336,7 +336,7 @@ decision sees, about a tenth of the offset, not as a measured figure.
 
 .. begin generated block amplifier: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``cb862df``, 2026-12-26. The amplifier is extracted.
+Figures from ``signoff sim signoff/indigo_strobe.toml sense sense_noise --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0`` and ``signoff sim signoff/indigo_strobe.toml sense --corner tt --samples 10`` on commit ``accdcf0``, 2026-12-27. The amplifier is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,7 @@ exponent you can trust.
 
 .. begin generated block yield: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``04c8843``, 2026-12-27, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -404,38 +404,38 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - Simulations
    * - tt
      - 40.2
-     - 1.2602e-353
+     - 4.8874e-353
      - 1.30
      - 13.0
-     - 325.9
+     - 334.8
      - 710
    * - ss_cold
-     - 41.9
-     - 1.4493e-383
-     - 1.32
+     - 41.8
+     - 8.3705e-383
+     - 1.30
      - 11.5
-     - 329.2
-     - 808
+     - 341.7
+     - 751
    * - ff_hot
      - 39.3
-     - 2.7601e-338
+     - 7.6633e-338
      - 1.27
      - 14.5
-     - 331.2
+     - 338.3
      - 733
    * - fs_cold
      - 43.3
-     - 1.4714e-410
-     - 1.29
+     - 7.3995e-410
+     - 1.28
      - 11.4
-     - 310.6
-     - 760
+     - 319.3
+     - 790
    * - sf_hot
-     - 37.2
-     - 1.4150e-302
+     - 37.1
+     - 2.8459e-302
      - 1.27
      - 14.7
-     - 321.0
+     - 327.2
      - 719
 
 .. end generated block yield
@@ -453,7 +453,7 @@ transient.
 
 .. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``04c8843``, 2026-12-27, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -468,16 +468,16 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - tt
      - <= 350 uA
      - extracted
-     - 349.5
+     - 345.1
      - met
    * - ``standby_leakage``
      - ff_hot
      - <= 2 uA
      - extracted
-     - 0.03387
+     - 0.03169
      - met on the schematic
 
-The supply current by block, from the supply bench at tt on the extracted macro (make supply, commit ``94c267f``, 2026-12-26). It averages the third to the eighteenth access after calibration, where the supply_current row averages the inverse pattern's accesses, so the two totals differ slightly:
+The supply current by block, from the supply bench at tt on the extracted macro (make supply, commit ``accdcf0``, 2026-12-27). It averages the third to the eighteenth access after calibration, where the supply_current row averages the inverse pattern's accesses, so the two totals differ slightly:
 
 .. list-table::
    :header-rows: 1
@@ -488,25 +488,25 @@ The supply current by block, from the supply bench at tt on the extracted macro 
    * - Clock buffer, request flops, din clock gate, wordline, precharge, write and sense enables
      - 103.4
    * - Data amplifiers (16)
-     - 99.6
+     - 98.7
    * - Precharge and write drivers (16), on vdd_array
-     - 52.9
+     - 49.7
    * - Row decoder and wordlines
-     - 34.2
+     - 33.6
    * - din flops (16)
      - 24.8
    * - Read and write delay lines
-     - 13.8
+     - 13.7
    * - Replica amplifier
-     - 8.2
+     - 8.1
    * - Replica precharge, on vdd_array
      - 3.0
    * - Bitcells, on vdd_array
-     - 3.6
+     - 3.4
    * - Outside the probed blocks
      - -0.0
    * - Total
-     - 343.4
+     - 338.4
 
 .. end generated block supply
 
@@ -522,7 +522,7 @@ that is not met.
 
 .. begin generated block spec: written by doc/datasheet_tables.py, do not edit down to its end line
 
-Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2026-12-26, which ended in SIGNOFF FAIL.
+Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``04c8843``, 2026-12-27, which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -562,27 +562,27 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - <= 4
      - ns
      - extracted
-     - 1.995
+     - 1.998
      - 2.97
-     - 1.563
+     - 1.577
      - 2.437
-     - 1.785
+     - 1.786
      - met
    * - ``bitline``
      - >= 120
      - mV
      - extracted
-     - 368.3
-     - 404.5
-     - 337.3
-     - 379.2
-     - 320.9
+     - 368
+     - 411.7
+     - 325.6
+     - 386.8
+     - 306.4
      - met
    * - ``bitline_mismatch`` (10 samples)
      - >= 120
      - mV
      - extracted
-     - 317 to 383.5
+     - 335 to 408.1
      -
      -
      -
@@ -612,17 +612,17 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - <= 1
      - ns
      - extracted
-     - 0.3932
-     - 0.4689
-     - 0.3832
-     - 0.434
-     - 0.4011
+     - 0.3801
+     - 0.457
+     - 0.3758
+     - 0.4196
+     - 0.3944
      - met
    * - ``write_mismatch`` (10 samples)
      - <= 1
      - ns
      - extracted
-     - 0.3772 to 0.4015
+     - 0.3676 to 0.3947
      -
      -
      -
@@ -642,7 +642,7 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - <= 1e-05
      -
      - extracted
-     - 1.2602e-353
+     - 4.8874e-353
      -
      -
      -
@@ -662,17 +662,17 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - <= 1e-06
      -
      - extracted
-     - 1.2602e-353
-     - 1.4493e-383
-     - 2.7601e-338
-     - 1.4714e-410
-     - 1.4150e-302
+     - 4.8874e-353
+     - 8.3705e-383
+     - 7.6633e-338
+     - 7.3995e-410
+     - 2.8459e-302
      - met on the schematic
    * - ``supply_current``
      - <= 350
      - uA
      - extracted
-     - 349.5
+     - 345.1
      -
      -
      -
@@ -684,7 +684,7 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - extracted
      -
      -
-     - 0.03387
+     - 0.03169
      -
      -
      - met on the schematic
@@ -692,32 +692,32 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - <= 10
      - %
      - model against extracted
+     - 0.2058
      -
      -
      -
      -
-     -
-     - error
+     - met
    * - ``model_access_code0`` (stretch)
      - reported
      - ns
      - model
+     - 1.943
      -
      -
      -
      -
-     -
-     - not measured
+     - measured on the schematic
    * - ``model_access_code15`` (stretch)
      - reported
      - ns
      - model
+     - 2.162
      -
      -
      -
      -
-     -
-     - not measured
+     - measured on the schematic
    * - ``logic_bench``
      - <= 0
      -
@@ -793,9 +793,9 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - mV
      - extracted
      -
-     - 275.6
      -
-     - 273.3
+     - 274.9
+     - 273
      -
      - met
    * - ``code0_unresolved``
@@ -812,18 +812,48 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - 1 to 13
      -
      - extracted
-     - 3
-     - 3
-     - 3
      - 4
-     - 2
+     - 4
+     - 4
+     - 5
+     - 3
      - met
    * - ``cal_code_window_mismatch`` (10 samples)
      - 1 to 13
      -
      - extracted
-     - 2 to 4
+     - 3 to 5
      -
+     -
+     -
+     -
+     - met
+   * - ``cal_stored_one``
+     - <= 0
+     -
+     - extracted
+     -
+     - 0
+     -
+     -
+     -
+     - met
+   * - ``code0_margin``
+     - <= -20
+     - mV
+     - extracted
+     - -40.98
+     - -33.89
+     - -49.35
+     -
+     -
+     - met
+   * - ``code0_unresolved_cold_mismatch`` (10 samples)
+     - <= 0
+     -
+     - extracted
+     -
+     - 0 to 0
      -
      -
      -
@@ -832,17 +862,17 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - >= 1
      - %
      - schematic
-     - 4.698
-     - 3.18
-     - 5.477
-     - 4.252
-     - 5.257
+     - 5.067
+     - 3.529
+     - 5.885
+     - 4.587
+     - 5.693
      - met
    * - ``line_monotonic_mismatch`` (10 samples)
      - >= 1
      - %
      - schematic
-     - 4.628 to 4.785
+     - 5.006 to 5.147
      -
      -
      -
@@ -852,27 +882,27 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``6fe0d44``, 2
      - -10 to 10
      - mV
      - extracted
-     - -0.362
-     - -0.901
-     - -0.233
-     - -0.389
-     - -0.277
+     - -0.326
+     - -0.73
+     - -0.209
+     - -0.342
+     - -0.245
      - met
    * - ``sense_holdoff``
      - >= 0
      - ns
      - extracted
-     - 0.1222
-     - 0.2142
-     - 0.08371
-     - 0.1581
-     - 0.1161
+     - 0.1258
+     - 0.2174
+     - 0.08632
+     - 0.1606
+     - 0.1186
      - met
    * - ``sense_holdoff_mismatch`` (10 samples)
      - >= 0
      - ns
      - extracted
-     - 0.1131 to 0.1317
+     - 0.1132 to 0.1337
      -
      -
      -

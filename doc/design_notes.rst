@@ -1410,6 +1410,16 @@ signoff/indigo_strobe.toml model --corner tt --samples 0 -j 1``,
 2026-12-26). Its own calibration now finds code 1 where the transistors
 find code 3, so the model's replica figures no longer follow the copied
 replica amplifier closely. That has not been traced.
+On the design of commit ``accdcf0`` the same command gives 0.206% (model
+1.988 ns against transistors 1.984 ns at code 3) and 1.943 and 2.162 ns at
+codes 0 and 15, and the model calibrates to code 3 where the transistors
+find code 4 (2026-12-27); the gap is one code, still not traced.
+
+CI on a clean clone of commit ``04c8843`` took 43 min 32 s (2026-12-27),
+with the five ``function`` runs at 25 to 27 minutes each, and every
+configuration ended in SIGNOFF PASS, ``model_agreement`` included (0.206%).
+The same benches ran faster than in the run of ``6fe0d44``; the 40 minutes
+are still missed.
 
 Supply current of the drawn data amplifier
 ------------------------------------------

@@ -76,10 +76,13 @@ calibration copies into every read.
 ## Results
 
 Every figure in the first table comes from one run: `.ci/run` on a clean
-clone of commit `6fe0d44`, on 2026-12-26, which ran `signoff run` on every
+clone of commit `04c8843`, on 2026-12-27, which ran `signoff run` on every
 configuration in `signoff/`. `doc/results_table.py` wrote the table from
-that run's `build/signoff/indigo_strobe` folder, and `make datasheet` wrote
-the datasheet's tables and plots from the same folder. "Extracted" marks
+that run's `build/signoff/indigo_strobe` folder, and
+`doc/datasheet_tables.py` and `doc/datasheet_plots.py`, as `make datasheet`
+calls them, wrote the datasheet's tables and plots from the same folder,
+with the amplifier runs and `make supply` run on the design of commit
+`accdcf0`. "Extracted" marks
 every macro bench: the bitcell, the replica cell, the column and the data
 amplifier are simulated from their layouts, extracted with capacitance
 only, in the macro benches, the read SNM bench and the estimator, and the
@@ -91,16 +94,13 @@ simulations, with one transistor read; the logic rows run the RTL around the
 model in Icarus, and the flow rows come from the FSM's routed layout.
 `supply_current` is judged on the same netlists as every other macro row,
 with the drawn data amplifiers extracted. Every configuration ended in
-SIGNOFF PASS except `indigo_strobe`, which ended in SIGNOFF FAIL: every row
-was met but `model_agreement` (and its two stretch rows), whose model bench
-stopped on its replica deck, because that deck's initial conditions still
-named the NAND latch nodes that the copied replica amplifier no longer has.
-The deck is mended in commit `dcb9a2f`, whose CI run has not been made;
-the model bench alone on it gives 0.197% at tt, but the model calibrates
-to code 1 where the transistors find code 3 (`doc/design_notes.rst`). Its
-four planted faults were each caught. CI took 71 min 28 s, against the
-40 minutes aimed at (see "CI run time on a slower machine" in
-`doc/design_notes.rst`).
+SIGNOFF PASS, and the four planted faults of `indigo_strobe` were each
+caught. The model meets `model_agreement`, but it calibrates to code 3 at
+tt where the transistors find code 4 (`model_calibration_code` in
+`signoff/pending`). CI took 43 min 32 s, against the 40 minutes allowed
+(`ci_run_time` in `signoff/pending`). The rows `code0_margin`,
+`code0_unresolved_cold_mismatch` and `cal_stored_one` run at 1.98 V and
+-40 C, where the code found is lowest.
 Corners: tt; ss_cold (ss, 1.62 V, -40 C); ff_hot (ff, 1.98 V, 105 C);
 fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 
@@ -108,28 +108,31 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 |---|---|---|---|---|---|---|---|---|
 | `function_typical` (function, wrong bits) | 0 | extracted | 0 |  |  |  |  | met |
 | `function` (function, wrong bits) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
-| `access` (function, ns) | <= 4.0 | extracted | 1.995 | 2.97 | 1.563 | 2.437 | 1.785 | met |
+| `access` (function, ns) | <= 4.0 | extracted | 1.998 | 2.97 | 1.577 | 2.437 | 1.786 | met |
 | `calibration` (read, cycles) | <= 64 | extracted | 11 | 11 | 11 | 11 | 11 | met |
-| `bitline` (read, mV) | >= 120 | extracted | 368.3 | 404.5 | 337.3 | 379.2 | 320.9 | met |
-| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 317 to 383.5 |  |  |  |  | met |
+| `bitline` (read, mV) | >= 120 | extracted | 368 | 411.7 | 325.6 | 386.8 | 306.4 | met |
+| `bitline_mismatch` (read, 10 samples, mV) | >= 120 | extracted | 335 to 408.1 |  |  |  |  | met |
 | `read_snm` (snm at 1.62 V, mV) | >= 150 | extracted | 469.2 | 479.6 | 443.5 | 500.8 | 413 | met |
 | `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | extracted | 440.9 to 475.4 |  |  |  |  | met |
-| `write` (write, ns) | <= 1.0 | extracted | 0.3932 | 0.4689 | 0.3832 | 0.434 | 0.4011 | met |
-| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3772 to 0.4015 |  |  |  |  | met |
-| `supply_current` (function, uA) | <= 350 | extracted | 349.5 |  |  |  |  | met |
-| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.03387 |  |  | met |
+| `write` (write, ns) | <= 1.0 | extracted | 0.3801 | 0.457 | 0.3758 | 0.4196 | 0.3944 | met |
+| `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3676 to 0.3947 |  |  |  |  | met |
+| `supply_current` (function, uA) | <= 350 | extracted | 345.1 |  |  |  |  | met |
+| `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.03169 |  |  | met |
 | `code0_unresolved` (trip at code 0, resolved reads) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
-| `cal_code_window` (read, code) | 1 to 13 | extracted | 3 | 3 | 3 | 4 | 2 | met |
-| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 2 to 4 |  |  |  |  | met |
-| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.1222 | 0.2142 | 0.08371 | 0.1581 | 0.1161 | met |
-| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.1131 to 0.1317 |  |  |  |  | met |
-| `tracking` (tracking, mV) | >= 120 | extracted |  | 275.6 |  | 273.3 |  | met |
-| `read_failure` (yield) | <= 1e-5 | extracted | 1.2602e-353 |  |  |  |  | met |
+| `code0_margin` (trip at code 0, 1.98 V -40 C, mV) | <= -20 | extracted | -40.98 | -33.89 | -49.35 |  |  | met |
+| `code0_unresolved_cold_mismatch` (trip at code 0, 1.98 V -40 C, 10 samples, resolved reads) | 0 | extracted |  | 0 to 0 |  |  |  | met |
+| `cal_stored_one` (cal_stored at 1.98 V -40 C, cal_fail) | 0 | extracted |  | 0 |  |  |  | met |
+| `cal_code_window` (read, code) | 1 to 13 | extracted | 4 | 4 | 4 | 5 | 3 | met |
+| `cal_code_window_mismatch` (read, 10 samples, code) | 1 to 13 | extracted | 3 to 5 |  |  |  |  | met |
+| `sense_holdoff` (read, ns) | >= 0 | extracted | 0.1258 | 0.2174 | 0.08632 | 0.1606 | 0.1186 | met |
+| `sense_holdoff_mismatch` (read, 10 samples, ns) | >= 0 | extracted | 0.1132 to 0.1337 |  |  |  |  | met |
+| `tracking` (tracking, mV) | >= 120 | extracted |  |  | 274.9 | 273 |  | met |
+| `read_failure` (yield) | <= 1e-5 | extracted | 4.8874e-353 |  |  |  |  | met |
 | `read_failure_interval` (yield) | <= 2 | extracted | 1.296 |  |  |  |  | met |
-| `read_failure_worst` (yield, stretch) | <= 1e-6 | extracted | 1.2602e-353 | 1.4493e-383 | 2.7601e-338 | 1.4714e-410 | 1.4150e-302 | met |
-| `model_agreement` (model, %) | <= 10 | model against extracted |  |  |  |  |  | not measured |
-| `model_access_code0` (model, stretch, ns) | reported | model |  |  |  |  |  | not measured |
-| `model_access_code15` (model, stretch, ns) | reported | model |  |  |  |  |  | not measured |
+| `read_failure_worst` (yield, stretch) | <= 1e-6 | extracted | 4.8874e-353 | 8.3705e-383 | 7.6633e-338 | 7.3995e-410 | 2.8459e-302 | met |
+| `model_agreement` (model, %) | <= 10 | model against extracted | 0.2058 |  |  |  |  | met |
+| `model_access_code0` (model, stretch, ns) | reported | model | 1.943 |  |  |  |  | reported |
+| `model_access_code15` (model, stretch, ns) | reported | model | 2.162 |  |  |  |  | reported |
 | `logic_bench` (logic, failures) | 0 | RTL and model | 0 |  |  |  |  | met |
 | `logic_reset` (logic, unknown outputs) | 0 | RTL and model | 0 |  |  |  |  | met |
 | `flow_route` (flow, violations) | 0 | routed layout | 0 |  |  |  |  | met |
@@ -137,9 +140,9 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 | `flow_hold_slow` (flow, ns) | >= 0 | routed layout | 0.17 |  |  |  |  | met |
 | `flow_setup_fast` (flow, ns) | >= 0 | routed layout | 3.331 |  |  |  |  | met |
 | `flow_hold_fast` (flow, ns) | >= 0 | routed layout | 0.1699 |  |  |  |  | met |
-| `line_monotonic` (line, %) | >= 1 | schematic | 4.698 | 3.18 | 5.477 | 4.252 | 5.257 | met |
-| `line_monotonic_mismatch` (line, 10 samples, %) | >= 1 | schematic | 4.628 to 4.785 |  |  |  |  | met |
-| `reference_restore` (reference, mV) | -10 to 10 | extracted | -0.362 | -0.901 | -0.233 | -0.389 | -0.277 | met |
+| `line_monotonic` (line, %) | >= 1 | schematic | 5.067 | 3.529 | 5.885 | 4.587 | 5.693 | met |
+| `line_monotonic_mismatch` (line, 10 samples, %) | >= 1 | schematic | 5.006 to 5.147 |  |  |  |  | met |
+| `reference_restore` (reference, mV) | -10 to 10 | extracted | -0.326 | -0.73 | -0.209 | -0.342 | -0.245 | met |
 
 
 The estimator's design point lies at 40.1 sigma at tt (36.9 to 43.1 over
@@ -150,17 +153,18 @@ logarithm, since below about 1e-308 a double-precision number underflows;
 extrapolates the kit's Gaussian mismatch model far past where it was
 fitted: read such a figure as "no read failure from threshold mismatch
 within the model", not as a failure rate to trust to its exponent.
-`supply_current` is met on the drawn macro, 349.5 uA against 350 uA, a
-margin of 0.5 uA; `supply_margin` in `signoff/pending` keeps the 315 uA
+`supply_current` is met on the drawn macro, 345.1 uA against 350 uA, a
+margin of 4.9 uA; `supply_margin` in `signoff/pending` keeps the 315 uA
 aimed for open.
 
-In the CI run of commit `0e9f7a1`, before the replica amplifier was copied from the data amplifier, the model calibrated to code 4 at tt, as the transistors did, and its
-access of 2.028 ns lies 0.54% from the transistor read's 2.017 ns at that
-code; each of its four terms (clock to wordline, pulse, wordline fall to
-`sae`, amplifier and output) lies within 14 ps of the transistor read's own.
-With the code forced, the model's access is 1.969 ns at code 0 and
-2.183 ns at code 15, and its read at code 0 still resolves, because the
-data bitline then holds about 350 mV against a 41 mV need. `make
+In the CI run of commit `04c8843` the model calibrated to code 3 at tt,
+where the transistors found code 4. At code 3 its access of 1.988 ns lies
+0.21% from the transistor read's 1.984 ns; clock to wordline, pulse and
+wordline fall to `sae` each lie within 2 ps of the transistor read's own,
+and the amplifier and output within 8 ps. With the code forced, the model's
+access is 1.943 ns at code 0 and 2.162 ns at code 15, and its read at code
+0 still resolves, because the data bitline then holds about 310 mV against
+a need of four offset sigmas, 39 mV. `make
 model-sweep` calibrates the model at codes 1 to 9 over every process,
 supply and temperature point, with 420.9 to 461.8 mV of differential and at
 most 3.051 ns of access, and `make model-montecarlo` gives a lowest sample
@@ -171,7 +175,7 @@ steps and the replica reference on benches of their own blocks, which the
 planted circuit faults are aimed at.
 
 The supply current breaks down by block as follows (`make supply` on the
-design of commit `94c267f`, 2026-12-26). The `supply` bench averages the 3rd
+design of commit `accdcf0`, 2026-12-27). The `supply` bench averages the 3rd
 to the 18th access of the `function` sequence, writes and reads alternating
 at 100 MHz, through a 0 V probe on each block's supply, with the data
 amplifiers drawn and extracted, so its total differs slightly from the
@@ -183,15 +187,15 @@ Its clock runs on after calibration, and the flow's routed block draws about
 | Block | uA |
 |---|---|
 | `timing`: clock buffer, flops, `din` clock gate, start chain, `wlen`, `pre_b`, `wr_en` and `sae` drivers | 103.4 |
-| `sense_amp` x16, drawn | 99.6 |
-| `column` x16, on `vdd_array` (precharge and write) | 52.9 |
-| `decoder` with its wordlines | 34.2 |
+| `sense_amp` x16, drawn | 98.7 |
+| `column` x16, on `vdd_array` (precharge and write) | 49.7 |
+| `decoder` with its wordlines | 33.6 |
 | `dff` x16 (`din`), clocked in write cycles only | 24.8 |
-| `delay_line` and `write_delay` | 13.8 |
-| `replica_amp` | 8.2 |
+| `delay_line` and `write_delay` | 13.7 |
+| `replica_amp` | 8.1 |
 | replica precharge in `timing`, on `vdd_array` | 3.0 |
-| `array` cells, on `vdd_array` | 3.6 |
-| total | 343.4 |
+| `array` cells, on `vdd_array` | 3.4 |
+| total | 338.4 |
 
 Design benches, not rows of the specification: in place, the read line's
 far-cell pulse at code 0 is 0.66 to 0.72 of the code-5 pulse and at code 15
@@ -213,7 +217,7 @@ The drawn blocks, with their drawn checks in the same CI run:
 |---|---|---|---|---|
 | `bitcell` | 5.40 x 2.82 | clean | match | read SNM at 1.62 V, met |
 | `replica_cell` | 5.40 x 2.82 | clean | match | `blb` leakage, met |
-| `array` | about 106.1 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met |
+| `array` | about 106.1 x 46.4 | clean | match | `rbl` against `rblb` capacitance, met; `rbl` to `blb15` across the shield, 0.18 to 0.22 fF against 0.3, met |
 | `column` | 5.40 wide | clean | match | bitline restore, met |
 | `sense_amp` | 10.80 x 20.97 | clean | match | decision at 50 mV, met (0.28 to 0.53 ns) |
 

@@ -18,7 +18,6 @@ import sys
 ROWS = 16
 COLUMNS = 16
 LINE = re.compile(r"(rbl|rblb|(bl|blb)\d+)$")
-PORT = re.compile(r"(rbl|rblb|(bl|blb|wl)\d+)$")
 
 
 def capacitors(path):

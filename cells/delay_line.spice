@@ -67,9 +67,10 @@ xv3g y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 
 xv3h y3 x y3 vss sky130_fd_pr__nfet_01v8 w=0.95 l=1.0 ad=0.275 as=0.275 pd=2.48 ps=2.48 $ same as xv0
 
 * fixed load
-* It lengthens code 0 by about one step, because below that the first steps
-* in place grow past 7% of the calibrated pulse. Two steps left code 0 only
-* 14 mV short of resolving the replica at ss 1.98 V -40 C, where calibration ends lowest.
+* It lengthens code 0 by about one step, because with none the largest step
+* in place grew to 8.0% of the code-5 pulse at tt (7.1% with this one). Two
+* steps left code 0 only 14 mV short of resolving the replica at ss 1.98 V
+* -40 C, where calibration ends lowest.
 xfix vss x vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1.0 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ grounded varactor, the unit's length at 0.8 of its width
 
 * sense inverter

@@ -2023,7 +2023,7 @@ temp=-40``, 2026-12-27):
 +==========================================+=========+==============+==============+===============+
 | drawn, extracted (``cal_drawn``)         | before  | +18.1 mV     | -1.5 mV      | ``cal_fail``  |
 +------------------------------------------+---------+--------------+--------------+---------------+
-| bench array with the drawn wiring        | before  | resolved     | resolved     | ``cal_fail``  |
+| bench array with the drawn wiring        | before  | +18.3 mV     | -1.2 mV      | ``cal_fail``  |
 | (``cal_stored``)                         |         |              |              |               |
 +------------------------------------------+---------+--------------+--------------+---------------+
 | drawn, extracted (``cal_drawn``)         | shield  | +3.30 mV     | -14.25 mV    | code 1        |

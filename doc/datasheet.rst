@@ -240,7 +240,14 @@ means that the bitcell, the replica cell, the column and the data amplifier
 are simulated from their layouts, extracted with capacitance only, while the
 decoder, timing block, delay lines and replica amplifier are schematics and
 the state machine runs as compiled SystemVerilog. "Schematic" means
-schematics only and "model" the real-number model of the macro.
+schematics only and "model" the real-number model of the macro. Every macro
+bench also carries the drawn array's wiring and coupling, and calibration
+needs the drawn wiring of ``rbl`` and ``rblb``: simulate the macro with it.
+On the schematic cells alone, with no wiring, the replica resolves even at
+code 0 and calibration ends with ``cal_fail`` and code 15 in use, the
+longest pulse (the ``trip`` bench at tt on schematics and the unwired
+``cells/array.spice``, commit ``cc215fa``, 2026-12-27; no other corner was
+run).
 
 Timing
 ------
@@ -445,11 +452,11 @@ Supply current and leakage
 
 Supply current is the average from both supplies over alternating writes and
 reads of the checkerboard at 100 MHz, at tt, on the macro with its drawn
-data amplifiers extracted. The calibration state machine is digital in simulation, so its
-power is not included; the flow gives it as about 102 uA at tt after
-calibration (see Limitations). Standby leakage is the ``vdd_array`` current with the
-macro idle after a checkerboard write, at ff_hot, taken from a settled
-transient.
+data amplifiers extracted. The calibration state machine is digital in
+simulation, so its power is not included; with it counted the macro misses
+``supply_current``, as the tables below mark (see Limitations). Standby
+leakage is the ``vdd_array`` current with the macro idle
+after a checkerboard write, at ff_hot, taken from a settled transient.
 
 .. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
 
@@ -469,7 +476,7 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``04c8843``, 2
      - <= 350 uA
      - extracted
      - 345.1
-     - met
+     - missed with the FSM's 102 uA (about 447); met without it
    * - ``standby_leakage``
      - ff_hot
      - <= 2 uA
@@ -677,7 +684,7 @@ Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``04c8843``, 2
      -
      -
      -
-     - met
+     - missed with the FSM's 102 uA (about 447); met without it
    * - ``standby_leakage`` (stretch)
      - <= 2
      - uA
@@ -945,13 +952,14 @@ Limitations
 
 - The macro has no layout, LEF or Liberty view as a whole, so it cannot be
   placed yet. Only the array, the column and the data amplifier are drawn.
-- The supply current at tt is within the 350 uA of the specification by
-  about 5 uA (``supply_current`` above), against the 315 uA that the design
-  aimed for.
-- The calibration state machine's clock keeps running after ``cal_done``.
-  Its flops and clock tree draw about 102 uA at tt with every input held
-  (``report_power`` on the routed block of the ``flow`` bench, commit
-  ``5eeed01``, 2026-12-26), which comes on top of the supply figures above.
+- ``supply_current`` is missed with the calibration state machine counted.
+  The rest of the macro draws 345.1 uA at tt, within the 350 uA of the
+  specification by about 5 uA and above the 315 uA that the design aimed
+  for (``supply_current`` above). The state machine's clock keeps running
+  after ``cal_done``, and its flops and clock tree draw about 102 uA more at
+  tt with every input held (``report_power`` on the routed block of the
+  ``flow`` bench, commit ``5eeed01``, 2026-12-26), about 447 uA in all. The
+  clock gate that would stop it after calibration is not built.
 - The delay line spans less than the range of 0.7 or less to 1.6 or more
   times the nominal pulse that was aimed for. Calibration still finds a
   code inside 1 to 13 (``cal_code_window`` above).

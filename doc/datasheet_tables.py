@@ -5,7 +5,8 @@ import statistics
 import sys
 from pathlib import Path
 
-from run_folder import ROOT, RunError, RunFolder, estimator_figures, figure, load_configuration, read_figures
+from run_folder import (ROOT, SUPPLY_ROW, RunError, RunFolder, estimator_figures, figure, load_configuration,
+                        read_figures, supply_status)
 
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 BEGIN = ".. begin generated block {name}: written by doc/datasheet_tables.py, do not edit down to its end line"
@@ -74,6 +75,13 @@ def netlist_of(row):
     return BENCH_NETLIST[row.bench]
 
 
+def status_of(run, row):
+    """The row's status, with the FSM's clock current counted in the supply row."""
+    if row.name == SUPPLY_ROW:
+        return supply_status(run.single(row.name, "tt"), row.maximum, run.status[row.name])
+    return run.status[row.name]
+
+
 def run_line(run, commit, date):
     return [f"Figures from ``signoff run signoff/indigo_strobe.toml`` on commit ``{commit}``, {date}, "
             f"which ended in SIGNOFF {run.report['verdict']}.", ""]
@@ -109,7 +117,7 @@ def spec_block(run, commit, date):
         if row.samples:
             label += f" ({row.samples} samples)"
         rows.append([label, row.limit(), row.unit, netlist_of(row)]
-                    + [cell_text(run, row, corner, pfail) for corner in corners] + [run.status[row.name]])
+                    + [cell_text(run, row, corner, pfail) for corner in corners] + [status_of(run, row)])
     header = ["Row", "Limit", "Unit", "Netlist"] + corners + ["Status"]
     return run_line(run, commit, date) + list_table(header, rows, [16, 7, 5, 10] + [7] * len(corners) + [6])
 
@@ -134,7 +142,7 @@ def supply_block(run, commit, date, supply_folder, supply_commit, supply_date):
     for name, corner in (("supply_current", "tt"), ("standby_leakage", "ff_hot")):
         row = run.row(name)
         rows.append([f"``{name}``", corner, row.limit() + " " + row.unit, netlist_of(row),
-                     shown(run.single(name, corner)), run.status[name]])
+                     shown(run.single(name, corner)), status_of(run, row)])
     lines += list_table(["Row", "Corner", "Limit", "Netlist", "uA", "Status"], rows)
 
     # Break the supply bench's figure down by block

@@ -305,3 +305,11 @@ timing and the state machine's reset) are still open.
        shorter code 0.
      - rows ``cal_stored_one``, ``code0_margin``,
        ``code0_unresolved_cold_mismatch``, ``replica_shield``
+   * - 35
+     - The supply current was called met without the state machine's clock,
+       about 102 uA at tt.
+     - serious
+     - The tables count it: missed, about 447 uA. The clock gate is not
+       built.
+     - ``fsm_clock_power`` in ``signoff/pending``; test
+       ``test_supply_row_counts_the_fsm``

@@ -6,6 +6,8 @@ import re
 from collections import OrderedDict
 from pathlib import Path
 
+from run_folder import FSM_CLOCK_UA, SUPPLY_ROW
+
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
 
 # Netlist of each bench: every macro bench simulates the drawn blocks from their extracted layouts
@@ -114,6 +116,9 @@ def table(folder):
             else:
                 cells.append(f"{shown(min(samples))} to {shown(max(samples))}")
         status = ("met" if met else "**missed**") if seen else "not measured"
+        if name == SUPPLY_ROW and met and seen and not within(max(by_corner["tt"]) + FSM_CLOCK_UA, bound, kind):
+            total = max(by_corner["tt"]) + FSM_CLOCK_UA
+            status = f"**missed** with the FSM's {FSM_CLOCK_UA} uA (about {total:.0f}); met without it"
         if kind == "report" and seen:
             status = "reported"
         lines.append(f"| `{name}` ({bench}) | {limit_text} | {netlist} | " + " | ".join(cells) + f" | {status} |")

@@ -13,6 +13,21 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), ([\w ]+?):")
 
+# The FSM is digital in simulation, so the supply row cannot see its current.
+# Its routed block draws about 102 uA at tt with every input held
+# (report_power with the typical library on the routed block of the flow
+# bench, commit 5eeed01; doc/design_notes.rst, FSM clock power after
+# calibration). The tables judge the supply row with it counted.
+SUPPLY_ROW = "supply_current"
+FSM_CLOCK_UA = 102
+
+
+def supply_status(value, maximum, status):
+    """Status of the supply row with the FSM's clock current counted."""
+    if status != "met" or value + FSM_CLOCK_UA <= maximum:
+        return status
+    return f"missed with the FSM's {FSM_CLOCK_UA} uA (about {value + FSM_CLOCK_UA:.0f}); met without it"
+
 
 class RunError(Exception):
     """A run folder that cannot be read as a sign-off run."""

@@ -109,6 +109,25 @@ def test_tables_from_a_run(tmp_path):
     assert block(text, "amplifier") == block(before, "amplifier")
 
 
+@pytest.mark.parametrize("current, status", [(300.0, "missed with the FSM's 102 uA (about 402); met without it"),
+                                             (240.0, "met")])
+def test_supply_row_counts_the_fsm(tmp_path, current, status):
+    print(f"tables: the supply row at {current} uA is judged with the FSM's clock current counted")
+    run = tmp_path / "run"
+    make_run(run)
+    values = run / "spec" / "values.csv"
+    lines = [f"supply_current,{line.split(',')[1]},{current},x,configured" if line.startswith("supply_current,")
+             else line for line in values.read_text().splitlines()]
+    values.write_text("\n".join(lines) + "\n")
+    datasheet = copy_datasheet(tmp_path)
+    assert run_tables(run, datasheet) == 0
+    text = datasheet.read_text()
+    for name in ("spec", "supply"):
+        rows = block(text, name).split("   * - ")
+        supply = next(row for row in rows if row.startswith("``supply_current``"))
+        assert supply.rstrip().endswith("- " + status)
+
+
 def test_range_in_both_orders(tmp_path):
     print("tables: the sample range reads low to high whatever the order of the values")
     run = tmp_path / "run"

@@ -86,7 +86,13 @@ with the amplifier runs and `make supply` run on the design of commit
 every macro bench: the bitcell, the replica cell, the column and the data
 amplifier are simulated from their layouts, extracted with capacitance
 only, in the macro benches, the read SNM bench and the estimator, and the
-bench arrays carry the drawn array's wiring and coupling. The replica amplifier
+bench arrays carry the drawn array's wiring and coupling. Calibration needs
+the drawn wiring of `rbl` and `rblb`, so simulate the macro with the drawn
+array's wiring, as every macro bench does: on the schematic cells alone,
+with no wiring, the replica resolves even at code 0 and calibration ends
+with `cal_fail` and code 15 in use, the longest pulse (the `trip`
+bench at tt with `--schematic` and the unwired `cells/array.spice`, on
+commit `cc215fa`, 2026-12-27; no other corner was run). The replica amplifier
 and the rest of the periphery are schematics, and `signoff` itself labels
 these figures "schematic", since the top level is not extracted. The model
 rows compare the real-number model, built from the model bench's own block
@@ -116,7 +122,7 @@ fs_cold (fs, 1.62 V, -40 C); sf_hot (sf, 1.98 V, 105 C).
 | `read_snm_mismatch` (snm at 1.62 V, 30 samples, mV) | >= 150 | extracted | 440.9 to 475.4 |  |  |  |  | met |
 | `write` (write, ns) | <= 1.0 | extracted | 0.3801 | 0.457 | 0.3758 | 0.4196 | 0.3944 | met |
 | `write_mismatch` (write, 10 samples, ns) | <= 1.0 | extracted | 0.3676 to 0.3947 |  |  |  |  | met |
-| `supply_current` (function, uA) | <= 350 | extracted | 345.1 |  |  |  |  | met |
+| `supply_current` (function, uA) | <= 350 | extracted | 345.1 |  |  |  |  | **missed** with the FSM's 102 uA (about 447); met without it |
 | `standby_leakage` (leakage, stretch, uA) | <= 2 | extracted |  |  | 0.03169 |  |  | met |
 | `code0_unresolved` (trip at code 0, resolved reads) | 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
 | `code0_margin` (trip at code 0, 1.98 V -40 C, mV) | <= -20 | extracted | -40.98 | -33.89 | -49.35 |  |  | met |
@@ -153,9 +159,13 @@ logarithm, since below about 1e-308 a double-precision number underflows;
 extrapolates the kit's Gaussian mismatch model far past where it was
 fitted: read such a figure as "no read failure from threshold mismatch
 within the model", not as a failure rate to trust to its exponent.
-`supply_current` is met on the drawn macro, 345.1 uA against 350 uA, a
-margin of 4.9 uA; `supply_margin` in `signoff/pending` keeps the 315 uA
-aimed for open.
+`supply_current` is missed with the state machine counted. The rest of the
+macro draws 345.1 uA at tt on the drawn macro, within 350 uA by 4.9 uA, and
+the state machine's clock, which runs on after calibration, adds about
+102 uA, about 447 uA in all (`fsm_clock_power` in `signoff/pending`). The
+state machine is digital in simulation, so the row's bench cannot see its
+current and `signoff` passes the row on the rest of the macro alone.
+`supply_margin` keeps the 315 uA aimed for open.
 
 In the CI run of commit `04c8843` the model calibrated to code 3 at tt,
 where the transistors found code 4. At code 3 its access of 1.988 ns lies
@@ -179,10 +189,8 @@ design of commit `accdcf0`, 2026-12-27). The `supply` bench averages the 3rd
 to the 18th access of the `function` sequence, writes and reads alternating
 at 100 MHz, through a 0 V probe on each block's supply, with the data
 amplifiers drawn and extracted, so its total differs slightly from the
-`supply_current` row's, which averages the inverse pattern's accesses. The
-FSM is digital in simulation, so its standard-cell power is not included.
-Its clock runs on after calibration, and the flow's routed block draws about
-102 uA at tt with every input held (`fsm_clock_power` in `signoff/pending`).
+`supply_current` row's, which averages the inverse pattern's accesses.
+Neither includes the state machine's clock current (above).
 
 | Block | uA |
 |---|---|
@@ -240,7 +248,14 @@ These two commands do all the set-up on a fresh machine:
 
 `signoff sim signoff/indigo_strobe.toml BENCH --corner CORNER` runs one bench
 at one corner; the `delay`, `supply`, `need` and `sense_noise` benches are
-design benches that no row uses. `make stimuli` regenerates the array
+design benches that no row uses. The top level, `cells/sram16x16.spice`,
+loads the state machine from `$ROOT/build/cosim/cal_fsm_cosim.so`, which
+`make cosim` builds. `signoff` replaces `$ROOT` with the project's root, and
+a deck of your own must do the same: ngspice leaves `$ROOT` as it is,
+reports that it cannot open the shared library and runs on with every state
+machine output low, so `cal_done` never rises and the macro never
+calibrates (seen on a deck of the state machine alone, 2026-12-27).
+`make stimuli` regenerates the array
 netlists and the bench stimuli from their scripts. `python3
 benches/timing_split.py --corner CORNER` runs the timing block alone on its
 schematic loads and prints its supply current by device group, with the

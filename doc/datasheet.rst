@@ -455,8 +455,8 @@ reads of the checkerboard at 100 MHz, at tt, on the macro with its drawn
 data amplifiers extracted. The calibration state machine is digital in
 simulation, so its power is not included; with it counted the macro misses
 ``supply_current``, as the tables below mark (see Limitations). Standby
-leakage is the ``vdd_array`` current with the macro idle
-after a checkerboard write, at ff_hot, taken from a settled transient.
+leakage is the ``vdd_array`` current with the macro idle after a
+checkerboard write, at ff_hot, taken from a settled transient.
 
 .. begin generated block supply: written by doc/datasheet_tables.py, do not edit down to its end line
 
@@ -957,8 +957,9 @@ Limitations
   specification by about 5 uA and above the 315 uA that the design aimed
   for (``supply_current`` above). The state machine's clock keeps running
   after ``cal_done``, and its flops and clock tree draw about 102 uA more at
-  tt with every input held (``report_power`` on the routed block of the
-  ``flow`` bench, commit ``5eeed01``, 2026-12-26), about 447 uA in all. The
+  tt with every input held (``report_power`` with the typical library, in
+  an OpenROAD session on the routed block of the ``flow`` bench, commit
+  ``5eeed01``, 2026-12-26), about 447 uA in all. The
   clock gate that would stop it after calibration is not built.
 - The delay line spans less than the range of 0.7 or less to 1.6 or more
   times the nominal pulse that was aimed for. Calibration still finds a

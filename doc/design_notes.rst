@@ -980,6 +980,13 @@ Stopping the FSM's clock while ``cal_done`` is high, through a clock gate
 that reset opens again, would remove nearly all of it. This is not built,
 and ``rtl/cal_fsm.sv`` is unchanged.
 
+The results tables had still called ``supply_current`` met, since its bench
+cannot see the FSM. With the rest of the macro at 345.1 uA (CI run of
+commit ``04c8843``, 2026-12-27) the macro draws about 447 uA. Fix:
+``doc/results_table.py`` and ``doc/datasheet_tables.py`` add the 102 uA
+(``FSM_CLOCK_UA`` in ``doc/run_folder.py``) and mark the row missed with it
+counted; ``signoff`` still passes the row on the rest of the macro.
+
 Free time step in the read path decks
 -------------------------------------
 
@@ -1996,6 +2003,13 @@ stopped and started again with nothing else running. A CI run holds up to
 about 20 GB by itself (six whole-macro runs of about 2.7 GB and two reduced
 ones of about 1.7 GB), so no other macro run fits beside it.
 
+A CI run of commit ``9c87711`` met the same on 2026-12-27: an earlier CI
+start had been stopped by ending its shell alone, its ``make`` went on into
+``signoff run``, and sixteen ngspice runs were resident at once until the
+kernel killed several. The run ended SIGNOFF FAIL on the rows whose runs
+were killed. Started again in a session of its own with nothing else
+running, it passed. A CI run is stopped by ending its whole process group.
+
 Replica bitline beside column 15
 --------------------------------
 
@@ -2079,3 +2093,19 @@ With row 0 of column 15 at 1, ``cal_stored`` at tt and ff moved to 1.98 V
 -40 C finds code 3 at both, the code-2 trial 5.2 and 12.6 mV short of
 balance (commit ``accdcf0``, ``--corner tt,ff_hot --at vdd=1.98 --at
 temp=-40``, 2026-12-27); at ss the ``cal_stored_one`` row runs it.
+
+Calibration on the schematic cells alone
+----------------------------------------
+
+On the schematic cells with no wiring, calibration ends with ``cal_fail``
+and code 15: the replica resolves even at code 0 (the ``trip`` deck that
+``signoff sim signoff/indigo_strobe.toml trip --corner tt --schematic``
+writes, with ``cells/array.spice`` in place of ``cells/array_replica.spice``,
+run in ngspice on commit ``cc215fa``, 2026-12-27; ``cal_fail = 1``,
+``resolved_reads = 2``; no other corner was run). Cause: ``rbl`` and
+``rblb`` then keep only their 48 cells' device capacitance, about 14 fF
+of the 48 fF that the drawn array gives them, 33.6 fF of it wiring in Magic's
+extraction (``cells/array_wiring.json``), so the replica's need is far
+shorter than the delay line's code 0. This is how the replica is meant to
+work: its need is set by the drawn line. Every macro bench carries that
+wiring, and the README and the datasheet tell a user to simulate with it.

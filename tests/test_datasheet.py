@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet_plots as plots  # noqa: E402
 import datasheet_tables as tables  # noqa: E402
+import results_table  # noqa: E402
 from run_folder import RunError, RunFolder, load_configuration, read_figures  # noqa: E402
 
 PENDING_BENCHES = ("model", "logic", "flow")
@@ -67,6 +68,15 @@ def make_run(folder):
     return values
 
 
+def run_with_supply(folder, current):
+    """Write a small sign-off run whose supply_current row reads current."""
+    make_run(folder)
+    values = folder / "spec" / "values.csv"
+    lines = [f"supply_current,{line.split(',')[1]},{current},x,configured" if line.startswith("supply_current,")
+             else line for line in values.read_text().splitlines()]
+    values.write_text("\n".join(lines) + "\n")
+
+
 def copy_datasheet(folder):
     path = folder / "datasheet.rst"
     shutil.copy(ROOT / "doc" / "datasheet.rst", path)
@@ -114,11 +124,7 @@ def test_tables_from_a_run(tmp_path):
 def test_supply_row_counts_the_fsm(tmp_path, current, status):
     print(f"tables: the supply row at {current} uA is judged with the FSM's clock current counted")
     run = tmp_path / "run"
-    make_run(run)
-    values = run / "spec" / "values.csv"
-    lines = [f"supply_current,{line.split(',')[1]},{current},x,configured" if line.startswith("supply_current,")
-             else line for line in values.read_text().splitlines()]
-    values.write_text("\n".join(lines) + "\n")
+    run_with_supply(run, current)
     datasheet = copy_datasheet(tmp_path)
     assert run_tables(run, datasheet) == 0
     text = datasheet.read_text()
@@ -126,6 +132,16 @@ def test_supply_row_counts_the_fsm(tmp_path, current, status):
         rows = block(text, name).split("   * - ")
         supply = next(row for row in rows if row.startswith("``supply_current``"))
         assert supply.rstrip().endswith("- " + status)
+
+
+@pytest.mark.parametrize("current, status", [(300.0, "**missed** with the FSM's 102 uA (about 402); met without it"),
+                                             (240.0, "met"), (360.0, "**missed**")])
+def test_results_table_supply_row(tmp_path, current, status):
+    print(f"results: the README's supply row at {current} uA is judged with the FSM's clock current counted")
+    run = tmp_path / "run"
+    run_with_supply(run, current)
+    row = next(line for line in results_table.table(run).splitlines() if line.startswith("| `supply_current`"))
+    assert row.endswith(f"| {status} |")
 
 
 def test_range_in_both_orders(tmp_path):
